@@ -1,0 +1,31 @@
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all rtl test check signoff conv clean
+
+all: rtl
+
+rtl:
+	$(MAKE) -C rtl
+
+test: rtl
+	tclsh tests/measure_test.tcl
+	$(MAKE) -C tb
+
+# ngspice runs one thread each; signoff spreads the runs over the cores
+signoff: rtl
+	@echo "pending rows (signoff/pending):"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+check: test signoff
+
+conv: rtl
+	signoff sim signoff/mousa.toml conv_typ --corner $(CORNER)
+	@cat build/signoff/mousa.sim.conv_typ/spec/conv_typ/$(CORNER)/conversions.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,60 @@
+fine comparator resolution at 1 mV
+.param vdd=1.2
+.param od=1m
+
+* SUPPLIES AND BIAS
+Vdd vdd 0 {vdd}
+Vddb vddb 0 {vdd}
+Vpd pd 0 0
+Xbias pd vbias vddb 0 bias
+
+* CLOCK
+Vck ckg 0 pulse(0 {vdd} 5n 0.5n 0.5n 12n 25n)
+Rck ckg ckr 50
+Xckb clkc ckr vddb 0 sg13g2_buf_1
+
+* INPUTS
+* decisions at 5, 30, 55 ns (cm 0.4 V: -od, +od, -od), 80, 105 ns (cm 0.1 V: +od, -od) and 130, 155 ns (cm 0.02 V: +od, -od)
+Vp sp 0 pwl(0 {0.4-od/2} 20n {0.4-od/2} 21n {0.4+od/2} 45n {0.4+od/2} 46n {0.4-od/2}
++ 70n {0.4-od/2} 71n {0.1+od/2} 95n {0.1+od/2} 96n {0.1-od/2}
++ 120n {0.1-od/2} 121n {0.02+od/2} 145n {0.02+od/2} 146n {0.02-od/2})
+Vn sn 0 pwl(0 {0.4+od/2} 20n {0.4+od/2} 21n {0.4-od/2} 45n {0.4-od/2} 46n {0.4+od/2}
++ 70n {0.4+od/2} 71n {0.1-od/2} 95n {0.1-od/2} 96n {0.1+od/2}
++ 120n {0.1+od/2} 121n {0.02-od/2} 145n {0.02-od/2} 146n {0.02+od/2})
+Rp sp tp 100
+Rn sn tn 100
+XCp tp 0 cap_cmim w=22.6u l=22.6u                          ; 0.77 pF array side
+XCn tn 0 cap_cmim w=22.6u l=22.6u
+
+* COMPARATOR AND LOAD
+Xdut tp tn clkc vbias out vdd 0 comp_fine
+Xload nl out vddb 0 sg13g2_inv_1
+
+* MEASUREMENTS
+* Each window closes before the next edge, so a wrong decision leaves its measure failed.
+.meas tran tck1 when v(clkc)='vdd/2' rise=1 from=29n to=33n
+.meas tran tck2 when v(clkc)='vdd/2' rise=1 from=54n to=58n
+.meas tran tck3 when v(clkc)='vdd/2' rise=1 from=79n to=83n
+.meas tran tck4 when v(clkc)='vdd/2' rise=1 from=104n to=108n
+.meas tran tck5 when v(clkc)='vdd/2' rise=1 from=129n to=133n
+.meas tran tck6 when v(clkc)='vdd/2' rise=1 from=154n to=158n
+.meas tran tout1 when v(out)='vdd/2' rise=1 from=29n to=42n
+.meas tran tout2 when v(out)='vdd/2' fall=1 from=54n to=67n
+.meas tran tout3 when v(out)='vdd/2' rise=1 from=79n to=92n
+.meas tran tout4 when v(out)='vdd/2' fall=1 from=104n to=117n
+.meas tran tout5 when v(out)='vdd/2' rise=1 from=129n to=142n
+.meas tran tout6 when v(out)='vdd/2' fall=1 from=154n to=167n
+.meas tran resolve_ns param='max(tout1-tck1, tout2-tck2)*1e9'
+.meas tran resolve_cm100_ns param='max(tout3-tck3, tout4-tck4)*1e9'
+.meas tran resolve_cm20_ns param='max(tout5-tck5, tout6-tck6)*1e9'
+
+* ENERGY
+* One decision cycle from vdd, which feeds the comparator alone; six decisions a conversion at 4 MS/s.
+.meas tran qdec integ i(vdd) from=29n to=54n
+.meas tran ileak avg i(vdd) from=50n to=54n
+.meas tran fine_energy_fj param='-qdec*vdd*1e15'
+.meas tran fine_power_uw param='-(qdec*24e6 + ileak*0.4)*vdd*1e6'
+
+.save i(vdd) v(clkc) v(out)
+.tran 10p 170n
+.end

@@ -1,0 +1,231 @@
+namespace eval measure {}
+
+# INPUT CHECKS
+proc measure::numbers {what values} {
+    if {[llength $values] == 0} {
+        error "$what: no values"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "$what: '$value' is not a number"
+        }
+    }
+}
+
+proc measure::pairs {inputs codes} {
+    numbers inputs $inputs
+    numbers codes $codes
+    if {[llength $inputs] != [llength $codes]} {
+        error "[llength $inputs] inputs against [llength $codes] codes"
+    }
+    if {[llength $inputs] < 2} {
+        error "an endpoint fit needs two inputs at least"
+    }
+    set pairs {}
+    foreach input $inputs code $codes {
+        lappend pairs [list $input $code]
+    }
+    return [lsort -real -index 0 $pairs]
+}
+
+# ENDPOINT FIT
+# The ideal code lies on the line through the codes of the lowest and the
+# highest input, rounded to a code. Returns the signed error of each input,
+# in the order given.
+proc measure::endpoint_errors {inputs codes} {
+    set sorted [pairs $inputs $codes]
+    lassign [lindex $sorted 0] x0 c0
+    lassign [lindex $sorted end] x1 c1
+    if {$x1 == $x0} {
+        error "the end inputs are equal, so the fit has no slope"
+    }
+    set slope [expr {double($c1 - $c0) / ($x1 - $x0)}]
+    set errors {}
+    foreach input $inputs code $codes {
+        set ideal [expr {round($c0 + ($input - $x0) * $slope)}]
+        lappend errors [expr {$code - $ideal}]
+    }
+    return $errors
+}
+
+proc measure::endpoint_gain {inputs codes} {
+    set sorted [pairs $inputs $codes]
+    lassign [lindex $sorted 0] x0 c0
+    lassign [lindex $sorted end] x1 c1
+    if {$x1 == $x0} {
+        error "the end inputs are equal, so the fit has no slope"
+    }
+    return [expr {double($c1 - $c0) / ($x1 - $x0)}]
+}
+
+proc measure::worst_abs {values} {
+    numbers values $values
+    set worst 0
+    foreach value $values {
+        if {abs($value) > $worst} {
+            set worst [expr {abs($value)}]
+        }
+    }
+    return $worst
+}
+
+# MONOTONICITY
+# Counts the code steps that go down as the input goes up.
+proc measure::reversals {inputs codes} {
+    set sorted [pairs $inputs $codes]
+    set count 0
+    set last [lindex $sorted 0 1]
+    foreach pair [lrange $sorted 1 end] {
+        set code [lindex $pair 1]
+        if {$code < $last} {
+            incr count
+        }
+        set last $code
+    }
+    return $count
+}
+
+# TRIP SEARCH
+# One bisection step of a trip point: above is the comparator's decision
+# (1 when the input was above its threshold), so the trip lies below mid.
+proc measure::bisect {low high above} {
+    numbers bounds [list $low $high]
+    if {$above ni {0 1}} {
+        error "decision '$above' is not 0 or 1"
+    }
+    if {$high <= $low} {
+        error "bisection bounds $low and $high are out of order"
+    }
+    set mid [expr {($low + $high) / 2.0}]
+    if {$above} {
+        return [list $low $mid]
+    }
+    return [list $mid $high]
+}
+
+# Reads a thermometer word c0..c5 and tells whether comparator index is high.
+proc measure::bit {word index} {
+    if {![regexp {^[01]+$} $word]} {
+        error "comparator word '$word' is not binary"
+    }
+    if {$index < 0 || $index >= [string length $word]} {
+        error "comparator $index is not in word '$word'"
+    }
+    return [string index $word $index]
+}
+
+# Inputs for the sixteen-input run: half an LSB either side of each
+# measured trip point, the two around mid-scale and the two near the ends.
+proc measure::typ_inputs {trips} {
+    numbers trips $trips
+    if {[llength $trips] != 6} {
+        error "[llength $trips] trip points where six are needed"
+    }
+    set inputs {8.5}
+    foreach trip [lrange $trips 0 2] {
+        lappend inputs [expr {$trip - 0.5}] [expr {$trip + 0.5}]
+    }
+    lappend inputs 127.5 128.5
+    foreach trip [lrange $trips 3 5] {
+        lappend inputs [expr {$trip - 0.5}] [expr {$trip + 0.5}]
+    }
+    lappend inputs 247.5
+    return $inputs
+}
+
+# Inputs for the eight-input corner run: half an LSB either side of the
+# measured trips of the 48, 112, 144 and 208 LSB thresholds.
+proc measure::corner_inputs {trips} {
+    numbers trips $trips
+    if {[llength $trips] != 4} {
+        error "[llength $trips] trip points where four are needed"
+    }
+    set inputs {}
+    foreach trip $trips {
+        lappend inputs [expr {$trip - 0.5}] [expr {$trip + 0.5}]
+    }
+    return $inputs
+}
+
+proc measure::coarse_count {word} {
+    if {![regexp {^[01]{6}$} $word]} {
+        error "comparator word '$word' is not six bits"
+    }
+    return [regexp -all 1 $word]
+}
+
+# LOGIC LEVELS
+# A level between 20% and 80% of the supply is neither bit: the run is void.
+proc measure::logic_level {volts supply} {
+    numbers level [list $volts $supply]
+    if {$volts < 0.2 * $supply} {
+        return 0
+    }
+    if {$volts > 0.8 * $supply} {
+        return 1
+    }
+    error "level $volts V is neither 0 nor 1 at a $supply V supply"
+}
+
+# RUN LOG
+# Reads "coarse I INPUT C0..C5 CM" lines of a trip search run, levels in
+# volts. Returns {index input word cm} for each.
+proc measure::read_coarse {file supply} {
+    set rows {}
+    foreach fields [log_lines $file coarse 9] {
+        lassign $fields index input
+        set word ""
+        foreach volts [lrange $fields 2 7] {
+            append word [logic_level $volts $supply]
+        }
+        lappend rows [list [expr {int($index)}] $input $word [lindex $fields 8]]
+    }
+    return $rows
+}
+
+# The numeric fields of every line that starts with the word key, count of them each.
+proc measure::log_lines {file key count} {
+    if {![file readable $file]} {
+        error "no simulation log $file"
+    }
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set found {}
+    foreach line [split $text \n] {
+        if {![string match "$key *" $line]} {
+            continue
+        }
+        set fields [lrange $line 1 end]
+        if {[llength $fields] != $count} {
+            error "unreadable $key line '$line'"
+        }
+        numbers "$key line" $fields
+        lappend found $fields
+    }
+    if {[llength $found] == 0} {
+        error "no $key lines in $file"
+    }
+    return $found
+}
+
+# Reads "conv I INPUT C0..C5 D7..D0 VALID" lines, levels in volts, as written
+# by the converter decks. Returns {index input word code valid} for each,
+# the word being c0..c5.
+proc measure::read_conversions {file supply} {
+    set rows {}
+    foreach fields [log_lines $file conv 17] {
+        lassign $fields index input
+        set word ""
+        foreach volts [lrange $fields 2 7] {
+            append word [logic_level $volts $supply]
+        }
+        set code 0
+        foreach volts [lrange $fields 8 15] {
+            set code [expr {2 * $code + [logic_level $volts $supply]}]
+        }
+        set valid [logic_level [lindex $fields 16] $supply]
+        lappend rows [list [expr {int($index)}] $input $word $code $valid]
+    }
+    return $rows
+}

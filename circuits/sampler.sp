@@ -1,0 +1,49 @@
+.subckt sampler vin top hold sample vdd vss
+
+* SAMPLE BUFFER
+Xbuf_s s sample vdd vss sg13g2_buf_1
+Xinv_sb sb s vdd vss sg13g2_inv_1
+
+* BOOTSTRAP CAPACITOR
+* 80 fF lifts boost about 0.8 vdd above vin against some 20 fF on bt and boost
+Xcb bt bb cap_cmim w=7.3u l=7.3u
+Xm_charge bt boost vdd bt sg13_lv_pmos w=0.5u l=0.13u ng=1
+Xm_bottom bb sb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xm_input vin boost bb vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* GATE CONNECT
+Xm_connect boost gn bt bt sg13_lv_pmos w=1u l=0.13u ng=1
+* Xm_gn_start must overpower Xm_gn_off when sample rises at the slow corner
+Xm_gn_off gn boost bt bt sg13_lv_pmos w=0.3u l=0.13u ng=1
+Xm_gn_start gn s bb vss sg13_lv_nmos w=1u l=0.13u ng=1
+* weak keeper of gn at vin, so that it loses to Xm_gn_off as boost falls
+Xm_gn_hold gn boost bb vss sg13_lv_nmos w=0.15u l=0.3u ng=1
+
+* GATE DISCHARGE
+* the vdd-gated cascode keeps vds under vdd while boost sits at vin + vdd
+Xm_off_cas boost vdd off_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xm_off off_mid sb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* SWITCHES
+* 4 fF on the top plate at most, and leakage under 0.5 nA at fast 85 C
+Xm_top vin boost top vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* width in the ratio of the hold to the array capacitance
+Xm_hold vin boost hold vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+* half-size dummy takes back the hold switch's channel charge
+Xm_dummy hold sb hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* HOLD CAPACITOR
+* 1 pF keeps the kick of six comparators small against the taps
+* PLUS goes to vss because the kit's 55 mOhm plate resistor on the floating
+* hold node stops the operating point with gear and reltol 1e-4
+Xch vss hold cap_cmim w=25.8u l=25.8u
+
+* WIRE LOADS
+Xw_boost boost vss cparasitic c=2f
+* n-well of the three PMOS and the route
+Xw_bt bt vss cparasitic c=3f
+Xw_bb bb vss cparasitic c=2f
+Xw_top top vss cparasitic c=0.5f
+Xw_hold hold vss cparasitic c=2f
+
+.ends sampler

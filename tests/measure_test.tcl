@@ -1,0 +1,171 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib measure.tcl]
+set cases [file join $root tests cases]
+
+# ENDPOINT FIT
+test endpoint-ideal {an ideal converter has no error} -body {
+    measure::endpoint_errors {8.5 40.2 127.5 247.5} {8 40 127 247}
+} -result {0 0 0 0}
+
+test endpoint-gain {a gain error is taken out by the fit} -body {
+    measure::endpoint_errors {0 100 200} {10 110 210}
+} -result {0 0 0}
+
+test endpoint-one-error {one code two high reads +2, not 1 or 4} -body {
+    measure::endpoint_errors {0 50 100 150 200} {0 50 102 150 200}
+} -result {0 0 2 0 0}
+
+test endpoint-sign {a low code reads negative} -body {
+    measure::endpoint_errors {0 50 100} {0 47 100}
+} -result {0 -3 0}
+
+test endpoint-order {the fit takes its ends by input, whatever the order} -body {
+    measure::endpoint_errors {200 100 0} {200 97 0}
+} -result {0 -3 0}
+
+test endpoint-slope {the gain of the fit} -body {
+    measure::endpoint_gain {0 128 255} {0 64 127.5}
+} -result 0.5
+
+test endpoint-flat {equal end inputs fail} -body {
+    measure::endpoint_errors {5 5} {1 2}
+} -returnCodes error -match glob -result {*equal*}
+
+test endpoint-garbled {a garbled code fails} -body {
+    measure::endpoint_errors {0 1 2} {0 x 2}
+} -returnCodes error -match glob -result {*not a number*}
+
+test endpoint-short {unequal lists fail} -body {
+    measure::endpoint_errors {0 1 2} {0 1}
+} -returnCodes error -match glob -result {*inputs against*}
+
+test endpoint-empty {no values fail} -body {
+    measure::endpoint_errors {} {}
+} -returnCodes error -match glob -result {*no values*}
+
+# WORST
+test worst-both-orders {the worst is found in either order} -body {
+    list [measure::worst_abs {1 -3 2}] [measure::worst_abs {2 -3 1}] [measure::worst_abs {3 -1}] [measure::worst_abs {-1 3}]
+} -result {3 3 3 3}
+
+# MONOTONICITY
+test reversals-none {rising codes have no reversal} -body {
+    measure::reversals {0 1 2 3} {0 1 2 3}
+} -result 0
+
+test reversals-one {one falling step} -body {
+    measure::reversals {0 1 2 3} {0 2 1 3}
+} -result 1
+
+test reversals-order {inputs given falling are sorted first} -body {
+    list [measure::reversals {3 2 1 0} {3 2 1 0}] [measure::reversals {3 2 1 0} {3 1 2 0}]
+} -result {0 1}
+
+test reversals-equal {an equal code is no reversal} -body {
+    measure::reversals {0 1 2} {5 5 6}
+} -result 0
+
+# TRIP SEARCH
+test bisect-above {above the threshold, the trip lies below mid} -body {
+    measure::bisect 32 64 1
+} -result {32 48.0}
+
+test bisect-below {below the threshold, the trip lies above mid} -body {
+    measure::bisect 32 64 0
+} -result {48.0 64}
+
+test bisect-converges {seven steps find a known trip within a quarter LSB} -body {
+    set trip 201.3
+    lassign {192 224} low high
+    for {set step 0} {$step < 7} {incr step} {
+        set mid [expr {($low + $high) / 2.0}]
+        lassign [measure::bisect $low $high [expr {$mid > $trip}]] low high
+    }
+    expr {abs(($low + $high) / 2.0 - $trip) <= 0.125}
+} -result 1
+
+test bisect-bad-decision {a decision that is not a bit fails} -body {
+    measure::bisect 0 1 x
+} -returnCodes error -match glob -result {*not 0 or 1*}
+
+test bisect-bad-bounds {bounds out of order fail} -body {
+    measure::bisect 5 1 1
+} -returnCodes error -match glob -result {*out of order*}
+
+test bit-index {comparator bits are read from c0 up} -body {
+    list [measure::bit 100000 0] [measure::bit 100000 5] [measure::bit 000001 5]
+} -result {1 0 1}
+
+test bit-garbled {a garbled word fails} -body {
+    measure::bit 10a001 1
+} -returnCodes error -match glob -result {*not binary*}
+
+# INPUT PLACEMENT
+test typ-inputs {sixteen inputs around six trips} -body {
+    measure::typ_inputs {48 80 112 144 176 208}
+} -result {8.5 47.5 48.5 79.5 80.5 111.5 112.5 127.5 128.5 143.5 144.5 175.5 176.5 207.5 208.5 247.5}
+
+test typ-inputs-count {five trips fail} -body {
+    measure::typ_inputs {48 80 112 144 176}
+} -returnCodes error -match glob -result {*six are needed*}
+
+test corner-inputs {eight inputs around the 48, 112, 144 and 208 LSB trips} -body {
+    measure::corner_inputs {50 110 146 206}
+} -result {49.5 50.5 109.5 110.5 145.5 146.5 205.5 206.5}
+
+test corner-inputs-count {six trips fail} -body {
+    measure::corner_inputs {48 80 112 144 176 208}
+} -returnCodes error -match glob -result {*four are needed*}
+
+test coarse-count {ones are counted wherever they stand} -body {
+    list [measure::coarse_count 000000] [measure::coarse_count 111000] [measure::coarse_count 101000] [measure::coarse_count 111111]
+} -result {0 3 2 6}
+
+# LOGIC LEVELS
+test level-both {low and high levels} -body {
+    list [measure::logic_level 0.01 1.2] [measure::logic_level 1.19 1.2]
+} -result {0 1}
+
+test level-middle {a level near half the supply fails} -body {
+    measure::logic_level 0.6 1.2
+} -returnCodes error -match glob -result {*neither 0 nor 1*}
+
+# RUN LOG
+test log-read {conversion lines are read, code MSB first} -body {
+    measure::read_conversions [file join $cases conv_good.log] 1.2
+} -result {{0 47.5 000000 45 1} {1 48.5 100000 48 0}}
+
+test log-missing {a missing log fails} -body {
+    measure::read_conversions [file join $cases no_such.log] 1.2
+} -returnCodes error -match glob -result {*no simulation log*}
+
+test log-garbled {a garbled line fails} -body {
+    measure::read_conversions [file join $cases conv_garbled.log] 1.2
+} -returnCodes error -match glob -result {*not a number*}
+
+test log-short {a short line fails} -body {
+    measure::read_conversions [file join $cases conv_short.log] 1.2
+} -returnCodes error -match glob -result {*unreadable*}
+
+test log-metastable {a level in the middle fails} -body {
+    measure::read_conversions [file join $cases conv_metastable.log] 1.2
+} -returnCodes error -match glob -result {*neither*}
+
+test log-empty {a log without conversions fails} -body {
+    measure::read_conversions [file join $cases conv_empty.log] 1.2
+} -returnCodes error -match glob -result {*no conv lines*}
+
+test coarse-read {trip search lines are read} -body {
+    measure::read_coarse [file join $cases coarse_good.log] 1.2
+} -result {{0 52.0 100000 0.0012} {1 84.0 110000 -0.0004}}
+
+test coarse-short {a coarse line with a bit missing fails} -body {
+    measure::read_coarse [file join $cases coarse_short.log] 1.2
+} -returnCodes error -match glob -result {*unreadable coarse line*}
+
+cleanupTests
+if {$::tcltest::numTests(Failed) > 0} {
+    exit 1
+}

@@ -1,0 +1,67 @@
+# MOUSA
+
+MOUSA is an 8-bit, 4 MS/s subranged SAR ADC in IHP SG13G2 at 1.2 V for the I/Q baseband of a low-power receiver, with a 500 kS/s listen mode and a power-down pin. It is released as open hard IP.
+
+The differential input (1.6 V peak-to-peak at 0.4 V common mode, 6.25 mV a code) is sampled by two bootstrapped switches onto the top plates of a segmented cap_cmim array and onto a 1 pF flash hold. Six dynamic comparators compare the held input with the taps of a rhigh ladder and give the coarse code k in one step. The array then pulls k MSB groups of 16 units down on the P side and the rest on the N side, and a 6-bit SAR loop with a p-input comparator resolves a 64-code window. The output is 32k plus the fine code, so a coarse error of up to 16 codes is corrected without calibration. One conversion takes ten clock cycles.
+
+```
+ vinp ─┬─[sampler]── topp ──┬──[cdac P: 6 x 16Cu, 16 8 4 2 1 Cu, 1 Cu]── vrefp/vrefn
+       │     └─ holdp ─┐    └──[comp_fine]── f ──┐
+ vinn ─┴─[sampler]── topn ─┼─[cdac N: same]       │
+             └─ holdn ─┤                          │
+ vrefp ─[ladder: 6 taps]─┴─[comp_coarse x6]── c[5:0] ─┤
+        [bias]── vbias ─> comp_fine                   │
+ clk, rst_n, pd, listen ─[mousa_ctrl]<──────────────────┘
+             └─> sample cclk fclk msbp/msbn[5:0] lsbp/lsbn[4:0] dout[7:0] valid
+             └─> pd_core listen_core (to ladder and bias)
+```
+
+## Results
+
+Every figure below is from the schematic with estimated wire loads (cparasitic), at the corner named, from the bench named. No block is drawn yet. Runs of `signoff sim signoff/mousa.toml BENCH` unless another configuration is named.
+
+| row | limit | figure | run |
+|---|---|---|---|
+| conversion_typ | 1 LSB | 1 LSB | conv_typ, tt |
+| power_fast | 100 uW | 22.1 uW | conv_typ, tt |
+| conversion_corners | 2 LSB | see signoff/pending | conv_corner, tt/slow/fast, both rates, 2 samples |
+| conversion_corners_monotonic | 0 | see signoff/pending | conv_corner |
+| power_listen | 15 uW | see signoff/pending | conv_corner, tt, listen 1 |
+| coarse_offset_sigma | 15 mV | 7.17 mV | coarse_offset, slow, 40 samples |
+| fine_resolution | 5 ns | 3.95 ns | fine_resolve, slow |
+| powerdown_current (stretch) | 150 nA | 12.5 nA at tt | power_down, tt |
+| model_sndr, model_agreement | 45 dB, 1 LSB | not built | |
+| logic_bench, logic_reset | 0, 0 | not built as rows | |
+| flow_slack_slow, flow_slack_fast, flow_violations | 0 ns, 0 ns, 0 | not built | |
+
+CPU time of one ngspice thread, from the cpu_s figure of each run: conv_typ at tt took 408 s (trip search and sixteen inputs), against a budget of 3 minutes for each whole-converter run.
+
+## Use
+
+The main job converts the sixteen inputs of conv_typ at the typical corner and prints each input with its coarse code, output code and endpoint error:
+
+    make conv
+
+The tests build the controller library, run our own measurement tests and the controller benches, and then `signoff run` on each configuration in signoff/:
+
+    make check
+
+`make conv CORNER=slow` runs the same job at another corner. `signoff sim benches/blocks.toml BENCH --corner tt` runs the block benches (sampler_track, cdac_settle, fine_noise, ctrl_smoke).
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches at the corners of signoff/mousa.limits.toml, a copy of the locked limits, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row, cell and fault not met or not built yet, with its reason.
+
+Other tools used from the machine: ngspice 45 with the kit's OSDI models, Verilator (through `ngspice vlnggen`), Icarus Verilog, Tcl 8.6 and the IHP SG13G2 kit under $PDK_ROOT. `.ci/run` installs make, Tcl and g++ from Debian and fails at once if a tool is missing.
+
+## Files
+
+| folder | contents |
+|---|---|
+| circuits | one SPICE subcircuit a block, and mousa_core.sp, the analog top level |
+| rtl | mousa_ctrl.sv, its d_cosim wrapper and the Makefile that builds it |
+| benches | ngspice decks, the converter bench driver (conv.tcl) and its measurement library |
+| tb | Icarus benches of the controller |
+| signoff | the configuration, the copy of the locked limits, and pending |
+| tests | cases for our own measurements, their tests, and planted faults |
+| doc | block notes, design review, redundancy table |

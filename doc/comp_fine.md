@@ -1,0 +1,65 @@
+# Fine comparator
+
+The fine comparator is a two-stage dynamic comparator with a p-input preamplifier and a current-source tail. out goes high when inp > inn.
+
+A PMOS current source, mirrored from the bias block's vbias, sits above the clocked tail switch. The input pair's source therefore settles one Vsg above the input common mode, set by the current, and the pair keeps its gain as the array's common mode falls from 0.4 V to about 0.02 V during the conversion. While clk is low, the preamplifier drains are held at vss and the tail is off. When clk rises, the drains charge their integrating capacitors at rates set by the input pair. The drains drive the NMOS inputs of a StrongARM-type latch with precharged outputs. The latch outputs go through two equal inverters to a NOR SR latch, which holds the decision through the reset phase.
+
+The latch stage has its own path to vss and does not sit below the input pair, so it keeps full supply headroom at every input common mode. The drains only have to pass the latch inputs' threshold, and they can rise to the tail node at Vcm + Vsg. The input pair's bulk is tied to vdd. The body effect raises Vsg to about 0.6 V with the common mode near 0 V (tt), which leaves the drains room above the latch inputs' threshold.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| inp, inn | input | array top plates, about 0.77 pF each |
+| clk | input | high evaluates, low resets; buffered inside by sg13g2_inv_1 |
+| vbias | input | gate bias from the bias block, about 1 uA in a 2u / 2u diode |
+| out | output | 1.2 V logic, held by the SR latch until the next decision; drives one kit gate |
+| vdd, vss | supply | 1.2 V nominal |
+
+## Sizes
+
+| device | size | reason |
+|---|---|---|
+| bias device Mb | 20u / 1u, 4 fingers | about 20x the bias diode, so the drains reach the latch threshold in 2 ns at slow |
+| input pair M1, M2 | 3u / 0.3u | near weak inversion for gain; 11.5 fF on the top plate at evaluation, 3.8 fF in reset (tt) |
+| integrating capacitors | cap_cmim 3.5u x 3.5u, about 18 fF | sets the noise |
+| latch inputs M11, M12 | 1u / 0.5u NMOS | second-stage offset, divided by the preamplifier gain |
+| latch M7 to M10 | 1u / 0.2u | regeneration speed |
+
+## Results
+
+All figures are from the schematic with estimated wire loads, with vbias from the bias block. Bench fine_resolve drives the inputs through 100 ohm onto 0.77 pF cap_cmim loads and decides -1, +1 and -1 mV at 0.4 V common mode, then +1 and -1 mV at 0.1 V and at 0.02 V. The resolve time is from clk at vdd/2 to out at vdd/2 in the correct direction, on the slower polarity. A wrong decision leaves the measure failed, so no figure is printed. The energy is taken from the comparator's vdd over one 25 ns cycle whose decision flips the SR latch. The power is for six decisions a conversion at 4 MS/s.
+
+| figure | tt | slow | fast | run |
+|---|---|---|---|---|
+| resolve_ns, 1 mV at 0.4 V | 1.78 | 3.95 | 1.00 | fine_resolve, nominal |
+| resolve_cm100_ns, 1 mV at 0.1 V | 1.59 | 3.35 | 0.92 | fine_resolve, nominal |
+| resolve_cm20_ns, 1 mV at 0.02 V | 1.58 | 3.33 | 0.93 | fine_resolve, nominal |
+| energy per decision (fJ) | 185 | 136 | 265 | fine_resolve, nominal |
+| power at 4 MS/s (uW) | 4.45 | 3.28 | 6.39 | fine_resolve, nominal |
+| noise_mv (estimate) | 0.54 | 0.35 | 0.81 | fine_noise, nominal |
+| integration time (ns) | 0.85 | 2.01 | 0.35 | fine_noise, nominal |
+| offset sigma at 0.4, 0.1 and 0.02 V (mV) | | 3.07, 3.15, 3.19 | | scratch trip search, 20 mismatch samples |
+
+The specification's row, 1 mV at 0.4 V common mode within 5 ns at the slow corner, is met at 3.95 ns. The offset comes from a binary search of the trip point at three common modes in a deck in the run folder (not a project bench). Its mean is 0.75 mV over the 20 samples.
+
+## Noise estimate
+
+ngspice has no periodic noise analysis, so noise_mv is an estimate from .noise. Bench fine_noise first runs one transient decision and takes the integration time as the time for the mean drain voltage to rise from 0.05 V to 0.4 V. It then holds the clock high and sets both preamplifier drains to 0.2 V through 10 H inductors, which fix the operating point and leave the drains free at the analysis frequencies. The differential drain noise is referred to the input, and the density at 100 MHz (22 nV/rtHz at tt, nearly flat above 10 MHz) is taken over the integrator's noise bandwidth of 1/(2 tint). The run uses the default sparse solver, because KLU breaks .noise.
+
+As a check against kT/C: each drain holds about 24 fF, so kT/C is 0.41 mV at 27 C. The pair's noise integrated over the window is about (4 gamma gm/I V_D) = 14 times kT/C for gm/I near 15 and a 0.35 V swing, so about 1.5 mV differential at the drains. The preamplifier gain at the end of the window is gm/I V_D, about 5, which refers this to about 0.3 mV at the input. The .noise estimate of 0.54 mV is within a factor of two of this, which fits a gm/I below 15 at 0.4 V common mode.
+
+## Failures met
+
+| failure | cause | fix |
+|---|---|---|
+| +1 mV and -1 mV gave the same decision (tt) | the NAND SR latch loaded the two latch outputs unequally, and the preamplifier gain was low | equal inverters into a NOR SR latch, and a wider input pair (3u / 0.3u) nearer weak inversion |
+| noise of 1.0 mV (tt) | about 6 fF on each drain gave a 0.6 ns integration window | 18 fF cap_cmim on each drain |
+| resolve_ns of 4.86 ns at slow, too close to the limit | the larger drain capacitors with 10x the bias current | bias device 20u / 1u, about 20x |
+
+## Open
+
+- The noise estimate is 0.81 mV at the fast corner, over the 0.6 mV budget, because the integration window there is only 0.35 ns. A bias current that tracks the corners less, or more drain capacitance with a faster latch, would close it.
+- Power is 6.4 uW at the fast corner, against the 5 uW share taken at tt.
+- The offset with mismatch was run at the slow corner only, and from a deck outside the project.
+- The kick onto the top plates was not measured. It is mostly common mode and returns in the reset phase.

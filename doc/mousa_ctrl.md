@@ -1,0 +1,122 @@
+# mousa_ctrl
+
+The controller runs one conversion in ten clock cycles. A cycle counter steps through sampling, the coarse flash and six fine comparisons, and every output is a flop except the three analog strobes, which are gated from flop enables and the clock. The output code is 32 times the number of coarse comparators that are high plus the six fine bits, so a bubble in the thermometer code costs nothing. pd and listen each pass through two synchronising flops. The same RTL (rtl/mousa_ctrl.sv) goes through Icarus, through Verilator into ngspice, and later through Yosys and OpenROAD.
+
+## Ports
+
+| port | dir | meaning |
+|---|---|---|
+| clk | in | 40 MHz at 4 MS/s, 5 MHz in listen mode |
+| rst_n | in | asynchronous reset, active low |
+| pd | in | power-down request, synchronised inside |
+| listen | in | 1 selects 500 kS/s, synchronised inside and applied at a conversion boundary |
+| c[5:0] | in | coarse comparator outputs, held by their latches, c[j] = 1 above threshold j |
+| f | in | fine comparator output, held, 1 when topp > topn |
+| sample | out | sampler switch, high = track |
+| cclk | out | coarse comparator clock, high = evaluate |
+| fclk | out | fine comparator clock, high = evaluate |
+| msbp[5:0], msbn[5:0] | out | MSB group j of the P or N side pulled to vrefn when high |
+| lsbp[4:0], lsbn[4:0] | out | fine group i (2^i Cu) of the P or N side pulled to vrefn when high |
+| pd_core | out | high opens the ladder and the bias |
+| listen_core | out | selects the listen ladder string |
+| dout[7:0] | out | output code, changes only with valid |
+| valid | out | high for one cycle per good conversion |
+
+## Timing
+
+Cycle n starts at rising edge rn and has its falling edge fn in the middle.
+
+| edge | action |
+|---|---|
+| r9 of the previous conversion | b0 is read, dout and valid are registered, every msb and lsb output returns low |
+| f9 of the previous conversion | sample rises |
+| r2 | sample falls (62.5 ns of tracking at 4 MS/s) |
+| f2 | cclk rises |
+| r3 | c is read, msbp = c and msbn = ~c, cclk falls |
+| f3 to f8 | fclk rises for b5 down to b0 |
+| r4 to r8 | the bit is read and lsbp[4] (b5) down to lsbp[0] (b1) goes high if it is 1, else the lsbn bit, fclk falls |
+| r9 | b0 is read and the next conversion starts |
+
+cclk and fclk are a posedge enable ANDed with ~clk, so they run from fn to r(n+1) without glitches. sample is the OR of a negedge flop (f9 to f0) and a posedge flop (r0 to r2), so it has no glitch at r0. These three outputs are timing exceptions for the flow because clk is data in them.
+
+## Power-down, listen and reset
+
+- pd_core is the second synchroniser flop itself. pd must be high, meeting setup, at two rising clock edges before the clock stops. pd_core is then high, every msb and lsb output is low, and sample, cclk and fclk stay low. dout holds.
+- A conversion whose b0 is read on that second edge is complete and is delivered, so valid can be high while the clock is stopped. It is captured once, at the next rising edge. Any conversion still in flight after that edge is abandoned without valid.
+- When pd falls, pd_core falls on the second rising edge. The controller passes through one cycle 9 on the third edge and then starts at cycle 0, so the first conversion tracks for the full 2.5 cycles. The first sample fall is the sixth edge.
+- A change of listen is applied at the first r9 at least three edges after it. listen_core changes on that edge, and the conversion ending there gives no valid. While pd is high, listen_core follows listen.
+- valid stays low for eight conversions after reset, pd or a change to 4 MS/s, and for one conversion after a change to 500 kS/s (2 us either way). We count conversions, not time.
+- rst_n low sets every output at once: pd_core high, everything else low. Release then follows the pd wake-up sequence above.
+- pd gates the switch outputs directly. A runt can appear only when a group would have gone down on the same edge, in a conversion that is then abandoned.
+
+## d_cosim wrapper
+
+rtl/mousa_ctrl_cosim.v has one 11-bit input vector and one 36-bit output vector, because vlnggen reorders ports and names its library after the first .v file. d_cosim maps vector bits most significant first, so the wrapper concatenates the signals in the order that a deck lists its nodes, each bus high bit first.
+
+| d_cosim input position | in bit | signal |
+|---|---|---|
+| 0 | 10 | clk |
+| 1 | 9 | rst_n |
+| 2 | 8 | pd |
+| 3 | 7 | listen |
+| 4 to 9 | 6 to 1 | c5 to c0 |
+| 10 | 0 | f |
+
+| d_cosim output position | out bit | signal |
+|---|---|---|
+| 0 | 35 | sample |
+| 1 | 34 | cclk |
+| 2 | 33 | fclk |
+| 3 to 8 | 32 to 27 | msbp5 to msbp0 |
+| 9 to 14 | 26 to 21 | msbn5 to msbn0 |
+| 15 to 19 | 20 to 16 | lsbp4 to lsbp0 |
+| 20 to 24 | 15 to 11 | lsbn4 to lsbn0 |
+| 25 | 10 | pd_core |
+| 26 | 9 | listen_core |
+| 27 to 34 | 8 to 1 | dout7 to dout0 |
+| 35 | 0 | valid |
+
+The stock Verilator shim of ngspice 45 tests output bit i with (1 << i), an int, so bits 31 to 35 of a 36-bit output come out wrong (a test vector showed bits 32 to 35 repeating bits 0 to 3). rtl/Makefile copies the shim into build/cosim/src with 64-bit masks, and vlnggen compiles that copy because it searches ./src before its own folder. `make` in rtl/ builds build/cosim/mousa_ctrl_cosim.so (about 10 s) and works from a copy of rtl/ alone. A deck names the library as "$ROOT/build/cosim/mousa_ctrl_cosim.so", which signoff fills in. A bare ngspice run needs $ROOT replaced by hand in the .model line. Each deck holds one controller instance, since the shim keeps its output history in a static array.
+
+## Results
+
+| run | command | result |
+|---|---|---|
+| tb_mousa_ctrl, Icarus 13.0 | `cd tb && make` | 1062 codes right: a sweep of 256 inputs, 200 random inputs (fixed seed) and two sweeps with every coarse threshold 15 LSB off. 212 conversions blanked where expected. failures = 0 |
+| tb_mousa_ctrl_reset, Icarus 13.0 | `cd tb && make` | unknown_outputs = 0, reset_value_errors = 0 |
+| ctrl_smoke, ngspice 45 with d_cosim and Verilator 5.046, tt | `signoff sim CONFIG ctrl_smoke --corner tt` with cells = [] | figures below |
+
+The bench checks every output 0.5 ns after every clock edge against the timing table, requires each strobe edge to fall on the clock edge of the right direction, and counts 2 sample, 2 cclk and 12 fclk edges per conversion. It raises pd in each of the ten cycles, stops the clock after two rising edges (once high, once low), checks the idle outputs for 1 us and counts the blanked conversions after the wake-up. It changes listen in cycles 0, 3, 5, 8 and 9 with the clock slowed or sped up, and resets in mid-conversion at both rates.
+
+A copy of the controller with lsbp bit-reversed (run on a scratch copy, not kept in the project) gave failures = 9944 with 822 of 1062 codes wrong, and `make bench` exited non-zero. Copies with a glitch at r0, seven blanked conversions, no blanking after a listen change, pd_core one edge late, fclk not gated by pd, msbp and msbn swapped, or the coarse count left out of dout were each caught too.
+
+ctrl_smoke holds c = 000011 and f = 1. Delays are those of the bench's bridges (0.1 ns each way and 0.1 ns in d_cosim).
+
+| figure | value | expected |
+|---|---|---|
+| sample_rise_ns (after f9) | 0.35 | bridge delays |
+| sample_fall_ns (after r2) | 0.35 | bridge delays |
+| tracking_ns | 62.5 | 62.5 |
+| cclk_delay_cycles (after sample fall) | 0.5 | 0.5 |
+| cclk_width_ns | 12.5 | 12.5 |
+| fclk_pulses per conversion | 6 | 6 |
+| fclk_first_cycles (after sample fall) | 1.5 | 1.5 |
+| lsbp4_cycles (after sample fall) | 2 | 2 |
+| lsbp_steps_in_order (lsbp4 first, lsbp0 last) | 1 | 1 |
+| lsbp_span_cycles | 4 | 4 |
+| lsbn_max_v | 0 | 0 |
+| msbp_code | 3 | 3 |
+| msbn_ends (msbn0 + 2 msbn5) | 2 | 2 |
+| dout_code | 127 | 127 |
+| valid_width_ns | 25 | 25 |
+| blanked_conversions after reset | 8 | 8 |
+| wake_edges (rst_n release to pd_core low) | 2 | 2 |
+| pd_edges (pd high to pd_core high) | 2 | 2 |
+| sample_after_pd_v | 0 | 0 |
+
+Not run yet: synthesis through the flow and its timing, the controller inside a transistor converter, and listen mode through d_cosim.
+
+## Design notes
+
+- The first bench run flagged valid high with the clock stopped when pd rose in cycle 7. That conversion ends on the edge that synchronises pd and its bits were all read, so we deliver it and the bench now expects it.
+- In the smoke deck, pd first rose on a clock edge and gave pd_edges = 1. It now rises in mid-cycle. ngspice's control language reads < and > as redirections, so the deck compares with lt and gt.
