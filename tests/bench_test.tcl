@@ -1,0 +1,78 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+set stubs [file join $root tests cases stubs]
+set work [file join $root build tests]
+file mkdir $work
+
+# Runs one bench of the project at tt with one comparator swapped for a stub, and
+# returns what signoff sim printed.
+proc stub_run {bench cell stub} {
+    global root stubs work
+    set name stub_[file rootname $stub]
+    set config [file join $work $name.toml]
+    set handle [open $config w]
+    puts $handle "include = \"signoff/mousa.limits.toml\""
+    puts $handle "\[library\]"
+    puts $handle "cells = \[\"$cell\", \"bias\"\]"
+    puts $handle "schematic = \"circuits/{cell}.sp\""
+    puts $handle "\[\[cell\]\]"
+    puts $handle "name = \"$cell\""
+    puts $handle "schematic = \"[file join $stubs $stub]\""
+    puts $handle "\[spice\]"
+    puts $handle "options = \"method=gear reltol=1e-4 rshunt=1e12 xtrtol=7\""
+    puts $handle "\[\[bench\]\]"
+    puts $handle "name = \"$bench\""
+    puts $handle "deck = \"benches/$bench.sp\""
+    close $handle
+    set here [pwd]
+    cd $root
+    catch {exec signoff sim $config $bench --corner tt --out [file join $work $name] 2>@1} output
+    cd $here
+    return $output
+}
+
+proc figure {output name} {
+    if {![regexp "\[ ,:\]$name=(\[-0-9.e+\]+)" $output -> value]} {
+        return none
+    }
+    return $value
+}
+
+proc near {value expected tolerance} {
+    if {$value eq "none"} {
+        return none
+    }
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# FINE RESOLVE
+test resolve-slower-fall {the slower polarity is taken when the fall is slower} -body {
+    near [figure [stub_run fine_resolve comp_fine comp_fine_r2_f3.sp] resolve_ns] 3.0 0.1
+} -result 1
+
+test resolve-slower-rise {the slower polarity is taken when the rise is slower} -body {
+    near [figure [stub_run fine_resolve comp_fine comp_fine_r3_f2.sp] resolve_ns] 3.0 0.1
+} -result 1
+
+test resolve-wrong-decision {a comparator of the wrong polarity leaves no figure} -body {
+    figure [stub_run fine_resolve comp_fine comp_fine_swapped.sp] resolve_ns
+} -result none
+
+# COARSE OFFSET
+test offset-positive {a trip 3.3 mV above the taps reads +3.3 mV} -body {
+    near [figure [stub_run coarse_offset comp_coarse comp_coarse_pos.sp] offset_mv] 3.3 0.1
+} -result 1
+
+test offset-negative {a trip 2.2 mV below the taps reads -2.2 mV} -body {
+    near [figure [stub_run coarse_offset comp_coarse comp_coarse_neg.sp] offset_mv] -2.2 0.1
+} -result 1
+
+test offset-dead {a comparator that never switches leaves no figure} -body {
+    figure [stub_run coarse_offset comp_coarse comp_coarse_dead.sp] offset_mv
+} -result none
+
+cleanupTests
+if {$::tcltest::numTests(Failed) > 0} {
+    exit 1
+}

@@ -1,0 +1,52 @@
+# Converter top level
+
+mousa_core is the analog top level: two samplers, the array with its drivers, the ladder, the bias, six coarse comparators and the fine comparator, with estimated wire loads on the hold lines, the comparator clocks, sample and vbias. Its ports are the IP's analog and supply pins plus the nets that the controller drives and reads. The controller is RTL (rtl/mousa_ctrl.sv) and runs in ngspice through d_cosim, so the benches place it beside mousa_core.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V and ground |
+| vrefp, vrefn | input | 0.8 V and 0 V references |
+| vinp, vinn | input | differential input, 0 to 0.8 V each at 0.4 V common mode |
+| pd_core, listen_core | input | from the controller: ladder and bias off, listen string selected |
+| sample, cclk, fclk | input | from the controller: sampler, coarse and fine comparator clocks |
+| msbp0..5, msbn0..5, lsbp0..4, lsbn0..4 | input | from the controller: array groups pulled to vrefn when high |
+| c0..c5, f | output | coarse and fine comparator decisions, held by their latches |
+
+Coarse comparator j reads the tap pair (t15, t65) for j = 0 up to (t65, t15) for j = 5, so it trips at 48 + 32j LSB from the negative full scale.
+
+## Converter benches
+
+benches/lib/mousa_tb.sp places mousa_core with everything a user would connect: the supplies, the references through 50 ohm each, the input through 100 ohm a side, and the clock, rst_n, pd and listen through 50 ohm into a kit buffer each. The controller's inputs come from the comparator outputs through one kit buffer each, its own input stage. adc_bridge and dac_bridge models with explicit 20 ps and 100 ps edges stand for the controller's flip-flops at its boundary.
+
+conv_typ and conv_corner are command benches (benches/conv.tcl), because each needs several ngspice runs on one netlist.
+
+- The trip search bisects every threshold at once. Each run converts one trial input for each threshold and reads the coarse word 1.25 cycles after the sampling instant. Five runs over ±8 LSB about the nominal threshold leave each trip within ±0.25 LSB. A trip outside the window fails the bench. The flash needs neither the bias nor valid, so a search run reads from the first conversion after reset.
+- conv_typ then converts sixteen inputs: half an LSB either side of each of its six measured trips, 127.5 and 128.5, 8.5 and 247.5. conv_corner converts eight, half an LSB either side of the measured trips of the 48, 112, 144 and 208 LSB thresholds, so every pair crosses its real threshold at every corner, sample and rate.
+- The inputs follow the eight conversions (4 MS/s) or the one conversion (500 kS/s) that valid stays low after reset, and each code is read only with valid high. A level between 20% and 80% of vdd on any bit fails the run.
+- error_lsb is the largest difference between a code and the line through the codes of the two end inputs, rounded to a code. reversals counts codes that fall as the input rises. power_uw is the mean power from vdd and vrefp over the conversions read. Each run also prints the gain of the endpoint line, the highest top-plate voltage, each trip's error, the hold-to-tap common mode at each decision of the last search run, each input's coarse code and cpu_s, the time of its ngspice runs.
+
+power_down raises pd 1 ns after the r0 of the second conversion and stops the clock after two more rising edges, the least that the controller allows, then averages the vdd and vrefp current over the last 0.5 us of 3 us.
+
+dac_steps converts the top and the bottom of the range once each and measures the step of the differential top plate at every edge that the timing table switches. Every P group goes down in the first conversion and every N group in the second, so a step of the wrong size or sign is a group switched out of order. wrong_groups counts them and a goal holds it at 0. The planted fault tests/faults/lsbp_reversed.patch reverses the lsbp bits in the d_cosim wrapper, which is the order slip of the design review (R8).
+
+## Simulation settings
+
+| setting | reason |
+|---|---|
+| rshunt=1e12 | the top plates reach only capacitors, gates and off switches, and the kit's cap_cmim puts 55 mOhm in series with each of 128 units, so the operating point of the whole converter came out NaN; 1 TOhm draws 1 pA at 1 V, which moves a top plate by 2.5 uV over a 2 us conversion |
+| xtrtol=7 | ngspice lowers trtol to 1 once XSPICE devices are in, which doubled the time points |
+| reltol=1e-4 | a run at 1e-3 moved codes by one LSB and power by 18% against 1e-4 (conv_typ at tt, below) |
+| .tran step 1 ns | a 0.1 ns step capped every time step at 0.1 ns |
+
+## Failures met
+
+| failure | cause | fix |
+|---|---|---|
+| operating point of the whole converter NaN | top plates with no DC path but 128 55 mOhm resistors into capacitors | rshunt=1e12 for every bench |
+| ngspice "unknown subckt" in a command bench | a command bench's netlist holds only the kit cells that the listed blocks use, and the testbench used sg13g2_buf_2 | the testbench uses sg13g2_buf_1 |
+| a conversion cost about 50 s of CPU | trtol of 1, a 0.1 ns step cap, and a warm-up of two conversions in every search run | xtrtol=7, 1 ns step, search runs read from the first conversion |
+| codes one LSB high and power 22.1 uW at reltol 1e-3 | coarser truncation error on the top-plate steps | reltol stays at 1e-4 |
+
+The reltol check reran the sixteen-input conversion of one conv_typ run at tt with reltol 1e-4 against 1e-3, both with xtrtol=7. Fourteen of the sixteen codes differed by one, one by two (144.25 LSB) and one not at all, and the endpoint error fell from 1 to 0 LSB.
