@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all rtl test check signoff conv clean
+.PHONY: all rtl test check signoff conv plots clean
 
 all: rtl
 
@@ -30,3 +30,7 @@ conv: rtl
 
 clean:
 	rm -rf build
+
+# the committed PNGs and their data files come from these runs
+plots:
+	cd doc/plots && gnuplot conv_typ.gp

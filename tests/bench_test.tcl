@@ -72,7 +72,10 @@ test offset-dead {a comparator that never switches leaves no figure} -body {
     figure [stub_run coarse_offset comp_coarse comp_coarse_dead.sp] offset_mv
 } -result none
 
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
 cleanupTests
-if {$::tcltest::numTests(Failed) > 0} {
+puts "[file rootname [file tail [info script]]]: $passed passed, $failed failed"
+if {$failed > 0} {
     exit 1
 }

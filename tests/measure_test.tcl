@@ -165,7 +165,10 @@ test coarse-short {a coarse line with a bit missing fails} -body {
     measure::read_coarse [file join $cases coarse_short.log] 1.2
 } -returnCodes error -match glob -result {*unreadable coarse line*}
 
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
 cleanupTests
-if {$::tcltest::numTests(Failed) > 0} {
+puts "[file rootname [file tail [info script]]]: $passed passed, $failed failed"
+if {$failed > 0} {
     exit 1
 }

@@ -167,6 +167,15 @@ proc measure::logic_level {volts supply} {
     error "level $volts V is neither 0 nor 1 at a $supply V supply"
 }
 
+# The bits of a list of levels, first level first, as a string.
+proc measure::bits {levels supply} {
+    set word ""
+    foreach volts $levels {
+        append word [logic_level $volts $supply]
+    }
+    return $word
+}
+
 # RUN LOG
 # Reads "coarse I INPUT C0..C5 CM" lines of a trip search run, levels in
 # volts. Returns {index input word cm} for each.
@@ -174,10 +183,7 @@ proc measure::read_coarse {file supply} {
     set rows {}
     foreach fields [log_lines $file coarse 9] {
         lassign $fields index input
-        set word ""
-        foreach volts [lrange $fields 2 7] {
-            append word [logic_level $volts $supply]
-        }
+        set word [bits [lrange $fields 2 7] $supply]
         lappend rows [list [expr {int($index)}] $input $word [lindex $fields 8]]
     }
     return $rows
@@ -216,14 +222,8 @@ proc measure::read_conversions {file supply} {
     set rows {}
     foreach fields [log_lines $file conv 17] {
         lassign $fields index input
-        set word ""
-        foreach volts [lrange $fields 2 7] {
-            append word [logic_level $volts $supply]
-        }
-        set code 0
-        foreach volts [lrange $fields 8 15] {
-            set code [expr {2 * $code + [logic_level $volts $supply]}]
-        }
+        set word [bits [lrange $fields 2 7] $supply]
+        scan [bits [lrange $fields 8 15] $supply] %b code
         set valid [logic_level [lindex $fields 16] $supply]
         lappend rows [list [expr {int($index)}] $input $word $code $valid]
     }

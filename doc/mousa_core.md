@@ -36,7 +36,7 @@ dac_steps converts the top and the bottom of the range once each and measures th
 | setting | reason |
 |---|---|
 | rshunt=1e12 | the top plates reach only capacitors, gates and off switches, and the kit's cap_cmim puts 55 mOhm in series with each of 128 units, so the operating point of the whole converter came out NaN; 1 TOhm draws 1 pA at 1 V, which moves a top plate by 2.5 uV over a 2 us conversion |
-| xtrtol=7 | ngspice lowers trtol to 1 once XSPICE devices are in, which doubled the time points |
+| xtrtol=7 | ngspice lowers trtol to 1 once XSPICE devices are in, which made the sixteen-input run take 11 minutes instead of 7; the codes were the same and the power 0.3% apart (below) |
 | reltol=1e-4 | a run at 1e-3 moved codes by one LSB and power by 18% against 1e-4 (conv_typ at tt, below) |
 | .tran step 1 ns | a 0.1 ns step capped every time step at 0.1 ns |
 
@@ -49,4 +49,4 @@ dac_steps converts the top and the bottom of the range once each and measures th
 | a conversion cost about 50 s of CPU | trtol of 1, a 0.1 ns step cap, and a warm-up of two conversions in every search run | xtrtol=7, 1 ns step, search runs read from the first conversion |
 | codes one LSB high and power 22.1 uW at reltol 1e-3 | coarser truncation error on the top-plate steps | reltol stays at 1e-4 |
 
-The reltol check reran the sixteen-input conversion of one conv_typ run at tt with reltol 1e-4 against 1e-3, both with xtrtol=7. Fourteen of the sixteen codes differed by one, one by two (144.25 LSB) and one not at all, and the endpoint error fell from 1 to 0 LSB.
+The reltol check reran the sixteen-input conversion of one conv_typ run at tt with reltol 1e-4 against 1e-3, both with xtrtol=7. Fourteen of the sixteen codes differed by one, one by two (144.25 LSB) and one not at all, and the endpoint error fell from 1 to 0 LSB. The same sixteen-input deck at reltol 1e-4 with trtol 1 gave the same sixteen codes as with xtrtol=7, and 18.71 against 18.65 uW.

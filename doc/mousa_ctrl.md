@@ -114,7 +114,7 @@ ctrl_smoke holds c = 000011 and f = 1. Delays are those of the bench's bridges (
 | pd_edges (pd high to pd_core high) | 2 | 2 |
 | sample_after_pd_v | 0 | 0 |
 
-Not run yet: synthesis through the flow and its timing, the controller inside a transistor converter, and listen mode through d_cosim.
+Not run yet: synthesis through the flow and its timing. The controller drives the transistor converter at both rates in conv_typ, conv_corner and dac_steps (doc/mousa_core.md).
 
 ## Design notes
 

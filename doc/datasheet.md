@@ -1,0 +1,57 @@
+# MOUSA datasheet
+
+MOUSA is an 8-bit subranged SAR ADC for IHP SG13G2 at 1.2 V. It converts at 4 MS/s from a 40 MHz clock, or at 500 kS/s from a 5 MHz clock in listen mode, and a power-down pin turns off its ladder and bias. A six-comparator flash gives the top three bits in one step and a 6-bit SAR loop over a 64-code window gives the rest, with 16 codes of overlap on either side of each coarse subrange.
+
+Every figure here is from the schematic with estimated wire loads. No block is drawn yet. Each figure names the bench and corner of the run that made it (`signoff sim signoff/mousa.toml BENCH --corner CORNER`).
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V (1.08 to 1.32 V) and ground |
+| vrefp, vrefn | input | 0.8 V and 0 V references |
+| vinp, vinn | input | differential input, 1.6 V peak-to-peak at 0.4 V common mode |
+| clk | input | 40 MHz at 4 MS/s, 5 MHz in listen mode |
+| rst_n | input | asynchronous reset, active low |
+| pd | input | power-down, high to sleep |
+| listen | input | high selects 500 kS/s and the ladder of four times the resistance |
+| dout[7:0] | output | output code, 0 at the negative full scale |
+| valid | output | high for one clock cycle when dout holds a new code |
+
+## Operation
+
+- One conversion takes ten clock cycles. The input is tracked for 2.5 cycles and sampled on the rising clock edge that starts the third cycle. dout and valid follow seven cycles after the sampling instant.
+- The input common mode must stay within about 7 mV of 0.4 V. Each millivolt of error moves the outer coarse thresholds by 2 mV, which the overlap absorbs up to that figure.
+- valid stays low for 2 us after reset, after pd falls and after listen changes: eight conversions at 4 MS/s, one at 500 kS/s.
+- A change of listen is applied at the end of a conversion. The clock rate may change while valid is low.
+- pd is synchronised by two flip-flops. Hold pd high for at least two rising clock edges before stopping the clock. The conversion in flight is then abandoned and the ladder and bias are off.
+
+## Measured rows
+
+| row | limit | figure | corner | run |
+|---|---|---|---|---|
+| conversion_typ, sixteen held inputs | 1 LSB | 0 LSB | tt | conv_typ |
+| conversion_corners, eight inputs across the coarse thresholds | 2 LSB | 0 to 1 LSB at tt, both rates, 2 samples; slow and fast in signoff/pending until run | tt | conv_corner |
+| conversion_corners_monotonic | 0 | 0 at tt, both rates, 2 samples | tt | conv_corner |
+| coarse_offset_sigma | 15 mV | 7.17 mV | slow, 40 samples | coarse_offset |
+| fine_resolution, 1 mV at 0.4 V | 5 ns | 3.95 ns | slow | fine_resolve |
+| power_fast, 4 MS/s | 100 uW | 18.7 uW | tt | conv_typ |
+| power_listen, 500 kS/s | 15 uW | 4.25 uW (2 samples) | tt | conv_corner |
+| powerdown_current (stretch) | 150 nA | 12.5 nA at tt; fast not yet run | tt | power_down |
+| model_sndr, model_sndr_stretch | 45 dB, 47 dB | not measured: the model is not built | | |
+| model_agreement | 1 LSB | not measured: the model is not built | | |
+| logic_bench, logic_reset | 0, 0 | not measured as rows: the logic bench around the model is not built | | |
+| flow_slack_slow, flow_slack_fast, flow_violations | 0 ns, 0 ns, 0 | not measured: the flow is not run | | |
+
+![conv_typ transfer at tt](plots/conv_typ_tt.png)
+
+The sixteen conv_typ inputs sit half an LSB either side of each measured coarse trip point, at 127.5 and 128.5 LSB, and near both ends. The endpoint fit has a gain of 1.0167, the array's 2% attenuation seen from the input.
+
+## Block figures
+
+| figure | tt | slow | fast | run |
+|---|---|---|---|---|
+| tracking time constant, array / hold (ns) | 2.24 / 2.19 | 3.58 / 3.46 | 1.72 / 1.69 | sampler_track |
+| array attenuation (%) | 2.06 | | | dac_steps |
+| fine comparator noise (mV rms, .noise estimate) | 0.54 | 0.35 | 0.81 | fine_noise |
+| coarse trip errors (LSB) | within ±0.25 | | | conv_typ |
