@@ -24,9 +24,11 @@ switch -- $job {
         } else {
             usage
         }
-        if {$listen ni {0 1}} {
+        # signoff passes a value given with --at as a real (1.0)
+        if {![string is double -strict $listen] || ($listen != 0 && $listen != 1)} {
             usage
         }
+        set listen [expr {int($listen)}]
         set thresholds {0 2 3 5}
     }
     default {
@@ -81,6 +83,7 @@ if {[catch {
         incr index
     }
     puts [format "cpu_s = %.1f" [converter::cpu_seconds]]
+    puts [format "tight_runs = %d" $converter::retries]
 } message]} {
     puts stderr "conv: $message"
     exit 1

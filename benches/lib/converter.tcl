@@ -2,6 +2,7 @@ namespace eval converter {
     variable lsb 0.00625
     variable nominal_trips {48 80 112 144 176 208}
     variable cpu 0.0
+    variable retries 0
 }
 
 proc converter::env_value {name} {
@@ -184,15 +185,22 @@ proc converter::simulate {name levels reads full} {
     variable period
     set deck [deck $name $levels $reads $full]
     set log [file join $dir $name.log]
-    set start [clock milliseconds]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed on $name: $message (see $log)"
-    }
-    set cpu [expr {$cpu + ([clock milliseconds] - $start) / 1000.0}]
+    set text [run_ngspice $deck $log]
 
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
+    # Gear with the default chgtol of 1e-14 C can stall on a comparator edge at the
+    # fast corner. A tolerance a hundred times tighter gets through, at 2.5 times
+    # the cost, so it is used for such a run alone.
+    if {[regexp {[Tt]imestep too small} $text]} {
+        variable retries
+        incr retries
+        set handle [open $deck]
+        set tight [string map [list "* STIMULUS\n" ".option chgtol=1e-16\n* STIMULUS\n"] [read $handle]]
+        close $handle
+        set deck [write_deck $name.tight $tight]
+        set log [file join $dir $name.tight.log]
+        set text [run_ngspice $deck $log]
+    }
+
     foreach pattern {{[Ee]rror} {[Tt]imestep too small} {failed}} {
         if {[regexp -line "^.*$pattern.*\$" $text line]} {
             error "$name: '$line' (see $log)"
@@ -224,6 +232,25 @@ proc converter::simulate {name levels reads full} {
         error "$name: [llength $rows] conversions read where [llength $reads] were planned"
     }
     return [dict create rows $rows power_uw [expr {$power * 1e6}] top_max_v [expr {max($top_p, $top_n)}]]
+}
+
+# The text of the log of one ngspice run. A run that stops on a time step is
+# returned for a retry; any other failure ends the bench.
+proc converter::run_ngspice {deck log} {
+    variable cpu
+    set start [clock milliseconds]
+    set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set cpu [expr {$cpu + ([clock milliseconds] - $start) / 1000.0}]
+    if {![file readable $log]} {
+        error "ngspice left no log for $deck: $message"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {$failed && ![regexp {[Tt]imestep too small} $text]} {
+        error "ngspice failed on $deck: $message (see $log)"
+    }
+    return $text
 }
 
 proc converter::cpu_seconds {} {

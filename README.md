@@ -18,23 +18,25 @@ The differential input (1.6 V peak-to-peak at 0.4 V common mode, 6.25 mV a code)
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (cparasitic), at the corner named, from the bench named. No block is drawn yet. Runs of `signoff sim signoff/mousa.toml BENCH` unless another configuration is named.
+Every figure below is from the schematic with estimated wire loads (cparasitic), at the corner named, from the bench named, in one `signoff run signoff/mousa.toml` of the whole configuration. No block is drawn yet, and the real-number model, the logic rows and the flow are not built (signoff/pending).
 
 | row | limit | figure | run |
 |---|---|---|---|
-| conversion_typ | 1 LSB | 1 LSB | conv_typ, tt |
-| power_fast | 100 uW | 22.1 uW | conv_typ, tt |
-| conversion_corners | 2 LSB | see signoff/pending | conv_corner, tt/slow/fast, both rates, 2 samples |
-| conversion_corners_monotonic | 0 | see signoff/pending | conv_corner |
-| power_listen | 15 uW | see signoff/pending | conv_corner, tt, listen 1 |
+| conversion_typ | 1 LSB | 0 LSB | conv_typ, tt |
+| power_fast | 100 uW | 18.7 uW | conv_typ, tt |
+| conversion_corners | 2 LSB | 0 or 1 LSB in 11 of 12 runs; fast, listen 1, sample 1 stopped on a time step (signoff/pending) | conv_corner, tt/slow/fast, listen 0 and 1, 2 samples |
+| conversion_corners_monotonic | 0 | 0 in the same 11 runs | conv_corner |
+| power_listen | 15 uW | 4.28 uW | conv_corner, tt, listen 1 |
 | coarse_offset_sigma | 15 mV | 7.17 mV | coarse_offset, slow, 40 samples |
 | fine_resolution | 5 ns | 3.95 ns | fine_resolve, slow |
-| powerdown_current (stretch) | 150 nA | 12.5 nA at tt | power_down, tt |
-| model_sndr, model_agreement | 45 dB, 1 LSB | not built | |
+| powerdown_current (stretch) | 150 nA | 646 nA, missed (12.5 nA at tt) | power_down, fast |
+| model_sndr, model_sndr_stretch, model_agreement | 45 dB, 47 dB, 1 LSB | not built | |
 | logic_bench, logic_reset | 0, 0 | not built as rows | |
 | flow_slack_slow, flow_slack_fast, flow_violations | 0 ns, 0 ns, 0 | not built | |
 
-CPU time of one ngspice thread, from the cpu_s figure of each run: conv_typ at tt took 408 s (trip search and sixteen inputs), against a budget of 3 minutes for each whole-converter run.
+Power at 4 MS/s was 13.8 uW at slow and 27.8 uW at fast, and at 500 kS/s 2.85 and 7.56 uW (conv_corner). Trip errors of the flash with mismatch stayed within ±1.75 LSB of nominal against the 16 LSB of overlap.
+
+The CPU time of one ngspice thread, from the cpu_s figure of each run, is over the plan's budget (design review R5): conv_typ took 836 s at tt, a conv_corner run 480 to 590 s at 4 MS/s against 3 minutes and 560 to 720 s at 500 kS/s against 5 minutes. The whole `signoff run` took 22 minutes of wall time on 8 cores.
 
 ## Use
 

@@ -31,13 +31,13 @@ Every figure here is from the schematic with estimated wire loads. No block is d
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
 | conversion_typ, sixteen held inputs | 1 LSB | 0 LSB | tt | conv_typ |
-| conversion_corners, eight inputs across the coarse thresholds | 2 LSB | 0 to 1 LSB at tt, both rates, 2 samples; slow and fast in signoff/pending until run | tt | conv_corner |
-| conversion_corners_monotonic | 0 | 0 at tt, both rates, 2 samples | tt | conv_corner |
+| conversion_corners, eight inputs across the coarse thresholds | 2 LSB | 0 or 1 LSB; one run of 12 (fast, 500 kS/s, sample 1) stopped on a time step | tt, slow, fast, both rates, 2 samples | conv_corner |
+| conversion_corners_monotonic | 0 | 0 in the same 11 runs | tt, slow, fast, both rates, 2 samples | conv_corner |
 | coarse_offset_sigma | 15 mV | 7.17 mV | slow, 40 samples | coarse_offset |
 | fine_resolution, 1 mV at 0.4 V | 5 ns | 3.95 ns | slow | fine_resolve |
-| power_fast, 4 MS/s | 100 uW | 18.7 uW | tt | conv_typ |
-| power_listen, 500 kS/s | 15 uW | 4.25 uW (2 samples) | tt | conv_corner |
-| powerdown_current (stretch) | 150 nA | 12.5 nA at tt; fast not yet run | tt | power_down |
+| power_fast, 4 MS/s | 100 uW | 18.7 uW (13.8 at slow, 27.8 at fast) | tt | conv_typ, conv_corner |
+| power_listen, 500 kS/s | 15 uW | 4.28 uW (2.85 at slow, 7.56 at fast) | tt | conv_corner |
+| powerdown_current (stretch) | 150 nA | 646 nA, missed (12.5 nA at tt) | fast | power_down |
 | model_sndr, model_sndr_stretch | 45 dB, 47 dB | not measured: the model is not built | | |
 | model_agreement | 1 LSB | not measured: the model is not built | | |
 | logic_bench, logic_reset | 0, 0 | not measured as rows: the logic bench around the model is not built | | |

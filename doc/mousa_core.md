@@ -25,7 +25,7 @@ conv_typ and conv_corner are command benches (benches/conv.tcl), because each ne
 - The trip search bisects every threshold at once. Each run converts one trial input for each threshold and reads the coarse word 1.25 cycles after the sampling instant. Five runs over ±8 LSB about the nominal threshold leave each trip within ±0.25 LSB. A trip outside the window fails the bench. The flash needs neither the bias nor valid, so a search run reads from the first conversion after reset.
 - conv_typ then converts sixteen inputs: half an LSB either side of each of its six measured trips, 127.5 and 128.5, 8.5 and 247.5. conv_corner converts eight, half an LSB either side of the measured trips of the 48, 112, 144 and 208 LSB thresholds, so every pair crosses its real threshold at every corner, sample and rate.
 - The inputs follow the eight conversions (4 MS/s) or the one conversion (500 kS/s) that valid stays low after reset, and each code is read only with valid high. A level between 20% and 80% of vdd on any bit fails the run.
-- error_lsb is the largest difference between a code and the line through the codes of the two end inputs, rounded to a code. reversals counts codes that fall as the input rises. power_uw is the mean power from vdd and vrefp over the conversions read. Each run also prints the gain of the endpoint line, the highest top-plate voltage, each trip's error, the hold-to-tap common mode at each decision of the last search run, each input's coarse code and cpu_s, the time of its ngspice runs.
+- error_lsb is the largest difference between a code and the line through the codes of the two end inputs, rounded to a code. reversals counts codes that fall as the input rises. power_uw is the mean power from vdd and vrefp over the conversions read. Each run also prints the gain of the endpoint line, the highest top-plate voltage, each trip's error, the hold-to-tap common mode at each decision of the last search run, each input's coarse code, cpu_s, the time of its ngspice runs, and tight_runs.
 
 power_down raises pd 1 ns after the r0 of the second conversion and stops the clock after two more rising edges, the least that the controller allows, then averages the vdd and vrefp current over the last 0.5 us of 3 us.
 
@@ -48,5 +48,6 @@ dac_steps converts the top and the bottom of the range once each and measures th
 | ngspice "unknown subckt" in a command bench | a command bench's netlist holds only the kit cells that the listed blocks use, and the testbench used sg13g2_buf_2 | the testbench uses sg13g2_buf_1 |
 | a conversion cost about 50 s of CPU | trtol of 1, a 0.1 ns step cap, and a warm-up of two conversions in every search run | xtrtol=7, 1 ns step, search runs read from the first conversion |
 | codes one LSB high and power 22.1 uW at reltol 1e-3 | coarser truncation error on the top-plate steps | reltol stays at 1e-4 |
+| "timestep too small" at 2.0 us in the second search run of conv_corner at fast, listen 1, sample 1 (full signoff run) | gear with the default chgtol of 1e-14 C stalls on a fine comparator edge | a run that stalls is run again with chgtol=1e-16; conv prints tight_runs, the count of such runs. chgtol=1e-16 for every run cost 2.5 times the CPU time of a tt search run, and 1e-15 2.3 times; abstol=1e-11, itl4=100, maxord=2 and trtol 1 did not get through, and method=trap did, but we keep gear for every run |
 
 The reltol check reran the sixteen-input conversion of one conv_typ run at tt with reltol 1e-4 against 1e-3, both with xtrtol=7. Fourteen of the sixteen codes differed by one, one by two (144.25 LSB) and one not at all, and the endpoint error fell from 1 to 0 LSB. The same sixteen-input deck at reltol 1e-4 with trtol 1 gave the same sixteen codes as with xtrtol=7, and 18.71 against 18.65 uW.
