@@ -25,9 +25,11 @@ yet is named as such, and the part stands in signoff/pending.
        third of the hold, because a hold node carries six comparator inputs
        and a tap two. The coarse comparator opens its tail once decided and
        cancels its own kick with MOS capacitors on its inputs.
-     - conv_typ prints the error of each of its own trip points
-       (trip0_err_lsb to trip5_err_lsb) at tt. The flash_trip bench with the
-       hold-to-tap common mode at the decision is not built yet.
+     - conv_typ at tt: every trip point within ±0.25 LSB of nominal (the
+       search resolution), hold-to-tap common mode 0.09 and 0.07 mV at the
+       outer thresholds and up to 2.0 mV at the inner four, where both input
+       pairs conduct. conv_corner with mismatch: trips within ±1.75 LSB.
+       flash_trip is not built as its own bench.
    * - R2
      - Fine comparator offset and noise were missing from the redundancy
        table. A coarse trip at 31.5 LSB with +1.9 LSB fine offset loses
@@ -45,9 +47,10 @@ yet is named as such, and the part stands in signoff/pending.
      - serious
      - Two mirrored halves 10 um apart with a grounded shield, unit near
        6 fF, fine comparator gate at most 12 fF.
-     - cdac_settle on the schematic with estimated wire loads: 2.82% at tt,
-       2.69% slow, 2.97% fast against the 3% budget. The extracted array is
-       not drawn yet.
+     - dac_steps through the controller: 2.06% at tt with the real
+       comparator gate. cdac_settle with a 12 fF stand-in: 2.82% at tt,
+       2.69% slow, 2.97% fast against the 3% budget. The array is not drawn
+       yet.
    * - R4
      - The flash hold and the array tracked with 0.6 and 6 ns time
        constants, 7.6 LSB apart at the 144 LSB threshold of a Nyquist tone.
@@ -69,8 +72,8 @@ yet is named as such, and the part stands in signoff/pending.
      - serious
      - pd and listen are synchronised. listen applies at a conversion
        boundary, pd as soon as it is synchronised. valid stays low for 2 us
-       after reset, pd and listen. The bias recovers in 0.17 us at tt and
-       0.29 us slow.
+       after reset, pd and listen. vbias wakes to within 10% in 0.19 us at
+       tt and 0.34 us slow (bias_wake in benches/blocks.toml).
      - tb/tb_mousa_ctrl.sv raises pd in every cycle and counts blanked
        conversions. The wake run on transistors is not built yet.
    * - R7

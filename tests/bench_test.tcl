@@ -27,7 +27,7 @@ proc stub_run {bench cell stub} {
     close $handle
     set here [pwd]
     cd $root
-    catch {exec signoff sim $config $bench --corner tt --out [file join $work $name] 2>@1} output
+    catch {exec signoff sim $config $bench --corner tt --samples 0 --out [file join $work $name] 2>@1} output
     cd $here
     return $output
 }

@@ -51,3 +51,19 @@ dac_steps converts the top and the bottom of the range once each and measures th
 | "timestep too small" at 2.0 us in the second search run of conv_corner at fast, listen 1, sample 1 (full signoff run) | gear with the default chgtol of 1e-14 C stalls on a fine comparator edge | a run that stalls is run again with chgtol=1e-16; conv prints tight_runs, the count of such runs. chgtol=1e-16 for every run cost 2.5 times the CPU time of a tt search run, and 1e-15 2.3 times; abstol=1e-11, itl4=100, maxord=2 and trtol 1 did not get through, and method=trap did, but we keep gear for every run |
 
 The reltol check reran the sixteen-input conversion of one conv_typ run at tt with reltol 1e-4 against 1e-3, both with xtrtol=7. Fourteen of the sixteen codes differed by one, one by two (144.25 LSB) and one not at all, and the endpoint error fell from 1 to 0 LSB. The same sixteen-input deck at reltol 1e-4 with trtol 1 gave the same sixteen codes as with xtrtol=7, and 18.71 against 18.65 uW.
+
+## Power-down current
+
+power_down gives 12.5 nA at tt and 646 nA at fast, against the 150 nA of the stretch row. The ladder and the bias are open in power-down, so the rest is leakage at 85 C. A run with each block on its own supply at fast, pd high and every control low (a scratch deck, not kept in the project) split it as follows.
+
+| block | leakage at fast (nA) |
+|---|---|
+| six coarse comparators | 334 |
+| array drivers and their 22 input buffers | 130 |
+| fine comparator | 55 |
+| two samplers | 35 |
+| ladder | 11 |
+| bias | 7 |
+| vrefp | 12 |
+
+The comparators and the array's buffers take three quarters of it. A header switch on their supply, opened by pd_core, is the likely way to the stretch figure.
