@@ -65,7 +65,6 @@ proc converter::deck {name levels reads full} {
     set edge 1e-9
     set pwl_p {}
     set pwl_n {}
-    set time 0.0
     for {set conversion 0} {$conversion < [llength $levels]} {incr conversion} {
         set level [lindex $levels $conversion]
         set half [expr {[differential $level] / 2.0}]
@@ -112,14 +111,14 @@ proc converter::deck {name levels reads full} {
     append text "echo \"sample_fall $&sample_fall [format %.4e $planned]\"\n"
 
     foreach conversion $reads {
+        set sampled [sample_time $conversion]
+        set coarse_at [format %.4e [expr {$sampled + 1.25 * $period}]]
+        set fields {}
+        foreach bit {0 1 2 3 4 5} {
+            append text "meas tran vc$bit find v(c$bit) at=$coarse_at\n"
+            lappend fields "\$&vc$bit"
+        }
         if {!$full} {
-            set sampled [sample_time $conversion]
-            set coarse_at [format %.4e [expr {$sampled + 1.25 * $period}]]
-            set fields {}
-            foreach bit {0 1 2 3 4 5} {
-                append text "meas tran vc$bit find v(c$bit) at=$coarse_at\n"
-                lappend fields "\$&vc$bit"
-            }
             # hold against tap common mode 1 ns into the decision
             set decide_at [format %.4e [expr {$sampled + 0.5 * $period + 1e-9}]]
             append text "meas tran holdp find v(xcore.holdp) at=$decide_at\n"
@@ -131,14 +130,7 @@ proc converter::deck {name levels reads full} {
             append text "echo \"coarse $conversion [lindex $levels $conversion] [join $fields { }]\"\n"
             continue
         }
-        set sampled [sample_time $conversion]
-        set coarse_at [format %.4e [expr {$sampled + 1.25 * $period}]]
         set output_at [format %.4e [expr {$sampled + 7.5 * $period}]]
-        set fields {}
-        foreach bit {0 1 2 3 4 5} {
-            append text "meas tran vc$bit find v(c$bit) at=$coarse_at\n"
-            lappend fields "\$&vc$bit"
-        }
         foreach bit {7 6 5 4 3 2 1 0} {
             append text "meas tran vd$bit find v(dout$bit) at=$output_at\n"
             lappend fields "\$&vd$bit"
@@ -180,7 +172,6 @@ proc converter::write_deck {name text} {
 # RUN
 proc converter::simulate {name levels reads full} {
     variable dir
-    variable cpu
     variable vdd
     variable period
     set deck [deck $name $levels $reads $full]
@@ -194,8 +185,12 @@ proc converter::simulate {name levels reads full} {
         variable retries
         incr retries
         set handle [open $deck]
-        set tight [string map [list "* STIMULUS\n" ".option chgtol=1e-16\n* STIMULUS\n"] [read $handle]]
+        set plain [read $handle]
         close $handle
+        set tight [string map [list "* STIMULUS\n" ".option chgtol=1e-16\n* STIMULUS\n"] $plain]
+        if {$tight eq $plain} {
+            error "$name: no place for the tighter tolerance in $deck"
+        }
         set deck [write_deck $name.tight $tight]
         set log [file join $dir $name.tight.log]
         set text [run_ngspice $deck $log]
