@@ -127,4 +127,9 @@ yet is named as such, and the part stands in signoff/pending.
      - Drive the transistor sampler, loaded by the array, with the 1.99 MHz
        tone at each corner, and give the model its held error against input
        value and slope.
-     - Not built yet; it belongs to the model and stands in signoff/pending.
+     - sampler_sine (benches/blocks.toml): both samplers with the array and
+       the fine comparator gate, 63 cycles in 128 samples at 4 MS/s
+       (1.97 MHz, -1 dBFS). Held SNDR 77.3 dB at tt, 63.7 dB slow, 94.7 dB
+       fast against the -60 dBc budget; hold against array skew 0.36, 0.56
+       and 0.24 ns. Passing the held error to the model waits for the model
+       (signoff/pending).

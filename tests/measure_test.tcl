@@ -123,6 +123,50 @@ test coarse-count {ones are counted wherever they stand} -body {
     list [measure::coarse_count 000000] [measure::coarse_count 111000] [measure::coarse_count 101000] [measure::coarse_count 111111]
 } -result {0 3 2 6}
 
+# TONE
+proc record {count bin harmonic {delay 0.0}} {
+    set pi [expr {acos(-1)}]
+    set values {}
+    for {set n 0} {$n < $count} {incr n} {
+        set angle [expr {2.0 * $pi * $bin * ($n + $delay) / $count}]
+        lappend values [expr {0.3 + 0.7 * sin($angle) + 0.7 * $harmonic * sin(3.0 * $angle)}]
+    }
+    return $values
+}
+
+test tone-hd3 {a third harmonic of 1% reads 40 dB, folded past Nyquist} -body {
+    format %.2f [lindex [measure::tone [record 128 63 0.01] 63] 0]
+} -result 40.00
+
+test tone-hd3-double {a harmonic twice as large reads 6 dB less} -body {
+    format %.2f [lindex [measure::tone [record 128 63 0.02] 63] 0]
+} -result 33.98
+
+test tone-skew-sign {a record taken later reads a positive skew} -body {
+    set fs 4e6
+    set first [lindex [measure::tone [record 128 63 0.01 0.0] 63] 1]
+    set second [lindex [measure::tone [record 128 63 0.01 0.004] 63] 1]
+    set late [measure::skew $first $second [expr {63.0 / 128 * $fs}]]
+    set early [measure::skew $second $first [expr {63.0 / 128 * $fs}]]
+    list [format %.3e $late] [format %.3e $early]
+} -result {1.000e-09 -1.000e-09}
+
+test tone-flat {a record without a tone fails} -body {
+    measure::tone {0.4 0.4 0.4 0.4 0.4 0.4 0.4 0.4} 3
+} -returnCodes error -match glob -result {*flat record*}
+
+test tone-garbled {a garbled sample fails} -body {
+    measure::tone {0 1 0 -1 0 1 0 x} 2
+} -returnCodes error -match glob -result {*not a number*}
+
+test tone-bin {a bin past Nyquist fails} -body {
+    measure::tone [record 16 3 0.01] 8
+} -returnCodes error -match glob -result {*not between*}
+
+test tone-odd {an odd record fails} -body {
+    measure::tone {0 1 0 -1 0 1 0 1 0} 2
+} -returnCodes error -match glob -result {*even count*}
+
 # LOGIC LEVELS
 test level-both {low and high levels} -body {
     list [measure::logic_level 0.01 1.2] [measure::logic_level 1.19 1.2]

@@ -154,6 +154,66 @@ proc measure::coarse_count {word} {
     return [regexp -all 1 $word]
 }
 
+# TONE
+# Coherent tone in bin of a record: signal to noise and distortion over every
+# other bin but DC, in dB, and the phase of the tone in radians.
+proc measure::tone {values bin} {
+    numbers samples $values
+    set count [llength $values]
+    if {$count < 8 || $count % 2} {
+        error "a record of $count samples: an even count of eight or more is needed"
+    }
+    if {![string is integer -strict $bin] || $bin < 1 || $bin >= $count / 2} {
+        error "bin '$bin' is not between 1 and [expr {$count / 2 - 1}]"
+    }
+    if {[tcl::mathfunc::max {*}$values] == [tcl::mathfunc::min {*}$values]} {
+        error "a flat record has no tone"
+    }
+    set pi [expr {acos(-1)}]
+    set signal 0.0
+    set rest 0.0
+    for {set k 1} {$k <= $count / 2} {incr k} {
+        set re 0.0
+        set im 0.0
+        set index 0
+        foreach value $values {
+            set angle [expr {2.0 * $pi * $k * $index / $count}]
+            set re [expr {$re + $value * cos($angle)}]
+            set im [expr {$im - $value * sin($angle)}]
+            incr index
+        }
+        set power [expr {$re * $re + $im * $im}]
+        if {$k == $count / 2} {
+            set power [expr {$power / 2.0}]
+        }
+        if {$k == $bin} {
+            set signal $power
+            set phase [expr {atan2($im, $re)}]
+        } else {
+            set rest [expr {$rest + $power}]
+        }
+    }
+    if {$signal <= 0.0 || $rest <= 0.0} {
+        error "the record has no tone in bin $bin or nothing beside it"
+    }
+    return [list [expr {10.0 * log10($signal / $rest)}] $phase]
+}
+
+# Time by which the second record samples the tone later than the first, from
+# the phases of their tone bins, frequency in Hz.
+proc measure::skew {phase_first phase_second frequency} {
+    numbers "phases and frequency" [list $phase_first $phase_second $frequency]
+    set pi [expr {acos(-1)}]
+    set difference [expr {$phase_second - $phase_first}]
+    while {$difference > $pi} {
+        set difference [expr {$difference - 2.0 * $pi}]
+    }
+    while {$difference <= -$pi} {
+        set difference [expr {$difference + 2.0 * $pi}]
+    }
+    return [expr {$difference / (2.0 * $pi * $frequency)}]
+}
+
 # LOGIC LEVELS
 # A level between 20% and 80% of the supply is neither bit: the run is void.
 proc measure::logic_level {volts supply} {

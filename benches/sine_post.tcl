@@ -1,0 +1,30 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib measure.tcl]
+
+# 63 cycles in 128 samples at 4 MS/s, as in sampler_sine
+set bin 63
+set count 128
+set frequency [expr {$bin * 4e6 / $count}]
+
+if {[catch {
+    if {![info exists env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set: run this through signoff"
+    }
+    set top {}
+    set hold {}
+    foreach fields [measure::log_lines [file join $env(SIGNOFF_DIR) run.log] held 3] {
+        lappend top [lindex $fields 1]
+        lappend hold [lindex $fields 2]
+    }
+    if {[llength $top] != $count} {
+        error "[llength $top] held samples where $count are needed"
+    }
+    lassign [measure::tone $top $bin] top_db top_phase
+    lassign [measure::tone $hold $bin] hold_db hold_phase
+    puts [format "sndr_top_db = %.2f" $top_db]
+    puts [format "sndr_hold_db = %.2f" $hold_db]
+    puts [format "skew_ns = %.3f" [expr {1e9 * [measure::skew $top_phase $hold_phase $frequency]}]]
+} message]} {
+    puts stderr "sine_post: $message"
+    exit 1
+}

@@ -48,7 +48,7 @@ The tests build the controller library, run our own measurement tests and the co
 
     make check
 
-`make conv CORNER=slow` runs the same job at another corner. `signoff sim benches/blocks.toml BENCH --corner tt` runs the block benches (sampler_track, cdac_settle, fine_noise, bias_wake, ctrl_smoke), which no row uses.
+`make conv CORNER=slow` runs the same job at another corner. `signoff sim benches/blocks.toml BENCH --corner tt` runs the block benches (sampler_track, sampler_sine, cdac_settle, fine_noise, bias_wake, ctrl_smoke), which no row uses.
 
 ## Sign-off
 

@@ -53,3 +53,13 @@ Not run yet: the distortion at 2 MHz (budget -60 dBc), the 500 kS/s power (budge
 | Slow corner, after that fix: boost never rose | Xm_gn_off, raised to 0.5 um, beat Xm_gn_start (0.5 um) when sample rose | Xm_gn_off back to 0.3 um, Xm_gn_start 1 um |
 
 At the slow corner the bench's DC operating point still fails gmin and source stepping, and ngspice falls back to a transient operating point. The first tracking window at 10 ns sets every node before any figure is read, so the figures stand. A converter bench that starts with sample low will meet the same fallback.
+
+## Held error on a tone
+
+Bench sampler_sine drives both samplers, loaded by the real array and the fine comparator's gates, with 63 cycles of a -1 dBFS tone in 128 samples at 4 MS/s (1.97 MHz), and reads each held top-plate and hold difference 30 ns after the sample pin falls. benches/sine_post.tcl takes the SNDR of each record over all bins but DC and the skew of the hold against the array from the phase of the tone bin. The deck sets chgtol=1e-16, because the run stalled on vrefp at 14 us with the default.
+
+| figure | tt | slow | fast | run |
+|---|---|---|---|---|
+| sndr_top_db | 77.29 | 63.73 | 94.71 | sampler_sine (benches/blocks.toml) |
+| sndr_hold_db | 77.77 | 64.00 | 94.26 | sampler_sine |
+| skew_ns, hold later than array | 0.364 | 0.564 | 0.243 | sampler_sine |
