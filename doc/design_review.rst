@@ -28,7 +28,7 @@ yet is named as such, and the part stands in signoff/pending.
      - conv_typ at tt: every trip point within ±0.25 LSB of nominal (the
        search resolution), hold-to-tap common mode 0.09 and 0.07 mV at the
        outer thresholds and up to 2.0 mV at the inner four, where both input
-       pairs conduct. conv_corner with mismatch: trips within ±1.75 LSB.
+       pairs conduct. conv_corner with mismatch: trips within ±2.25 LSB.
        flash_trip is not built as its own bench.
    * - R2
      - Fine comparator offset and noise were missing from the redundancy
@@ -63,8 +63,9 @@ yet is named as such, and the part stands in signoff/pending.
      - serious
      - One transient per seed characterises every block, and each bench run
        is counted against a per-run CPU budget.
-     - conv_typ and conv_corner print cpu_s, the time of their ngspice runs.
-       The model is not built yet.
+     - conv_typ and conv_corner print cpu_s: 945 s for conv_typ, 620 to
+       930 s for a conv_corner run in .ci/run, over the 3 and 5 minute
+       budgets (signoff/pending). The model is not built yet.
    * - R6
      - vbias recovers in 0.6 to 0.9 us per pF while valid rose after 500 ns,
        and pd rising late in a conversion reached the bias before the

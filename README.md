@@ -18,25 +18,25 @@ The differential input (1.6 V peak-to-peak at 0.4 V common mode, 6.25 mV a code)
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (cparasitic), at the corner named, from the bench named, in one `signoff run signoff/mousa.toml` of the whole configuration. No block is drawn yet, and the real-number model, the logic rows and the flow are not built (signoff/pending).
+Every figure below is from the schematic with estimated wire loads (cparasitic), at the corner named, from the bench named, in one run of `.ci/run` on a clean clone (make check, then `signoff run signoff/mousa.toml` whole). No block is drawn yet, and the real-number model, the logic rows and the flow are not built (signoff/pending).
 
 | row | limit | figure | run |
 |---|---|---|---|
 | conversion_typ | 1 LSB | 0 LSB | conv_typ, tt |
 | power_fast | 100 uW | 18.7 uW | conv_typ, tt |
-| conversion_corners | 2 LSB | 0 or 1 LSB in 11 of 12 runs; fast, listen 1, sample 1 stopped on a time step (signoff/pending) | conv_corner, tt/slow/fast, listen 0 and 1, 2 samples |
-| conversion_corners_monotonic | 0 | 0 in the same 11 runs | conv_corner |
+| conversion_corners | 2 LSB | 1 LSB, the worst of 12 runs | conv_corner, tt/slow/fast, listen 0 and 1, 2 samples |
+| conversion_corners_monotonic | 0 | 0 in every run | conv_corner |
 | power_listen | 15 uW | 4.28 uW | conv_corner, tt, listen 1 |
 | coarse_offset_sigma | 15 mV | 7.17 mV | coarse_offset, slow, 40 samples |
 | fine_resolution | 5 ns | 3.95 ns | fine_resolve, slow |
-| powerdown_current (stretch) | 150 nA | 646 nA, missed (12.5 nA at tt) | power_down, fast |
+| powerdown_current (stretch) | 150 nA | 646 nA, missed (12.5 nA at tt from `signoff sim`) | power_down, fast |
 | model_sndr, model_sndr_stretch, model_agreement | 45 dB, 47 dB, 1 LSB | not built | |
 | logic_bench, logic_reset | 0, 0 | not built as rows | |
 | flow_slack_slow, flow_slack_fast, flow_violations | 0 ns, 0 ns, 0 | not built | |
 
-Power at 4 MS/s was 13.8 uW at slow and 27.8 uW at fast, and at 500 kS/s 2.85 and 7.56 uW (conv_corner). Trip errors of the flash with mismatch stayed within ±1.75 LSB of nominal against the 16 LSB of overlap.
+Power at 4 MS/s was 13.8 uW at slow and 27.8 uW at fast, and at 500 kS/s 2.85 and 7.56 uW (conv_corner). Trip errors of the flash with mismatch stayed within ±2.25 LSB of nominal against the 16 LSB of overlap. One run (fast, listen 1, sample 1) stalled on a time step in one search run and went through on its retry with a tighter charge tolerance (doc/mousa_core.md).
 
-The CPU time of one ngspice thread, from the cpu_s figure of each run, is over the plan's budget (design review R5): conv_typ took 836 s at tt, a conv_corner run 480 to 590 s at 4 MS/s against 3 minutes and 560 to 720 s at 500 kS/s against 5 minutes. The whole `signoff run` took 22 minutes of wall time on 8 cores.
+The CPU time of one ngspice thread, from the cpu_s figure of each run with eight runs sharing the 8 cores, is over the plan's budget (design review R5): conv_typ took 945 s at tt, a conv_corner run 620 to 660 s at 4 MS/s against 3 minutes and 760 to 930 s at 500 kS/s against 5 minutes. The whole `.ci/run` took 31 minutes of wall time on 8 cores.
 
 ## Use
 

@@ -31,8 +31,8 @@ Every figure here is from the schematic with estimated wire loads. No block is d
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
 | conversion_typ, sixteen held inputs | 1 LSB | 0 LSB | tt | conv_typ |
-| conversion_corners, eight inputs across the coarse thresholds | 2 LSB | 0 or 1 LSB; one run of 12 (fast, 500 kS/s, sample 1) stopped on a time step | tt, slow, fast, both rates, 2 samples | conv_corner |
-| conversion_corners_monotonic | 0 | 0 in the same 11 runs | tt, slow, fast, both rates, 2 samples | conv_corner |
+| conversion_corners, eight inputs across the coarse thresholds | 2 LSB | 1 LSB, the worst of 12 runs | tt, slow, fast, both rates, 2 samples | conv_corner |
+| conversion_corners_monotonic | 0 | 0 in every run | tt, slow, fast, both rates, 2 samples | conv_corner |
 | coarse_offset_sigma | 15 mV | 7.17 mV | slow, 40 samples | coarse_offset |
 | fine_resolution, 1 mV at 0.4 V | 5 ns | 3.95 ns | slow | fine_resolve |
 | power_fast, 4 MS/s | 100 uW | 18.7 uW (13.8 at slow, 27.8 at fast) | tt | conv_typ, conv_corner |
