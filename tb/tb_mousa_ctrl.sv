@@ -381,7 +381,7 @@ module tb_mousa_ctrl;
   endtask
 
   // TEST SEQUENCE
-  int unsigned seed = 32'd20261219;
+  int unsigned seed = 32'd7;
 
   function automatic int unsigned lcg();
     seed = seed * 32'd1664525 + 32'd1013904223;
