@@ -63,9 +63,9 @@ yet is named as such, and the part stands in signoff/pending.
      - serious
      - One transient per seed characterises every block, and each bench run
        is counted against a per-run CPU budget.
-     - conv_typ and conv_corner print cpu_s: 945 s for conv_typ, 620 to
-       930 s for a conv_corner run in .ci/run, over the 3 and 5 minute
-       budgets (signoff/pending). The model is not built yet.
+     - conv_typ and conv_corner print cpu_s: 945 to 950 s for conv_typ,
+       580 to 930 s for a conv_corner run in .ci/run, over the 3 and 5
+       minute budgets (signoff/pending). The model is not built yet.
    * - R6
      - vbias recovers in 0.6 to 0.9 us per pF while valid rose after 500 ns,
        and pd rising late in a conversion reached the bias before the

@@ -36,7 +36,7 @@ Every figure below is from the schematic with estimated wire loads (cparasitic),
 
 Power at 4 MS/s was 13.8 uW at slow and 27.8 uW at fast, and at 500 kS/s 2.85 and 7.56 uW (conv_corner). Trip errors of the flash with mismatch stayed within ±2.25 LSB of nominal against the 16 LSB of overlap. One run (fast, listen 1, sample 1) stalled on a time step in one search run and went through on its retry with a tighter charge tolerance (doc/mousa_core.md).
 
-The CPU time of one ngspice thread, from the cpu_s figure of each run with eight runs sharing the 8 cores, is over the plan's budget (design review R5): conv_typ took 945 s at tt, a conv_corner run 620 to 660 s at 4 MS/s against 3 minutes and 760 to 930 s at 500 kS/s against 5 minutes. The whole `.ci/run` took 31 minutes of wall time on 8 cores.
+The CPU time of one ngspice thread, from the cpu_s figure of each run with eight runs sharing the 8 cores, is over the plan's budget (design review R5). In two runs of `.ci/run` on clean clones, conv_typ took 945 and 950 s at tt, and a conv_corner run 580 to 930 s, against 3 minutes at 4 MS/s and 5 minutes at 500 kS/s. `.ci/run` took 31 and 29 minutes of wall time on 8 cores.
 
 ## Use
 
