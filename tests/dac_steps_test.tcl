@@ -1,5 +1,3 @@
-# Runs dac_steps at tt and fails unless every array step is the group that the
-# timing table switches on that edge.
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set out [file join build tests dac_steps]
