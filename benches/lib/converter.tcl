@@ -3,6 +3,7 @@ namespace eval converter {
     variable nominal_trips {48 80 112 144 176 208}
     variable cpu 0.0
     variable retries 0
+    variable stall {[Tt]imestep too small}
 }
 
 proc converter::env_value {name} {
@@ -181,7 +182,8 @@ proc converter::simulate {name levels reads full} {
     # Gear with the default chgtol of 1e-14 C can stall on a comparator edge at the
     # fast corner. A tolerance a hundred times tighter gets through, at 2.5 times
     # the cost, so it is used for such a run alone.
-    if {[regexp {[Tt]imestep too small} $text]} {
+    variable stall
+    if {[regexp $stall $text]} {
         variable retries
         incr retries
         set handle [open $deck]
@@ -196,7 +198,7 @@ proc converter::simulate {name levels reads full} {
         set text [run_ngspice $deck $log]
     }
 
-    foreach pattern {{[Ee]rror} {[Tt]imestep too small} {failed}} {
+    foreach pattern [list {[Ee]rror} $stall {failed}] {
         if {[regexp -line "^.*$pattern.*\$" $text line]} {
             error "$name: '$line' (see $log)"
         }
@@ -233,6 +235,7 @@ proc converter::simulate {name levels reads full} {
 # returned for a retry; any other failure ends the bench.
 proc converter::run_ngspice {deck log} {
     variable cpu
+    variable stall
     set start [clock milliseconds]
     set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
     set cpu [expr {$cpu + ([clock milliseconds] - $start) / 1000.0}]
@@ -242,7 +245,7 @@ proc converter::run_ngspice {deck log} {
     set handle [open $log]
     set text [read $handle]
     close $handle
-    if {$failed && ![regexp {[Tt]imestep too small} $text]} {
+    if {$failed && ![regexp $stall $text]} {
         error "ngspice failed on $deck: $message (see $log)"
     }
     return $text
