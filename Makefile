@@ -10,8 +10,8 @@ rtl:
 
 test: rtl
 	tclsh tests/measure_test.tcl
+	tclsh tests/converter_test.tcl
 	tclsh tests/bench_test.tcl
-	tclsh tests/dac_steps_test.tcl
 	$(MAKE) -C tb
 
 # ngspice runs one thread each; signoff spreads the runs over the cores

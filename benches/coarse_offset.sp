@@ -93,5 +93,6 @@ let kickr = qkr * 1e15
 echo "kick_inp_fc = $&kickp"
 echo "kick_inn_fc = $&kickn"
 echo "kick_refn_fc = $&kickr"
+shell tclsh $ROOT/benches/lib/cpu.tcl
 .endc
 .end

@@ -3,11 +3,25 @@ source [file join $root benches lib measure.tcl]
 source [file join $root benches lib converter.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh benches/conv.tcl typ | corner \[LISTEN\]  (LISTEN 0 or 1, else \$SIGNOFF_LISTEN)"
+    puts stderr "usage: tclsh benches/conv.tcl \[-reltol R\] \[-step S\] typ | corner \[LISTEN\] | wake  (LISTEN 0 or 1, else \$SIGNOFF_LISTEN)"
     exit 2
 }
 
+# SOLVER OVERRIDES
+# for convergence checks against the configuration's options
+set solver {}
+while {[string match -* [lindex $argv 0]]} {
+    set option [lindex $argv 0]
+    set value [lindex $argv 1]
+    if {$option ni {-reltol -step} || ![string is double -strict $value] || $value <= 0} {
+        usage
+    }
+    dict set solver [string range $option 1 end] $value
+    set argv [lrange $argv 2 end]
+}
+
 set job [lindex $argv 0]
+set wake 0
 switch -- $job {
     typ {
         if {[llength $argv] != 1} {
@@ -31,14 +45,39 @@ switch -- $job {
         set listen [expr {int($listen)}]
         set thresholds {0 2 3 5}
     }
+    wake {
+        if {[llength $argv] != 1} {
+            usage
+        }
+        set listen 0
+        set wake 1
+    }
     default {
         usage
     }
 }
 
-if {[catch {
-    converter::setup $root $listen
+# Four inputs right after the blanking that follows pd, then the same four again
+# once vbias has settled, so each code is held against its settled twin.
+proc wake_run {} {
+    set inputs {20.5 100.5 150.5 230.5}
+    set result [converter::convert wake [concat $inputs $inputs]]
+    set codes {}
+    foreach row [dict get $result rows] {
+        lappend codes [lindex $row 3]
+    }
+    set differences {}
+    foreach first [lrange $codes 0 3] settled [lrange $codes 4 end] {
+        lappend differences [expr {$first - $settled}]
+    }
+    foreach input $inputs first [lrange $codes 0 3] settled [lrange $codes 4 end] {
+        puts [format "wake input %.1f: code %d, settled %d" $input $first $settled]
+    }
+    puts [format "wake_error_lsb = %d" [measure::worst_abs $differences]]
+    puts [format "power_uw = %.3f" [dict get $result power_uw]]
+}
 
+proc conversion_run {job thresholds} {
     # TRIP SEARCH
     set trips [converter::find_trips trip $thresholds]
 
@@ -82,7 +121,20 @@ if {[catch {
         puts [format "coarse%02d = %d" $index $k]
         incr index
     }
+    puts [format "unsplit_pairs = %d" [measure::unsplit_pairs $trips $inputs $coarse]]
+}
+
+if {[catch {
+    converter::setup $root $listen $solver $wake
+    if {$wake} {
+        wake_run
+    } else {
+        conversion_run $job $thresholds
+    }
     puts [format "cpu_s = %.1f" [converter::cpu_seconds]]
+    lassign [converter::cpu_split] flash conversion
+    puts [format "flash_cpu_s = %.1f" $flash]
+    puts [format "conversion_cpu_s = %.1f" $conversion]
     puts [format "tight_runs = %d" $converter::retries]
 } message]} {
     puts stderr "conv: $message"

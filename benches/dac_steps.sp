@@ -115,5 +115,6 @@ if w < 0.75 | w > 1.25
 end
 echo "w_lsb0n = $&w"
 echo "wrong_groups = $&wrong"
+shell tclsh $ROOT/benches/lib/cpu.tcl
 .endc
 .end

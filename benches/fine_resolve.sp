@@ -30,31 +30,58 @@ XCn tn 0 cap_cmim w=22.6u l=22.6u
 Xdut tp tn clkc vbias out vdd 0 comp_fine
 Xload nl out vddb 0 sg13g2_inv_1
 
-* MEASUREMENTS
+.save i(vdd) v(vdd) v(clkc) v(out)
+.tran 10p 170n
+.control
+run
+meas tran supply find v(vdd) at=10n
+let half = supply / 2
+
+* DECISIONS
 * Each window closes before the next edge, so a wrong decision leaves its measure failed.
-.meas tran tck1 when v(clkc)='vdd/2' rise=1 from=29n to=33n
-.meas tran tck2 when v(clkc)='vdd/2' rise=1 from=54n to=58n
-.meas tran tck3 when v(clkc)='vdd/2' rise=1 from=79n to=83n
-.meas tran tck4 when v(clkc)='vdd/2' rise=1 from=104n to=108n
-.meas tran tck5 when v(clkc)='vdd/2' rise=1 from=129n to=133n
-.meas tran tck6 when v(clkc)='vdd/2' rise=1 from=154n to=158n
-.meas tran tout1 when v(out)='vdd/2' rise=1 from=29n to=42n
-.meas tran tout2 when v(out)='vdd/2' fall=1 from=54n to=67n
-.meas tran tout3 when v(out)='vdd/2' rise=1 from=79n to=92n
-.meas tran tout4 when v(out)='vdd/2' fall=1 from=104n to=117n
-.meas tran tout5 when v(out)='vdd/2' rise=1 from=129n to=142n
-.meas tran tout6 when v(out)='vdd/2' fall=1 from=154n to=167n
-.meas tran resolve_ns param='max(tout1-tck1, tout2-tck2)*1e9'
-.meas tran resolve_cm100_ns param='max(tout3-tck3, tout4-tck4)*1e9'
-.meas tran resolve_cm20_ns param='max(tout5-tck5, tout6-tck6)*1e9'
+meas tran tck1 when v(clkc)=$&half rise=1 from=29n to=33n
+meas tran tck2 when v(clkc)=$&half rise=1 from=54n to=58n
+meas tran tck3 when v(clkc)=$&half rise=1 from=79n to=83n
+meas tran tck4 when v(clkc)=$&half rise=1 from=104n to=108n
+meas tran tck5 when v(clkc)=$&half rise=1 from=129n to=133n
+meas tran tck6 when v(clkc)=$&half rise=1 from=154n to=158n
+meas tran tout1 when v(out)=$&half rise=1 from=29n to=42n
+meas tran tout2 when v(out)=$&half fall=1 from=54n to=67n
+meas tran tout3 when v(out)=$&half rise=1 from=79n to=92n
+meas tran tout4 when v(out)=$&half fall=1 from=104n to=117n
+meas tran tout5 when v(out)=$&half rise=1 from=129n to=142n
+meas tran tout6 when v(out)=$&half fall=1 from=154n to=167n
 
 * ENERGY
-* One decision cycle from vdd, which feeds the comparator alone; six decisions a conversion at 4 MS/s.
-.meas tran qdec integ i(vdd) from=29n to=54n
-.meas tran ileak avg i(vdd) from=50n to=54n
-.meas tran fine_energy_fj param='-qdec*vdd*1e15'
-.meas tran fine_power_uw param='-(qdec*24e6 + ileak*0.4)*vdd*1e6'
+* one decision cycle from vdd, which feeds the comparator alone; six decisions a conversion at 4 MS/s
+meas tran qdec integ i(vdd) from=29n to=54n
+meas tran ileak avg i(vdd) from=50n to=54n
 
-.save i(vdd) v(clkc) v(out)
-.tran 10p 170n
+* SLOWER POLARITY
+* .meas param lines fail once a control section runs, so the figures are worked out here
+let lateness = vector(3)
+let lateness[0] = tout1 - tck1
+if tout2 - tck2 gt lateness[0]
+  let lateness[0] = tout2 - tck2
+end
+let lateness[1] = tout3 - tck3
+if tout4 - tck4 gt lateness[1]
+  let lateness[1] = tout4 - tck4
+end
+let lateness[2] = tout5 - tck5
+if tout6 - tck6 gt lateness[2]
+  let lateness[2] = tout6 - tck6
+end
+let resolve_ns = lateness[0] * 1e9
+let resolve_cm100_ns = lateness[1] * 1e9
+let resolve_cm20_ns = lateness[2] * 1e9
+let fine_energy_fj = -qdec * supply * 1e15
+let fine_power_uw = -(qdec * 24e6 + ileak * 0.4) * supply * 1e6
+echo "resolve_ns = $&resolve_ns"
+echo "resolve_cm100_ns = $&resolve_cm100_ns"
+echo "resolve_cm20_ns = $&resolve_cm20_ns"
+echo "fine_energy_fj = $&fine_energy_fj"
+echo "fine_power_uw = $&fine_power_uw"
+shell tclsh $ROOT/benches/lib/cpu.tcl
+.endc
 .end

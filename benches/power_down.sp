@@ -27,5 +27,6 @@ meas tran iref avg i(Vrp) from=2.5u to=3u
 let idd_na = -(idd + iref) * 1e9
 echo "pd_core_v = $&pd_core_v"
 echo "idd_na = $&idd_na"
+shell tclsh $ROOT/benches/lib/cpu.tcl
 .endc
 .end

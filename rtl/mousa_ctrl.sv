@@ -19,7 +19,7 @@ module mousa_ctrl (
   output logic       valid
 );
 
-  localparam int unsigned BLANK_FAST   = 8;  // 2 us at 4 MS/s
+  localparam int unsigned BLANK_FAST   = 2;  // 0.5 us at 4 MS/s, vbias settled (wake run)
   localparam int unsigned BLANK_LISTEN = 1;  // 2 us at 500 kS/s
 
   // SYNCHRONISERS

@@ -70,6 +70,7 @@ module tb_mousa_ctrl;
 
   // SCOREBOARD STATE
   localparam int RESET = 0, RESTART = 1, RUN = 2, POWERDOWN = 3;
+  localparam int BLANK_FAST = 2, BLANK_LISTEN = 1;  // conversions with valid low after a wake-up
 
   int  failures = 0;
   int  state = RESET;
@@ -146,7 +147,7 @@ module tb_mousa_ctrl;
       check(!valid, "valid for the conversion in flight at a listen change");
       listen_exp = listen_new;
       listen_pending = 1'b0;
-      blank_left = listen_new ? 1 : 8;
+      blank_left = listen_new ? BLANK_LISTEN : BLANK_FAST;
       valid_exp = 1'b0;
       listen_changes++;
       last_blank_run = blank_run;
@@ -310,7 +311,7 @@ module tb_mousa_ctrl;
   task automatic restart(input bit mode);
     state = RESTART;
     edges = 0;
-    blank_left = mode ? 1 : 8;
+    blank_left = mode ? BLANK_LISTEN : BLANK_FAST;
     window_full = 1'b0;
   endtask
 
@@ -344,7 +345,7 @@ module tb_mousa_ctrl;
     pd = 1'b0;
     restart(listen);
     wait_codes(3);
-    check(last_blank_run == (listen ? 1 : 8), $sformatf("%0d conversions blanked after pd", last_blank_run));
+    check(last_blank_run == (listen ? BLANK_LISTEN : BLANK_FAST), $sformatf("%0d conversions blanked after pd", last_blank_run));
   endtask
 
   task automatic listen_case(input int cycle);
@@ -357,7 +358,7 @@ module tb_mousa_ctrl;
     @(posedge clk);
     period = listen ? PERIOD_LISTEN : PERIOD_FAST;
     wait_codes(3);
-    check(last_blank_run == (listen ? 1 : 8), $sformatf("%0d conversions blanked after listen change", last_blank_run));
+    check(last_blank_run == (listen ? BLANK_LISTEN : BLANK_FAST), $sformatf("%0d conversions blanked after listen change", last_blank_run));
   endtask
 
   task automatic reset_case(input bit mode);
@@ -377,7 +378,7 @@ module tb_mousa_ctrl;
     rst_n = 1'b1;
     restart(mode);
     wait_codes(3);
-    check(last_blank_run == (mode ? 1 : 8), $sformatf("%0d conversions blanked after reset", last_blank_run));
+    check(last_blank_run == (mode ? BLANK_LISTEN : BLANK_FAST), $sformatf("%0d conversions blanked after reset", last_blank_run));
   endtask
 
   // TEST SEQUENCE

@@ -123,6 +123,27 @@ test coarse-count {ones are counted wherever they stand} -body {
     list [measure::coarse_count 000000] [measure::coarse_count 111000] [measure::coarse_count 101000] [measure::coarse_count 111111]
 } -result {0 3 2 6}
 
+# PAIRS ABOUT THE TRIPS
+test unsplit-none {every pair crosses its boundary} -body {
+    measure::unsplit_pairs {50 110} {49.5 50.5 109.5 110.5} {0 1 2 3}
+} -result 0
+
+test unsplit-one {a pair on one side counts once} -body {
+    measure::unsplit_pairs {50 110} {49.5 50.5 109.5 110.5} {1 1 2 3}
+} -result 1
+
+test unsplit-order {inputs in any order, a falling pair counts} -body {
+    measure::unsplit_pairs {50 110} {110.5 49.5 109.5 50.5} {2 0 3 1}
+} -result 1
+
+test unsplit-missing {a trip without its pair fails} -body {
+    measure::unsplit_pairs {50 112} {49.5 50.5 109.5 110.5} {0 1 2 3}
+} -returnCodes error -match glob -result {*no input pair about the trip at 112*}
+
+test unsplit-garbled {a garbled coarse count fails} -body {
+    measure::unsplit_pairs {50} {49.5 50.5} {0 x}
+} -returnCodes error -match glob -result {*not a number*}
+
 # TONE
 proc record {count bin harmonic {delay 0.0}} {
     set pi [expr {acos(-1)}]

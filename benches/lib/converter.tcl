@@ -2,6 +2,8 @@ namespace eval converter {
     variable lsb 0.00625
     variable nominal_trips {48 80 112 144 176 208}
     variable cpu 0.0
+    variable flash_cpu 0.0
+    variable converter_time 0.0
     variable retries 0
     variable stall {[Tt]imestep too small}
 }
@@ -13,7 +15,7 @@ proc converter::env_value {name} {
     return $::env($name)
 }
 
-proc converter::setup {root listen} {
+proc converter::setup {root listen {solver {}} {wake 0}} {
     variable dir [env_value SIGNOFF_DIR]
     variable header [env_value SIGNOFF_HEADER]
     variable netlist [env_value SIGNOFF_NETLIST]
@@ -29,13 +31,24 @@ proc converter::setup {root listen} {
     }
 
     # TIMING
-    # Clock edges rise at T/2 + kT and reset lets go at 1.25T. The controller leaves
-    # power-down at the second edge, idles through one cycle 9 and samples at the sixth.
+    # Clock edges rise at T/2 + kT from start and reset lets go at 1.25T. The controller
+    # leaves power-down at the second edge that sees pd low, idles through one cycle 9 and
+    # samples at the sixth. A wake run holds pd high with the clock stopped for 1.2 us,
+    # and pd falls just before the clock restarts.
     variable period [expr {$listen ? 200e-9 : 25e-9}]
-    variable first_sample [expr {6.5 * $period}]
+    variable start [expr {$wake ? 1.2e-6 : 0.0}]
+    variable first_sample [expr {$wake ? $start + 5.5 * $period : 6.5 * $period}]
 
-    # valid stays low for 2 us after reset
-    variable blanking [expr {$listen ? 1 : 8}]
+    # conversions with valid low after reset or pd, as in the controller
+    variable blanking [expr {$listen ? 1 : 2}]
+
+    # SOLVER
+    # largest time step, and a reltol that overrides the configuration's
+    variable step 1e-9
+    variable reltol ""
+    dict for {name value} $solver {
+        set $name $value
+    }
 }
 
 proc converter::sample_time {conversion} {
@@ -50,60 +63,135 @@ proc converter::differential {input} {
     return [expr {($input - 128.0) * $lsb}]
 }
 
-# DECK
-# levels holds one input a conversion, from conversion 0. Each level is applied from
-# r3 of the conversion before, well ahead of tracking, and held past its sampling instant.
-proc converter::deck {name levels reads full} {
-    variable dir
-    variable header
-    variable netlist
-    variable project
-    variable period
-    variable mode
-    variable vdd
-    variable vrefp
-
+# The two sides of the input as PWL points. Level i holds from changes(i), with a
+# 1 ns edge, and level 0 from the start.
+proc converter::input_sources {levels changes} {
     set edge 1e-9
     set pwl_p {}
     set pwl_n {}
-    for {set conversion 0} {$conversion < [llength $levels]} {incr conversion} {
-        set level [lindex $levels $conversion]
+    foreach level $levels start $changes {
         set half [expr {[differential $level] / 2.0}]
-        set start [expr {[sample_time $conversion] - 9 * $period}]
-        if {$conversion == 0} {
-            set start 0.0
-        } else {
+        if {[llength $pwl_p]} {
             lappend pwl_p [format %.4e $start] [lindex $pwl_p end]
             lappend pwl_n [format %.4e $start] [lindex $pwl_n end]
             set start [expr {$start + $edge}]
+        } else {
+            set start 0.0
         }
         lappend pwl_p [format %.4e $start] [format %.6f [expr {0.4 + $half}]]
         lappend pwl_n [format %.4e $start] [format %.6f [expr {0.4 - $half}]]
     }
-    # a search run ends once its last coarse word is read
-    set last [expr {[llength $levels] - 1}]
-    set stop [expr {[sample_time $last] + ($full ? 8 : 1.5) * $period}]
-    set high [expr {$period / 2.0 - 0.5e-9}]
+    return "Vinp vinp_src 0 PWL($pwl_p)\nVinn vinn_src 0 PWL($pwl_n)\n"
+}
 
-    set text "MOUSA conversion run $name\n"
+# The includes of every deck and the text of a testbench file.
+proc converter::deck_head {title bench} {
+    variable header
+    variable netlist
+    variable project
+    variable vdd
+    variable vrefp
+    set text "$title\n"
     append text ".include $header\n"
     append text ".include $netlist\n"
     append text ".include [file join $project circuits mousa_core.sp]\n"
-    set handle [open [file join $project benches lib mousa_tb.sp]]
+    set handle [open [file join $project benches lib $bench]]
     append text [string map [list {$ROOT} $project] [read $handle]]
     close $handle
+    variable reltol
+    if {$reltol ne ""} {
+        append text ".option reltol=$reltol\n"
+    }
     append text "\n* STIMULUS\n"
     append text ".param vdd=$vdd vrefp=$vrefp\n"
-    append text "Vclk clk_src 0 PULSE(0 {vdd} [format %.4e [expr {$period / 2.0 - 0.25e-9}]] 0.5n 0.5n [format %.4e $high] [format %.4e $period])\n"
+    return $text
+}
+
+# FLASH DECK
+# The trip search runs on the flash alone, one decision every five cycles. Each keeps
+# the converter's timing about its sampling instant: 2.5 cycles of tracking, cclk from
+# half a cycle to one cycle after it, the word read at 1.25 cycles. The next level is
+# applied at 1.5 cycles, a cycle before the next tracking starts.
+proc converter::flash_deck {name levels} {
+    variable period
+    variable mode
+    variable step
+    set spacing [expr {5 * $period}]
+    set first [expr {3 * $period}]
+    set changes {}
+    for {set index 0} {$index < [llength $levels]} {incr index} {
+        lappend changes [expr {$first + ($index - 1) * $spacing + 1.5 * $period}]
+    }
+    set last [expr {$first + ([llength $levels] - 1) * $spacing}]
+    set stop [expr {$last + 1.5 * $period}]
+
+    set text [deck_head "MOUSA flash run $name" flash_tb.sp]
+    # controller outputs, ideal with the d_cosim bridges' 100 ps edges
+    append text "Vsample sample 0 PULSE(0 {vdd} [format %.4e [expr {$first - 2.5 * $period}]] 0.1n 0.1n [format %.4e [expr {2.5 * $period - 0.1e-9}]] [format %.4e $spacing])\n"
+    append text "Vcclk cclk 0 PULSE(0 {vdd} [format %.4e [expr {$first + 0.5 * $period}]] 0.1n 0.1n [format %.4e [expr {0.5 * $period - 0.1e-9}]] [format %.4e $spacing])\n"
+    append text "Vpd pd_core 0 0\n"
+    append text "Vlisten listen_core 0 [expr {$mode ? {{vdd}} : 0}]\n"
+    append text [input_sources $levels $changes]
+    append text ".save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)\n"
+    append text ".save v(xflash.holdp) v(xflash.holdn) v(xflash.t15) v(xflash.t65)\n"
+    append text ".tran 1n [format %.4e $stop] 0 [format %.4e $step]\n"
+    append text ".control\nrun\n"
+    for {set index 0} {$index < [llength $levels]} {incr index} {
+        set sampled [expr {$first + $index * $spacing}]
+        set fields {}
+        foreach bit {0 1 2 3 4 5} {
+            append text "meas tran vc$bit find v(c$bit) at=[format %.4e [expr {$sampled + 1.25 * $period}]]\n"
+            lappend fields "\$&vc$bit"
+        }
+        # hold against tap common mode 1 ns into the decision
+        set decide_at [format %.4e [expr {$sampled + 0.5 * $period + 1e-9}]]
+        append text "meas tran holdp find v(xflash.holdp) at=$decide_at\n"
+        append text "meas tran holdn find v(xflash.holdn) at=$decide_at\n"
+        append text "meas tran tap15 find v(xflash.t15) at=$decide_at\n"
+        append text "meas tran tap65 find v(xflash.t65) at=$decide_at\n"
+        append text "let cm_err = (holdp + holdn - tap15 - tap65) / 2\n"
+        lappend fields "\$&cm_err"
+        append text "echo \"coarse $index [lindex $levels $index] [join $fields { }]\"\n"
+    }
+    append text ".endc\n.end\n"
+    return [write_deck $name $text]
+}
+
+# CONVERTER DECK
+# levels holds one input a conversion, from conversion 0. Each level is applied from
+# r3 of the conversion before, well ahead of tracking, and held past its sampling instant.
+proc converter::deck {name levels reads} {
+    variable period
+    variable start
+    variable mode
+    variable vdd
+    variable vrefp
+    variable step
+
+    set changes {}
+    for {set conversion 0} {$conversion < [llength $levels]} {incr conversion} {
+        lappend changes [expr {[sample_time $conversion] - 9 * $period}]
+    }
+    set last [expr {[llength $levels] - 1}]
+    set stop [expr {[sample_time $last] + 8 * $period}]
+    set high [expr {$period / 2.0 - 0.5e-9}]
+    variable converter_time
+    set converter_time [expr {$converter_time + $stop}]
+
+    set text [deck_head "MOUSA conversion run $name" mousa_tb.sp]
+    append text "Vclk clk_src 0 PULSE(0 {vdd} [format %.4e [expr {$start + $period / 2.0 - 0.25e-9}]] 0.5n 0.5n [format %.4e $high] [format %.4e $period])\n"
     append text "Vrst rst_src 0 PWL(0 0 [format %.4e [expr {1.25 * $period}]] 0 [format %.4e [expr {1.25 * $period + 0.5e-9}]] {vdd})\n"
-    append text "Vpd pd_src 0 0\n"
+    if {$start > 0} {
+        append text "Vpd pd_src 0 PWL(0 {vdd} [format %.4e $start] {vdd} [format %.4e [expr {$start + 0.5e-9}]] 0)\n"
+    } else {
+        append text "Vpd pd_src 0 0\n"
+    }
     append text "Vlisten listen_src 0 [expr {$mode ? {{vdd}} : 0}]\n"
-    append text "Vinp vinp_src 0 PWL($pwl_p)\n"
-    append text "Vinn vinn_src 0 PWL($pwl_n)\n"
+    append text [input_sources $levels $changes]
     append text ".save v(sample) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(valid) i(Vdd) i(Vrp)\n"
     append text ".save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)\n"
-    append text ".save v(xcore.topp) v(xcore.topn) v(xcore.holdp) v(xcore.holdn) v(xcore.t15) v(xcore.t65)\n"
-    append text ".tran 1n [format %.4e $stop]\n"
+    append text ".save v(xcore.topp) v(xcore.topn)\n"
+    append text ".tran 1n [format %.4e $stop] 0 [format %.4e $step]\n"
     append text ".control\nrun\n"
 
     # sampling instant of the first conversion read, against the planned one
@@ -114,24 +202,12 @@ proc converter::deck {name levels reads full} {
     foreach conversion $reads {
         set sampled [sample_time $conversion]
         set coarse_at [format %.4e [expr {$sampled + 1.25 * $period}]]
+        set output_at [format %.4e [expr {$sampled + 7.5 * $period}]]
         set fields {}
         foreach bit {0 1 2 3 4 5} {
             append text "meas tran vc$bit find v(c$bit) at=$coarse_at\n"
             lappend fields "\$&vc$bit"
         }
-        if {!$full} {
-            # hold against tap common mode 1 ns into the decision
-            set decide_at [format %.4e [expr {$sampled + 0.5 * $period + 1e-9}]]
-            append text "meas tran holdp find v(xcore.holdp) at=$decide_at\n"
-            append text "meas tran holdn find v(xcore.holdn) at=$decide_at\n"
-            append text "meas tran tap15 find v(xcore.t15) at=$decide_at\n"
-            append text "meas tran tap65 find v(xcore.t65) at=$decide_at\n"
-            append text "let cm_err = (holdp + holdn - tap15 - tap65) / 2\n"
-            lappend fields "\$&cm_err"
-            append text "echo \"coarse $conversion [lindex $levels $conversion] [join $fields { }]\"\n"
-            continue
-        }
-        set output_at [format %.4e [expr {$sampled + 7.5 * $period}]]
         foreach bit {7 6 5 4 3 2 1 0} {
             append text "meas tran vd$bit find v(dout$bit) at=$output_at\n"
             lappend fields "\$&vd$bit"
@@ -139,11 +215,6 @@ proc converter::deck {name levels reads full} {
         append text "meas tran vvalid find v(valid) at=$output_at\n"
         lappend fields "\$&vvalid"
         append text "echo \"conv $conversion [lindex $levels $conversion] [join $fields { }]\"\n"
-    }
-
-    if {!$full} {
-        append text ".endc\n.end\n"
-        return [write_deck $name $text]
     }
 
     # POWER
@@ -171,18 +242,16 @@ proc converter::write_deck {name text} {
 }
 
 # RUN
-proc converter::simulate {name levels reads full} {
+# Runs a deck and returns the text of its log.
+#
+# Gear with the default chgtol of 1e-14 C can stall on a comparator edge at the
+# fast corner. A tolerance a hundred times tighter gets through, at 2.5 times
+# the cost, so it is used for such a run alone.
+proc converter::run_deck {name deck} {
     variable dir
-    variable vdd
-    variable period
-    set deck [deck $name $levels $reads $full]
+    variable stall
     set log [file join $dir $name.log]
     set text [run_ngspice $deck $log]
-
-    # Gear with the default chgtol of 1e-14 C can stall on a comparator edge at the
-    # fast corner. A tolerance a hundred times tighter gets through, at 2.5 times
-    # the cost, so it is used for such a run alone.
-    variable stall
     if {[regexp $stall $text]} {
         variable retries
         incr retries
@@ -197,25 +266,58 @@ proc converter::simulate {name levels reads full} {
         set log [file join $dir $name.tight.log]
         set text [run_ngspice $deck $log]
     }
+    set line [failure $text]
+    if {$line ne ""} {
+        error "$name: '$line' (see $log)"
+    }
+    return [list $text $log]
+}
 
-    foreach pattern [list {[Ee]rror} $stall {failed}] {
+# The first line of a log that voids its run, or nothing. A failed gmin or source
+# step is no failure where a later stepping or ngspice's transient operating point
+# found the operating point. A latch that this leaves undecided shows as a level
+# between the rails, which fails the reading of the run.
+proc converter::failure {text} {
+    variable stall
+    foreach pattern [list {[Ee]rror} $stall] {
         if {[regexp -line "^.*$pattern.*\$" $text line]} {
-            error "$name: '$line' (see $log)"
+            return $line
         }
     }
+    set found [regexp -line {^Note: (.*stepping completed|Transient op finished successfully)} $text]
+    foreach line [regexp -all -inline -line {^.*failed.*$} $text] {
+        if {![regexp {stepping failed} $line] || !$found} {
+            return $line
+        }
+    }
+    return ""
+}
+
+# Coarse words of a flash run, {index input word cm} for each level.
+proc converter::flash {name levels} {
+    variable vdd
+    variable cpu
+    variable flash_cpu
+    set before $cpu
+    lassign [run_deck $name [flash_deck $name $levels]] text log
+    set flash_cpu [expr {$flash_cpu + $cpu - $before}]
+    set rows [measure::read_coarse $log $vdd]
+    if {[llength $rows] != [llength $levels]} {
+        error "$name: [llength $rows] coarse words read where [llength $levels] were planned"
+    }
+    return $rows
+}
+
+proc converter::simulate {name levels reads} {
+    variable vdd
+    variable period
+    lassign [run_deck $name [deck $name $levels $reads]] text log
     if {![regexp -line {^sample_fall (\S+) (\S+)$} $text -> seen planned]} {
         error "$name: no sampling instant in $log"
     }
     measure::numbers "sampling instant" [list $seen $planned]
     if {abs($seen - $planned) > 0.2 * $period} {
         error "$name: the controller sampled at $seen s, not at $planned s"
-    }
-    if {!$full} {
-        set rows [measure::read_coarse $log $vdd]
-        if {[llength $rows] != [llength $reads]} {
-            error "$name: [llength $rows] coarse words read where [llength $reads] were planned"
-        }
-        return $rows
     }
     if {![regexp -line {^power (\S+)$} $text -> power]} {
         error "$name: no power in $log"
@@ -236,9 +338,9 @@ proc converter::simulate {name levels reads full} {
 proc converter::run_ngspice {deck log} {
     variable cpu
     variable stall
-    set start [clock milliseconds]
+    set before [child_cpu]
     set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
-    set cpu [expr {$cpu + ([clock milliseconds] - $start) / 1000.0}]
+    set cpu [expr {$cpu + [child_cpu] - $before}]
     if {![file readable $log]} {
         error "ngspice left no log for $deck: $message"
     }
@@ -251,17 +353,46 @@ proc converter::run_ngspice {deck log} {
     return $text
 }
 
+# CPU seconds of the children that this process has waited for, from
+# /proc/self/stat (cutime and cstime, in ticks of 1/100 s).
+proc converter::child_cpu {} {
+    if {[catch {open /proc/self/stat} handle]} {
+        error "no /proc/self/stat to take the CPU time from"
+    }
+    set text [read $handle]
+    close $handle
+    set fields [split [string trim [string range $text [string last ")" $text]+2 end]]]
+    set ticks [lrange $fields 13 14]
+    measure::numbers "child CPU ticks" $ticks
+    return [expr {([lindex $ticks 0] + [lindex $ticks 1]) / 100.0}]
+}
+
 proc converter::cpu_seconds {} {
     variable cpu
     return $cpu
 }
 
+# CPU of the flash runs, and of the whole-converter runs for each conversion's
+# worth of simulated time (ten cycles).
+proc converter::cpu_split {} {
+    variable cpu
+    variable flash_cpu
+    variable converter_time
+    variable period
+    set conversions [expr {$converter_time / (10 * $period)}]
+    if {$conversions <= 0} {
+        error "no whole-converter run to share the CPU time among"
+    }
+    return [list $flash_cpu [expr {($cpu - $flash_cpu) / $conversions}]]
+}
+
 # TRIP SEARCH
-# Bisections side by side, one conversion for each threshold a run, read from the
-# first conversion after reset: the flash needs neither the bias nor valid. The
-# coarse word of each conversion moves that threshold's bounds.
-proc converter::find_trips {name thresholds {steps 5} {span 8.0}} {
+# Bisections side by side on the flash alone, one decision for each threshold a run.
+# The coarse word of each decision moves that threshold's bounds. The window is the
+# ±16 LSB that the fine loop corrects, and six steps leave each trip within ±0.25 LSB.
+proc converter::find_trips {name thresholds {steps 6} {span 16.0}} {
     variable nominal_trips
+    variable hold_cm
     set bounds {}
     foreach index $thresholds {
         set nominal [lindex $nominal_trips $index]
@@ -269,18 +400,14 @@ proc converter::find_trips {name thresholds {steps 5} {span 8.0}} {
     }
     for {set step 0} {$step < $steps} {incr step} {
         set levels {}
-        set reads {}
         foreach pair $bounds {
-            lappend reads [llength $levels]
             lappend levels [expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}]
         }
-        set rows [simulate $name$step $levels $reads 0]
-        variable hold_cm {}
-        foreach row $rows {
-            lappend hold_cm [lindex $row 3]
-        }
+        set rows [flash $name$step $levels]
+        set hold_cm {}
         set next {}
         foreach pair $bounds row $rows index $thresholds {
+            lappend hold_cm [lindex $row 3]
             set above [measure::bit [lindex $row 2] $index]
             lappend next [measure::bisect {*}$pair $above]
         }
@@ -311,7 +438,7 @@ proc converter::convert {name inputs} {
         lappend reads [llength $levels]
         lappend levels $input
     }
-    set result [simulate $name $levels $reads 1]
+    set result [simulate $name $levels $reads]
     foreach row [dict get $result rows] {
         if {![lindex $row 4]} {
             error "$name: conversion [lindex $row 0] came out with valid low"

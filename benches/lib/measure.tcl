@@ -147,6 +147,36 @@ proc measure::corner_inputs {trips} {
     return $inputs
 }
 
+# Counts the trips whose inputs half an LSB below and above took the same
+# coarse count, so that the pair never crossed its subrange boundary.
+proc measure::unsplit_pairs {trips inputs coarse} {
+    numbers trips $trips
+    numbers inputs $inputs
+    numbers "coarse counts" $coarse
+    if {[llength $inputs] != [llength $coarse]} {
+        error "[llength $inputs] inputs against [llength $coarse] coarse counts"
+    }
+    set count 0
+    foreach trip $trips {
+        set below ""
+        set above ""
+        foreach input $inputs k $coarse {
+            if {abs($input - ($trip - 0.5)) < 1e-6} {
+                set below $k
+            } elseif {abs($input - ($trip + 0.5)) < 1e-6} {
+                set above $k
+            }
+        }
+        if {$below eq "" || $above eq ""} {
+            error "no input pair about the trip at $trip LSB"
+        }
+        if {$above <= $below} {
+            incr count
+        }
+    }
+    return $count
+}
+
 proc measure::coarse_count {word} {
     if {![regexp {^[01]{6}$} $word]} {
         error "comparator word '$word' is not six bits"

@@ -1,0 +1,80 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib measure.tcl]
+source [file join $root benches lib converter.tcl]
+set cases [file join $root tests cases]
+
+proc case {name} {
+    global cases
+    set handle [open [file join $cases $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# RUN LOG CHECKS
+test failure-stepping {gmin failures rescued by source stepping void nothing} -body {
+    converter::failure [case op_source_stepping.log]
+} -result {}
+
+test failure-op {an operating point that no stepping finds voids the run} -body {
+    converter::failure [case op_failed.log]
+} -result {Warning: Dynamic gmin stepping failed}
+
+test failure-transient-op {an operating point found by ngspice's transient op voids nothing} -body {
+    converter::failure [case op_transient.log]
+} -result {}
+
+test failure-stall {a time-step stall voids the run} -body {
+    converter::failure [case tran_stall.log]
+} -match glob -result {*Timestep too small*}
+
+test failure-error {an error line voids the run} -body {
+    converter::failure "Error: unknown subckt: x1 a b foo\ncoarse 0 48.0 1.2 0 0 0 0 0 0.0001"
+} -result {Error: unknown subckt: x1 a b foo}
+
+test failure-good {a clean log voids nothing} -body {
+    converter::failure [case coarse_good.log]
+} -result {}
+
+# CPU TIME
+test child-cpu {the CPU of a waited child is counted, not its sleep} -body {
+    set before [converter::child_cpu]
+    set start [clock milliseconds]
+    exec sh -c {i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done; sleep 2}
+    set wall [expr {([clock milliseconds] - $start) / 1000.0}]
+    set used [expr {[converter::child_cpu] - $before}]
+    expr {$used > 0.0 && $used < $wall - 1.5}
+} -result 1
+
+# CPU OF A DECK
+test deck-cpu {a deck prints the CPU of its own ngspice run, less than its wall time} -body {
+    set deck [file join [::tcltest::temporaryDirectory] cpu_rc.sp]
+    set handle [open [file join $cases cpu_rc.sp]]
+    set text [string map [list {$ROOT} $root] [read $handle]]
+    close $handle
+    set handle [open $deck w]
+    puts -nonewline $handle $text
+    close $handle
+    set start [clock milliseconds]
+    set log [exec ngspice -b $deck 2>@1]
+    set wall [expr {([clock milliseconds] - $start) / 1000.0}]
+    file delete $deck
+    if {![regexp -line {cpu_s = ([0-9.]+)$} $log -> cpu]} {
+        error "no cpu_s in the log"
+    }
+    expr {$cpu > 0.0 && $cpu <= $wall + 0.05}
+} -result 1
+
+test deck-cpu-alone {outside ngspice the reading fails} -body {
+    exec tclsh [file join $root benches lib cpu.tcl]
+} -returnCodes error -match glob -result {*no ngspice among the parent processes*}
+
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+puts "[file rootname [file tail [info script]]]: $passed passed, $failed failed"
+if {$failed > 0} {
+    exit 1
+}
