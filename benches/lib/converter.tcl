@@ -33,8 +33,8 @@ proc converter::setup {root listen {solver {}} {wake 0}} {
     # TIMING
     # Clock edges rise at T/2 + kT from start and reset lets go at 1.25T. The controller
     # leaves power-down at the second edge that sees pd low, idles through one cycle 9 and
-    # samples at the sixth. A wake run holds pd high with the clock stopped for 1.2 us,
-    # and pd falls just before the clock restarts.
+    # samples at the sixth. A wake run goes into power-down through reset, stops the
+    # clock until 1.2 us, and lets pd fall just before the clock restarts.
     variable period [expr {$listen ? 200e-9 : 25e-9}]
     variable start [expr {$wake ? 1.2e-6 : 0.0}]
     variable first_sample [expr {$wake ? $start + 5.5 * $period : 6.5 * $period}]
@@ -179,13 +179,19 @@ proc converter::deck {name levels reads} {
     set converter_time [expr {$converter_time + $stop}]
 
     set text [deck_head "MOUSA conversion run $name" mousa_tb.sp]
-    append text "Vclk clk_src 0 PULSE(0 {vdd} [format %.4e [expr {$start + $period / 2.0 - 0.25e-9}]] 0.5n 0.5n [format %.4e $high] [format %.4e $period])\n"
-    append text "Vrst rst_src 0 PWL(0 0 [format %.4e [expr {1.25 * $period}]] 0 [format %.4e [expr {1.25 * $period + 0.5e-9}]] {vdd})\n"
+    set first_edge [format %.4e [expr {$period / 2.0 - 0.25e-9}]]
     if {$start > 0} {
+        # Four edges take the controller through reset into power-down before the clock
+        # stops, because d_cosim sees no falling edge of a reset that is low from the start.
+        # The second source restarts the clock.
+        append text "Vclk clk_src clk_mid PULSE(0 {vdd} $first_edge 0.5n 0.5n [format %.4e $high] [format %.4e $period] 4)\n"
+        append text "Vclk2 clk_mid 0 PULSE(0 {vdd} [format %.4e [expr {$start + $first_edge}]] 0.5n 0.5n [format %.4e $high] [format %.4e $period])\n"
         append text "Vpd pd_src 0 PWL(0 {vdd} [format %.4e $start] {vdd} [format %.4e [expr {$start + 0.5e-9}]] 0)\n"
     } else {
+        append text "Vclk clk_src 0 PULSE(0 {vdd} $first_edge 0.5n 0.5n [format %.4e $high] [format %.4e $period])\n"
         append text "Vpd pd_src 0 0\n"
     }
+    append text "Vrst rst_src 0 PWL(0 0 [format %.4e [expr {1.25 * $period}]] 0 [format %.4e [expr {1.25 * $period + 0.5e-9}]] {vdd})\n"
     append text "Vlisten listen_src 0 [expr {$mode ? {{vdd}} : 0}]\n"
     append text [input_sources $levels $changes]
     append text ".save v(sample) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(valid) i(Vdd) i(Vrp)\n"

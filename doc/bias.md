@@ -20,4 +20,4 @@ Bench bias_wake (benches/blocks.toml) loads vbias with the fine comparator's 20 
 | current of the 20 um / 1 um mirror (uA) | 16.4 | 8.66 | 30.3 |
 | wake-up to within 10% of vbias after pd falls (us) | 0.19 | 0.34 | 0.12 |
 
-The wake-up stays under the 2 us that valid is held low after pd falls. The current spreads by 3.5 times over the corners, mostly from rhigh and the PMOS threshold. The fine comparator is sized for the slow corner's current, and the fast corner's current sets its power (doc/comp_fine.md).
+The wake-up stays under the 0.5 us that valid is held low after pd falls at 4 MS/s. The current spreads by 3.5 times over the corners, mostly from rhigh and the PMOS threshold. The fine comparator is sized for the slow corner's current, and the fast corner's current sets its power (doc/comp_fine.md).

@@ -22,7 +22,7 @@ Every figure here is from the schematic with estimated wire loads. No block is d
 
 - One conversion takes ten clock cycles. The input is tracked for 2.5 cycles and sampled on the rising clock edge that starts the third cycle. dout and valid follow seven cycles after the sampling instant.
 - The input common mode must stay within about 7 mV of 0.4 V. Each millivolt of error moves the outer coarse thresholds by 2 mV, which the overlap absorbs up to that figure.
-- valid stays low for 2 us after reset, after pd falls and after listen changes: eight conversions at 4 MS/s, one at 500 kS/s.
+- valid stays low after reset, after pd falls and after listen changes: two conversions (0.5 us) at 4 MS/s, one (2 us) at 500 kS/s.
 - A change of listen is applied at the end of a conversion. The clock rate may change while valid is low.
 - pd is synchronised by two flip-flops. Hold pd high for at least two rising clock edges before stopping the clock. The conversion in flight is then abandoned and the ladder and bias are off.
 

@@ -45,7 +45,7 @@ cclk and fclk are a posedge enable ANDed with ~clk, so they run from fn to r(n+1
 - A conversion whose b0 is read on that second edge is complete and is delivered, so valid can be high while the clock is stopped. It is captured once, at the next rising edge. Any conversion still in flight after that edge is abandoned without valid.
 - When pd falls, pd_core falls on the second rising edge. The controller passes through one cycle 9 on the third edge and then starts at cycle 0, so the first conversion tracks for the full 2.5 cycles. The first sample fall is the sixth edge.
 - A change of listen is applied at the first r9 at least three edges after it. listen_core changes on that edge, and the conversion ending there gives no valid. While pd is high, listen_core follows listen.
-- valid stays low for eight conversions after reset, pd or a change to 4 MS/s, and for one conversion after a change to 500 kS/s (2 us either way). We count conversions, not time.
+- valid stays low for two conversions after reset, pd or a change to 4 MS/s (0.5 us), and for one conversion after a change to 500 kS/s (2 us). We count conversions, not time. The wake run at the slow corner, where vbias wakes slowest, holds the first four codes after pd falls against the same inputs converted again once vbias has settled (doc/mousa_core.md).
 - rst_n low sets every output at once: pd_core high, everything else low. Release then follows the pd wake-up sequence above.
 - pd gates the switch outputs directly. A runt can appear only when a group would have gone down on the same edge, in a conversion that is then abandoned.
 
@@ -82,9 +82,9 @@ The stock Verilator shim of ngspice 45 tests output bit i with (1 << i), an int,
 
 | run | command | result |
 |---|---|---|
-| tb_mousa_ctrl, Icarus 13.0 | `cd tb && make` | 1062 codes right: a sweep of 256 inputs, 200 random inputs (fixed seed) and two sweeps with every coarse threshold 15 LSB off. 212 conversions blanked where expected. failures = 0 |
+| tb_mousa_ctrl, Icarus 13.0 | `cd tb && make` | 1062 codes right: a sweep of 256 inputs, 200 random inputs (fixed seed) and two sweeps with every coarse threshold 15 LSB off. 56 conversions blanked where expected. failures = 0 |
 | tb_mousa_ctrl_reset, Icarus 13.0 | `cd tb && make` | unknown_outputs = 0, reset_value_errors = 0 |
-| ctrl_smoke, ngspice 45 with d_cosim and Verilator 5.046, tt | `signoff sim CONFIG ctrl_smoke --corner tt` with cells = [] | figures below |
+| ctrl_smoke, ngspice 45 with d_cosim and Verilator 5.046, tt | `signoff sim benches/blocks.toml ctrl_smoke --corner tt` | figures below |
 
 The bench checks every output 0.5 ns after every clock edge against the timing table, requires each strobe edge to fall on the clock edge of the right direction, and counts 2 sample, 2 cclk and 12 fclk edges per conversion. It raises pd in each of the ten cycles, stops the clock after two rising edges (once high, once low), checks the idle outputs for 1 us and counts the blanked conversions after the wake-up. It changes listen in cycles 0, 3, 5, 8 and 9 with the clock slowed or sped up, and resets in mid-conversion at both rates.
 
@@ -109,7 +109,7 @@ ctrl_smoke holds c = 000011 and f = 1. Delays are those of the bench's bridges (
 | msbn_ends (msbn0 + 2 msbn5) | 2 | 2 |
 | dout_code | 127 | 127 |
 | valid_width_ns | 25 | 25 |
-| blanked_conversions after reset | 8 | 8 |
+| blanked_conversions after reset | 2 | 2 |
 | wake_edges (rst_n release to pd_core low) | 2 | 2 |
 | pd_edges (pd high to pd_core high) | 2 | 2 |
 | sample_after_pd_v | 0 | 0 |
