@@ -1,12 +1,18 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all rtl test check signoff conv plots clean
+.PHONY: all rtl layout test check signoff conv plots clean
 
 all: rtl
 
 rtl:
 	$(MAKE) -C rtl
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# the array and its drivers, build/cdac.gds
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac.tcl </dev/null
 
 test: rtl
 	tclsh tests/measure_test.tcl

@@ -335,34 +335,4 @@ Xcn_l1_01 topn botn_l1 cap_cmim w=2u l=2u
 Xcn_l0_00 topn botn_l0 cap_cmim w=2u l=2u
 Xcn_dummy topn vrefn cap_cmim w=2u l=2u
 
-* WIRE LOADS
-* TopMetal1 route over the 16 x 8 half
-Xw_topp topp vss cparasitic c=10f
-Xw_topn topn vss cparasitic c=10f
-* halves 10 um apart with a grounded shield between them
-Xw_couple topp topn cparasitic c=0.5f
-* bottom-plate routes, 1 fF to the driver row and 0.4 fF a unit
-Xw_botp_m0 botp_m0 vss cparasitic c=7.4f
-Xw_botp_m1 botp_m1 vss cparasitic c=7.4f
-Xw_botp_m2 botp_m2 vss cparasitic c=7.4f
-Xw_botp_m3 botp_m3 vss cparasitic c=7.4f
-Xw_botp_m4 botp_m4 vss cparasitic c=7.4f
-Xw_botp_m5 botp_m5 vss cparasitic c=7.4f
-Xw_botp_l4 botp_l4 vss cparasitic c=7.4f
-Xw_botp_l3 botp_l3 vss cparasitic c=4.2f
-Xw_botp_l2 botp_l2 vss cparasitic c=2.6f
-Xw_botp_l1 botp_l1 vss cparasitic c=1.8f
-Xw_botp_l0 botp_l0 vss cparasitic c=1.4f
-Xw_botn_m0 botn_m0 vss cparasitic c=7.4f
-Xw_botn_m1 botn_m1 vss cparasitic c=7.4f
-Xw_botn_m2 botn_m2 vss cparasitic c=7.4f
-Xw_botn_m3 botn_m3 vss cparasitic c=7.4f
-Xw_botn_m4 botn_m4 vss cparasitic c=7.4f
-Xw_botn_m5 botn_m5 vss cparasitic c=7.4f
-Xw_botn_l4 botn_l4 vss cparasitic c=7.4f
-Xw_botn_l3 botn_l3 vss cparasitic c=4.2f
-Xw_botn_l2 botn_l2 vss cparasitic c=2.6f
-Xw_botn_l1 botn_l1 vss cparasitic c=1.8f
-Xw_botn_l0 botn_l0 vss cparasitic c=1.4f
-
 .ends cdac
