@@ -11,8 +11,11 @@ rtl:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # the array and its drivers, build/cdac.gds
+# the script stops before writing on a failed centroid check, which fails the test
 layout:
+	rm -f build/cdac.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac.tcl </dev/null
+	test -f build/cdac.gds
 
 test: rtl
 	tclsh tests/measure_test.tcl

@@ -2,7 +2,7 @@
 
 # PARAMETERS
 set pitch 4.0          ;# unit pitch, both directions
-set channel 2.8        ;# extra gap between columns 7 and 8 for the top-plate spine
+set channel 6.8        ;# extra gap between columns 7 and 8 for the top-plate spine, wide enough to keep it off their bottom plates
 set gap 12.0           ;# between the two rings, shield in the middle
 set row_y 25.0         ;# centre of unit row 0
 set bus_y 10.0         ;# lowest bottom-plate bus
@@ -171,7 +171,7 @@ for {set c 0} {$c < 16} {incr c} {
         if {$g ni $in_column} {lappend in_column $g}
     }
     set n [llength $in_column]
-    set step [expr {$n == 2 ? 1.6 : 0.8}]
+    set step [expr {1.6 / ($n - 1)}]
     set i 0
     foreach g $in_column {
         dict set tracks $c $g [expr {[column_x $c] + $step * ($i - ($n - 1) / 2.0)}]
@@ -213,10 +213,13 @@ proc draw_half {side} {
     foreach c {-1 8 15} {
         via via5 [hx $side [expr {[column_x $c] + $pitch / 2.0}]] $ring_top 0.31
     }
-    # top plates: one TopMetal1 strip a row, joined by the spine in the channel
+    # top plates: one TopMetal1 strip a row, joined by the spine in the channel.
+    # The strips reach past the end pads as far as the ring allows, so that the
+    # end units see nearly the overhang that the others do.
+    set reach [expr {$pitch - 0.82 - 1.64}]
     for {set r 0} {$r < 8} {incr r} {
         set y [row_y $r]
-        hrect $side metal6 [expr {[column_x 0] - 0.82}] [expr {$y - 0.82}] [expr {[column_x 15] + 0.82}] [expr {$y + 0.82}]
+        hrect $side metal6 [expr {[column_x 0] - $reach}] [expr {$y - 0.82}] [expr {[column_x 15] + $reach}] [expr {$y + 0.82}]
     }
     hrect $side metal6 [expr {$mid - 0.82}] [expr {[row_y 0] - 0.82}] [expr {$mid + 0.82}] [expr {$ring_top + 4.0}]
     set name [expr {$side eq "p" ? "topp" : "topn"}]

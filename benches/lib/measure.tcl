@@ -289,3 +289,95 @@ proc measure::read_conversions {file supply} {
     }
     return $rows
 }
+
+# NAMED FIGURES
+# Reads "name = number" lines, as ngspice echoes them, for each name asked.
+# A name printed twice keeps its last value.
+proc measure::named_figures {file names} {
+    if {![file readable $file]} {
+        error "no simulation log $file"
+    }
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] && $name in $names} {
+            dict set found $name $value
+        }
+    }
+    set values {}
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "no $name in $file"
+        }
+        numbers $name [dict get $found $name]
+        lappend values [dict get $found $name]
+    }
+    return $values
+}
+
+# MERGED-SWITCHING TRANSFER
+# Weights are the differential top-plate steps in LSB, as positive numbers:
+# msb_p and msb_n for MSB groups 0 to 5, fine_p and fine_n for fine groups
+# 4 down to 0. With k coarse comparators high, MSB groups below k go down on
+# P and the rest on N. Fine decision b5 switches nothing; b(i) high pulls the
+# P group i-1 down, low the N group, then b(i-1) is decided. Code 32k + f
+# leaves f - 1 at the decision of the lowest set bit of f, so its transition
+# lies where the input cancels the steps switched before that decision.
+# Returns the worst transition of every k and f against the endpoint line
+# through codes 1 and 255, in LSB of that line, and its code.
+proc measure::merged_inl {msb_p msb_n fine_p fine_n} {
+    foreach {what list count} [list "P MSB" $msb_p 6 "N MSB" $msb_n 6 "P fine" $fine_p 5 "N fine" $fine_n 5] {
+        if {[llength $list] != $count} {
+            error "$what weights: [llength $list] where $count are needed"
+        }
+        numbers "$what weights" $list
+        foreach weight $list {
+            if {$weight <= 0} {
+                error "$what weight $weight is not positive"
+            }
+        }
+    }
+    set levels {}
+    for {set k 0} {$k <= 6} {incr k} {
+        set msb 0.0
+        for {set j 0} {$j < 6} {incr j} {
+            if {$j < $k} {
+                set msb [expr {$msb - [lindex $msb_p $j]}]
+            } else {
+                set msb [expr {$msb + [lindex $msb_n $j]}]
+            }
+        }
+        for {set f 1} {$f < 64} {incr f} {
+            set lowest 0
+            while {!(($f >> $lowest) & 1)} {incr lowest}
+            set fine 0.0
+            for {set i 5} {$i > $lowest} {incr i -1} {
+                if {($f >> $i) & 1} {
+                    set fine [expr {$fine - [lindex $fine_p [expr {5 - $i}]]}]
+                } else {
+                    set fine [expr {$fine + [lindex $fine_n [expr {5 - $i}]]}]
+                }
+            }
+            lappend levels [list [expr {32 * $k + $f}] [expr {-$msb - $fine}]]
+        }
+    }
+    set first [lindex $levels 0 1]
+    set last [lindex $levels end 1]
+    if {$last <= $first} {
+        error "the transfer does not rise from code 1 to code 255"
+    }
+    set lsb [expr {($last - $first) / 254.0}]
+    set worst 0.0
+    set worst_code 1
+    foreach level $levels {
+        lassign $level code input
+        set error [expr {($input - $first) / $lsb - ($code - 1)}]
+        if {abs($error) > abs($worst)} {
+            set worst $error
+            set worst_code $code
+        }
+    }
+    return [list [expr {abs($worst)}] $worst_code]
+}
