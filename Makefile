@@ -21,6 +21,7 @@ test: rtl
 	tclsh tests/measure_test.tcl
 	tclsh tests/bench_test.tcl
 	tclsh tests/dac_steps_test.tcl
+	tclsh tests/array_weights_test.tcl
 	$(MAKE) -C tb
 
 # ngspice runs one thread each; signoff spreads the runs over the cores

@@ -25,29 +25,30 @@ Xtail tail vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Ctail tail 0 1f
 
 * CONTROLS
-* group i: P side up at 30 + 24 i ns, N side 8 ns later, both back 8 ns after that
-Vmsbp0 msbp0_src 0 PWL(0 0 30n 0 30.5n {vdd} 46n {vdd} 46.5n 0)
-Vmsbp1 msbp1_src 0 PWL(0 0 54n 0 54.5n {vdd} 70n {vdd} 70.5n 0)
-Vmsbp2 msbp2_src 0 PWL(0 0 78n 0 78.5n {vdd} 94n {vdd} 94.5n 0)
-Vmsbp3 msbp3_src 0 PWL(0 0 102n 0 102.5n {vdd} 118n {vdd} 118.5n 0)
-Vmsbp4 msbp4_src 0 PWL(0 0 126n 0 126.5n {vdd} 142n {vdd} 142.5n 0)
-Vmsbp5 msbp5_src 0 PWL(0 0 150n 0 150.5n {vdd} 166n {vdd} 166.5n 0)
-Vlsbp4 lsbp4_src 0 PWL(0 0 174n 0 174.5n {vdd} 190n {vdd} 190.5n 0)
-Vlsbp3 lsbp3_src 0 PWL(0 0 198n 0 198.5n {vdd} 214n {vdd} 214.5n 0)
-Vlsbp2 lsbp2_src 0 PWL(0 0 222n 0 222.5n {vdd} 238n {vdd} 238.5n 0)
-Vlsbp1 lsbp1_src 0 PWL(0 0 246n 0 246.5n {vdd} 262n {vdd} 262.5n 0)
-Vlsbp0 lsbp0_src 0 PWL(0 0 270n 0 270.5n {vdd} 286n {vdd} 286.5n 0)
-Vmsbn0 msbn0_src 0 PWL(0 0 38n 0 38.5n {vdd} 46n {vdd} 46.5n 0)
-Vmsbn1 msbn1_src 0 PWL(0 0 62n 0 62.5n {vdd} 70n {vdd} 70.5n 0)
-Vmsbn2 msbn2_src 0 PWL(0 0 86n 0 86.5n {vdd} 94n {vdd} 94.5n 0)
-Vmsbn3 msbn3_src 0 PWL(0 0 110n 0 110.5n {vdd} 118n {vdd} 118.5n 0)
-Vmsbn4 msbn4_src 0 PWL(0 0 134n 0 134.5n {vdd} 142n {vdd} 142.5n 0)
-Vmsbn5 msbn5_src 0 PWL(0 0 158n 0 158.5n {vdd} 166n {vdd} 166.5n 0)
-Vlsbn4 lsbn4_src 0 PWL(0 0 182n 0 182.5n {vdd} 190n {vdd} 190.5n 0)
-Vlsbn3 lsbn3_src 0 PWL(0 0 206n 0 206.5n {vdd} 214n {vdd} 214.5n 0)
-Vlsbn2 lsbn2_src 0 PWL(0 0 230n 0 230.5n {vdd} 238n {vdd} 238.5n 0)
-Vlsbn1 lsbn1_src 0 PWL(0 0 254n 0 254.5n {vdd} 262n {vdd} 262.5n 0)
-Vlsbn0 lsbn0_src 0 PWL(0 0 278n 0 278.5n {vdd} 286n {vdd} 286.5n 0)
+* group i: P side up at 30 + 26 i ns, N side 6 ns later, both back 6 ns after that;
+* the PMOS return to vrefp is the slow edge, so it gets 14 ns before the next group
+Vmsbp0 msbp0_src 0 PWL(0 0 30n 0 30.5n {vdd} 42n {vdd} 42.5n 0)
+Vmsbp1 msbp1_src 0 PWL(0 0 56n 0 56.5n {vdd} 68n {vdd} 68.5n 0)
+Vmsbp2 msbp2_src 0 PWL(0 0 82n 0 82.5n {vdd} 94n {vdd} 94.5n 0)
+Vmsbp3 msbp3_src 0 PWL(0 0 108n 0 108.5n {vdd} 120n {vdd} 120.5n 0)
+Vmsbp4 msbp4_src 0 PWL(0 0 134n 0 134.5n {vdd} 146n {vdd} 146.5n 0)
+Vmsbp5 msbp5_src 0 PWL(0 0 160n 0 160.5n {vdd} 172n {vdd} 172.5n 0)
+Vlsbp4 lsbp4_src 0 PWL(0 0 186n 0 186.5n {vdd} 198n {vdd} 198.5n 0)
+Vlsbp3 lsbp3_src 0 PWL(0 0 212n 0 212.5n {vdd} 224n {vdd} 224.5n 0)
+Vlsbp2 lsbp2_src 0 PWL(0 0 238n 0 238.5n {vdd} 250n {vdd} 250.5n 0)
+Vlsbp1 lsbp1_src 0 PWL(0 0 264n 0 264.5n {vdd} 276n {vdd} 276.5n 0)
+Vlsbp0 lsbp0_src 0 PWL(0 0 290n 0 290.5n {vdd} 302n {vdd} 302.5n 0)
+Vmsbn0 msbn0_src 0 PWL(0 0 36n 0 36.5n {vdd} 42n {vdd} 42.5n 0)
+Vmsbn1 msbn1_src 0 PWL(0 0 62n 0 62.5n {vdd} 68n {vdd} 68.5n 0)
+Vmsbn2 msbn2_src 0 PWL(0 0 88n 0 88.5n {vdd} 94n {vdd} 94.5n 0)
+Vmsbn3 msbn3_src 0 PWL(0 0 114n 0 114.5n {vdd} 120n {vdd} 120.5n 0)
+Vmsbn4 msbn4_src 0 PWL(0 0 140n 0 140.5n {vdd} 146n {vdd} 146.5n 0)
+Vmsbn5 msbn5_src 0 PWL(0 0 166n 0 166.5n {vdd} 172n {vdd} 172.5n 0)
+Vlsbn4 lsbn4_src 0 PWL(0 0 192n 0 192.5n {vdd} 198n {vdd} 198.5n 0)
+Vlsbn3 lsbn3_src 0 PWL(0 0 218n 0 218.5n {vdd} 224n {vdd} 224.5n 0)
+Vlsbn2 lsbn2_src 0 PWL(0 0 244n 0 244.5n {vdd} 250n {vdd} 250.5n 0)
+Vlsbn1 lsbn1_src 0 PWL(0 0 270n 0 270.5n {vdd} 276n {vdd} 276.5n 0)
+Vlsbn0 lsbn0_src 0 PWL(0 0 296n 0 296.5n {vdd} 302n {vdd} 302.5n 0)
 Xbmsbp0 msbp0 msbp0_src vddb 0 sg13g2_buf_1
 Xbmsbp1 msbp1 msbp1_src vddb 0 sg13g2_buf_1
 Xbmsbp2 msbp2 msbp2_src vddb 0 sg13g2_buf_1
@@ -75,7 +76,7 @@ Xblsbn0 lsbn0 lsbn0_src vddb 0 sg13g2_buf_1
 Xdac topp topn msbp0 msbp1 msbp2 msbp3 msbp4 msbp5 msbn0 msbn1 msbn2 msbn3 msbn4 msbn5
 + lsbp0 lsbp1 lsbp2 lsbp3 lsbp4 lsbn0 lsbn1 lsbn2 lsbn3 lsbn4 vrefp vrefn vdd 0 cdac
 
-.tran 0.1n 294n 0 0.5n
+.tran 0.1n 316n 0 0.5n
 
 .control
 set num_threads=1
@@ -84,60 +85,60 @@ run
 let diff = v(topp) - v(topn)
 
 * STEPS
-* read 0.5 ns before each edge and 7.5 ns after it; P steps come out negative
+* read 0.5 ns before each edge and 5.5 ns after it; P steps come out negative
 meas tran a_m0 find diff at=29.5n
-meas tran b_m0 find diff at=37.5n
-meas tran c_m0 find diff at=45.5n
+meas tran b_m0 find diff at=35.5n
+meas tran c_m0 find diff at=41.5n
 let wp_m0 = (b_m0 - a_m0) / 6.25e-3
 let wn_m0 = (c_m0 - b_m0) / 6.25e-3
-meas tran a_m1 find diff at=53.5n
+meas tran a_m1 find diff at=55.5n
 meas tran b_m1 find diff at=61.5n
-meas tran c_m1 find diff at=69.5n
+meas tran c_m1 find diff at=67.5n
 let wp_m1 = (b_m1 - a_m1) / 6.25e-3
 let wn_m1 = (c_m1 - b_m1) / 6.25e-3
-meas tran a_m2 find diff at=77.5n
-meas tran b_m2 find diff at=85.5n
+meas tran a_m2 find diff at=81.5n
+meas tran b_m2 find diff at=87.5n
 meas tran c_m2 find diff at=93.5n
 let wp_m2 = (b_m2 - a_m2) / 6.25e-3
 let wn_m2 = (c_m2 - b_m2) / 6.25e-3
-meas tran a_m3 find diff at=101.5n
-meas tran b_m3 find diff at=109.5n
-meas tran c_m3 find diff at=117.5n
+meas tran a_m3 find diff at=107.5n
+meas tran b_m3 find diff at=113.5n
+meas tran c_m3 find diff at=119.5n
 let wp_m3 = (b_m3 - a_m3) / 6.25e-3
 let wn_m3 = (c_m3 - b_m3) / 6.25e-3
-meas tran a_m4 find diff at=125.5n
-meas tran b_m4 find diff at=133.5n
-meas tran c_m4 find diff at=141.5n
+meas tran a_m4 find diff at=133.5n
+meas tran b_m4 find diff at=139.5n
+meas tran c_m4 find diff at=145.5n
 let wp_m4 = (b_m4 - a_m4) / 6.25e-3
 let wn_m4 = (c_m4 - b_m4) / 6.25e-3
-meas tran a_m5 find diff at=149.5n
-meas tran b_m5 find diff at=157.5n
-meas tran c_m5 find diff at=165.5n
+meas tran a_m5 find diff at=159.5n
+meas tran b_m5 find diff at=165.5n
+meas tran c_m5 find diff at=171.5n
 let wp_m5 = (b_m5 - a_m5) / 6.25e-3
 let wn_m5 = (c_m5 - b_m5) / 6.25e-3
-meas tran a_l4 find diff at=173.5n
-meas tran b_l4 find diff at=181.5n
-meas tran c_l4 find diff at=189.5n
+meas tran a_l4 find diff at=185.5n
+meas tran b_l4 find diff at=191.5n
+meas tran c_l4 find diff at=197.5n
 let wp_l4 = (b_l4 - a_l4) / 6.25e-3
 let wn_l4 = (c_l4 - b_l4) / 6.25e-3
-meas tran a_l3 find diff at=197.5n
-meas tran b_l3 find diff at=205.5n
-meas tran c_l3 find diff at=213.5n
+meas tran a_l3 find diff at=211.5n
+meas tran b_l3 find diff at=217.5n
+meas tran c_l3 find diff at=223.5n
 let wp_l3 = (b_l3 - a_l3) / 6.25e-3
 let wn_l3 = (c_l3 - b_l3) / 6.25e-3
-meas tran a_l2 find diff at=221.5n
-meas tran b_l2 find diff at=229.5n
-meas tran c_l2 find diff at=237.5n
+meas tran a_l2 find diff at=237.5n
+meas tran b_l2 find diff at=243.5n
+meas tran c_l2 find diff at=249.5n
 let wp_l2 = (b_l2 - a_l2) / 6.25e-3
 let wn_l2 = (c_l2 - b_l2) / 6.25e-3
-meas tran a_l1 find diff at=245.5n
-meas tran b_l1 find diff at=253.5n
-meas tran c_l1 find diff at=261.5n
+meas tran a_l1 find diff at=263.5n
+meas tran b_l1 find diff at=269.5n
+meas tran c_l1 find diff at=275.5n
 let wp_l1 = (b_l1 - a_l1) / 6.25e-3
 let wn_l1 = (c_l1 - b_l1) / 6.25e-3
-meas tran a_l0 find diff at=269.5n
-meas tran b_l0 find diff at=277.5n
-meas tran c_l0 find diff at=285.5n
+meas tran a_l0 find diff at=289.5n
+meas tran b_l0 find diff at=295.5n
+meas tran c_l0 find diff at=301.5n
 let wp_l0 = (b_l0 - a_l0) / 6.25e-3
 let wn_l0 = (c_l0 - b_l0) / 6.25e-3
 echo "wp_m0 = $&wp_m0"

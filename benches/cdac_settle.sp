@@ -1,7 +1,5 @@
 * cdac_settle: group weights, attenuation, MSB settling and power of the array
 
-.param vdd=1.2 vrefp=0.8
-
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}
 * bench control buffers on their own rail, so power_uw holds the cdac alone

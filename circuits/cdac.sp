@@ -28,6 +28,8 @@ Xbuf_lsbn0 lsbn0_buf lsbn0 vdd vss sg13g2_buf_1
 * BOTTOM-PLATE DRIVERS
 * the PMOS source sits at vrefp, so a 1.2 V gate keeps it off with 0.4 V to spare
 * 0.5u/1u settles a 16-unit group in well under 1 ns at the slow corner
+* the PMOS has only 0.8 V of gate drive, so no group gets less than 0.6u: a 0.3u one
+* left a 4-unit group short of vrefp 8 ns after its return in a slow mismatch sample
 Xdn_msbp0 botp_m0 msbp0_buf vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xdp_msbp0 botp_m0 msbp0_buf vrefp vrefp sg13_lv_pmos w=1u l=0.13u ng=1
 Xdn_msbp1 botp_m1 msbp1_buf vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -45,11 +47,11 @@ Xdp_lsbp4 botp_l4 lsbp4_buf vrefp vrefp sg13_lv_pmos w=1u l=0.13u ng=1
 Xdn_lsbp3 botp_l3 lsbp3_buf vrefn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xdp_lsbp3 botp_l3 lsbp3_buf vrefp vrefp sg13_lv_pmos w=0.6u l=0.13u ng=1
 Xdn_lsbp2 botp_l2 lsbp2_buf vrefn vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xdp_lsbp2 botp_l2 lsbp2_buf vrefp vrefp sg13_lv_pmos w=0.3u l=0.13u ng=1
+Xdp_lsbp2 botp_l2 lsbp2_buf vrefp vrefp sg13_lv_pmos w=0.6u l=0.13u ng=1
 Xdn_lsbp1 botp_l1 lsbp1_buf vrefn vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xdp_lsbp1 botp_l1 lsbp1_buf vrefp vrefp sg13_lv_pmos w=0.3u l=0.13u ng=1
+Xdp_lsbp1 botp_l1 lsbp1_buf vrefp vrefp sg13_lv_pmos w=0.6u l=0.13u ng=1
 Xdn_lsbp0 botp_l0 lsbp0_buf vrefn vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xdp_lsbp0 botp_l0 lsbp0_buf vrefp vrefp sg13_lv_pmos w=0.3u l=0.13u ng=1
+Xdp_lsbp0 botp_l0 lsbp0_buf vrefp vrefp sg13_lv_pmos w=0.6u l=0.13u ng=1
 Xdn_msbn0 botn_m0 msbn0_buf vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xdp_msbn0 botn_m0 msbn0_buf vrefp vrefp sg13_lv_pmos w=1u l=0.13u ng=1
 Xdn_msbn1 botn_m1 msbn1_buf vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -67,11 +69,11 @@ Xdp_lsbn4 botn_l4 lsbn4_buf vrefp vrefp sg13_lv_pmos w=1u l=0.13u ng=1
 Xdn_lsbn3 botn_l3 lsbn3_buf vrefn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xdp_lsbn3 botn_l3 lsbn3_buf vrefp vrefp sg13_lv_pmos w=0.6u l=0.13u ng=1
 Xdn_lsbn2 botn_l2 lsbn2_buf vrefn vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xdp_lsbn2 botn_l2 lsbn2_buf vrefp vrefp sg13_lv_pmos w=0.3u l=0.13u ng=1
+Xdp_lsbn2 botn_l2 lsbn2_buf vrefp vrefp sg13_lv_pmos w=0.6u l=0.13u ng=1
 Xdn_lsbn1 botn_l1 lsbn1_buf vrefn vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xdp_lsbn1 botn_l1 lsbn1_buf vrefp vrefp sg13_lv_pmos w=0.3u l=0.13u ng=1
+Xdp_lsbn1 botn_l1 lsbn1_buf vrefp vrefp sg13_lv_pmos w=0.6u l=0.13u ng=1
 Xdn_lsbn0 botn_l0 lsbn0_buf vrefn vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xdp_lsbn0 botn_l0 lsbn0_buf vrefp vrefp sg13_lv_pmos w=0.3u l=0.13u ng=1
+Xdp_lsbn0 botn_l0 lsbn0_buf vrefp vrefp sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * ARRAY P
 * unit of 2 um square, about 6.3 fF with its fringe

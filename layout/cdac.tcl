@@ -26,7 +26,7 @@ set groups {A m0 B m1 C m2 D m3 E m4 F m5 e l4 d l3 c l2 b l1 a l0 x dummy}
 set sizes {A 16 B 16 C 16 D 16 E 16 F 16 e 16 d 8 c 4 b 2 a 1 x 1}
 set controls {A msb?0 B msb?1 C msb?2 D msb?3 E msb?4 F msb?5 e lsb?4 d lsb?3 c lsb?2 b lsb?1 a lsb?0}
 # driver NMOS and PMOS widths, as in the schematic
-set widths {A {0.5 1} B {0.5 1} C {0.5 1} D {0.5 1} E {0.5 1} F {0.5 1} e {0.5 1} d {0.3 0.6} c {0.15 0.3} b {0.15 0.3} a {0.15 0.3}}
+set widths {A {0.5 1} B {0.5 1} C {0.5 1} D {0.5 1} E {0.5 1} F {0.5 1} e {0.5 1} d {0.3 0.6} c {0.15 0.6} b {0.15 0.6} a {0.15 0.6}}
 set slice_order {A B C D E F e d c b a}
 
 # HELPERS
