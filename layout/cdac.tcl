@@ -2,9 +2,10 @@
 
 # PARAMETERS
 set pitch 4.0          ;# unit pitch, both directions
+set ring_gap 6.0           ;# ring units from the outer units, so the ring's TopMetal1 keeps off the top plate
 set channel 6.8        ;# extra gap between columns 7 and 8 for the top-plate spine, wide enough to keep it off their bottom plates
 set gap 12.0           ;# between the two rings, shield in the middle
-set row_y 25.0         ;# centre of unit row 0
+set row_y 27.0         ;# centre of unit row 0
 set bus_y 10.0         ;# lowest bottom-plate bus
 set bus_pitch 0.7
 set slice_pitch 6.3
@@ -90,9 +91,11 @@ tech unlock *
 # ARRAY GEOMETRY
 # column x of one half, measured from its left ring column, and its mirror for N
 proc column_x {c} {
-    global pitch channel
-    set x [expr {$pitch * ($c + 1)}]
+    global pitch channel ring_gap
+    set x [expr {$ring_gap + $pitch * min(max($c, 0), 15)}]
     if {$c >= 8} {set x [expr {$x + $channel}]}
+    if {$c < 0} {set x 0.0}
+    if {$c > 15} {set x [expr {$x + $ring_gap}]}
     return $x
 }
 set half_width [expr {[column_x 16] + 1.6 + 1.6}]
@@ -109,8 +112,11 @@ proc hrect {side layer x0 y0 x1 y1} {
     rect $layer [expr {min($a, $b)}] $y0 [expr {max($a, $b)}] $y1
 }
 proc row_y {r} {
-    global row_y pitch
-    return [expr {$row_y + $pitch * $r}]
+    global row_y pitch ring_gap
+    set y [expr {$row_y + $pitch * min(max($r, 0), 7)}]
+    if {$r < 0} {set y [expr {$y - $ring_gap}]}
+    if {$r > 7} {set y [expr {$y + $ring_gap}]}
+    return $y
 }
 
 proc dict_get0 {d key} {
@@ -181,7 +187,7 @@ for {set c 0} {$c < 16} {incr c} {
 
 # HALVES
 proc draw_half {side} {
-    global rows tracks pitch channel
+    global rows tracks pitch channel ring_gap
     set ring_bottom [row_y -1]
     set ring_top [row_y 8]
     set left [column_x -1]
@@ -208,15 +214,15 @@ proc draw_half {side} {
         hrect $side metal6 [expr {$x - 0.82}] $ring_bottom [expr {$x + 0.82}] $ring_top
     }
     foreach c {-1 7 15} {
-        via via5 [hx $side [expr {[column_x $c] + $pitch / 2.0}]] $ring_bottom 0.31
+        via via5 [hx $side [expr {([column_x $c] + [column_x [expr {$c + 1}]]) / 2.0}]] $ring_bottom 0.31
     }
-    foreach c {-1 8 15} {
-        via via5 [hx $side [expr {[column_x $c] + $pitch / 2.0}]] $ring_top 0.31
+    foreach c {-1 15} {
+        via via5 [hx $side [expr {([column_x $c] + [column_x [expr {$c + 1}]]) / 2.0}]] $ring_top 0.31
     }
     # top plates: one TopMetal1 strip a row, joined by the spine in the channel.
     # The strips reach past the end pads as far as the ring allows, so that the
     # end units see nearly the overhang that the others do.
-    set reach [expr {$pitch - 0.82 - 1.64}]
+    set reach [expr {min($ring_gap - 0.82 - 1.64, $pitch / 2.0)}]
     for {set r 0} {$r < 8} {incr r} {
         set y [row_y $r]
         hrect $side metal6 [expr {[column_x 0] - $reach}] [expr {$y - 0.82}] [expr {[column_x 15] + $reach}] [expr {$y + 0.82}]
