@@ -25,7 +25,7 @@ test: rtl
 	$(MAKE) -C tb
 
 # ngspice runs one thread each; signoff spreads the runs over the cores
-signoff: rtl
+signoff: rtl layout
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \

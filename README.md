@@ -18,7 +18,7 @@ The differential input (1.6 V peak-to-peak at 0.4 V common mode, 6.25 mV a code)
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (cparasitic), at the corner named, from the bench named, in one run of `.ci/run` on a clean clone (make check, then `signoff run signoff/mousa.toml` whole). No block is drawn yet, and the real-number model, the logic rows and the flow are not built (signoff/pending).
+Every figure below is from the schematic with estimated wire loads (cparasitic), at the corner named, from the bench named, in one run of `.ci/run` on a clean clone (make check, then `signoff run signoff/mousa.toml` whole). The array is drawn (layout/cdac.tcl, with its own configuration signoff/mousa_cdac.toml), but the converter benches still run its schematic. The real-number model, the logic rows and the flow are not built (signoff/pending).
 
 | row | limit | figure | run |
 |---|---|---|---|
@@ -62,8 +62,9 @@ Other tools used from the machine: ngspice 45 with the kit's OSDI models, Verila
 |---|---|
 | circuits | one SPICE subcircuit a block, and mousa_core.sp, the analog top level |
 | rtl | mousa_ctrl.sv, its d_cosim wrapper and the Makefile that builds it |
+| layout | cdac.tcl, the Magic script that draws the array and its drivers (`make layout` writes build/cdac.gds) |
 | benches | ngspice decks, the converter bench driver (conv.tcl) and its measurement library |
 | tb | Icarus benches of the controller |
-| signoff | the configuration, the copy of the locked limits, and pending |
+| signoff | the configurations, the copies of the locked limits, and pending |
 | tests | cases for our own measurements, their tests, and planted faults |
 | doc | block notes, design review, redundancy table |
