@@ -2,7 +2,7 @@
 
 # PARAMETERS
 set pitch 4.0          ;# unit pitch, both directions
-set ring_gap 6.0           ;# ring units from the outer units, so the ring's TopMetal1 keeps off the top plate
+set ring_gap 6.0       ;# ring units from the outer units, so the ring's TopMetal1 keeps off the top plate
 set channel 6.8        ;# extra gap between columns 7 and 8 for the top-plate spine, wide enough to keep it off their bottom plates
 set gap 12.0           ;# between the two rings, shield in the middle
 set row_y 27.0         ;# centre of unit row 0

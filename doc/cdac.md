@@ -37,14 +37,14 @@ doc/plots/cdac_layout.py makes the picture from build/cdac.gds with KLayout and 
 |---|---|---|
 | P half | 16 by 8 units, a ring of 52 dummy units around it | 82.0 by 43.2 um with the ring |
 | N half | mirror image of the P half about the shield | 82.0 by 43.2 um |
-| shield | between the two rings, TopMetal1 and Metal5 on vss; 27.2 um between the centres of the nearest P and N units | 12 by 43.2 um |
+| shield | between the two rings, TopMetal1 and Metal5 on vss, with 27.2 um between the centres of the nearest P and N units | 12 by 43.2 um |
 | bottom-plate buses | twelve Metal3 lines under each half, 0.7 um apart | 8 um high |
 | driver row | 22 slices of buffer, NMOS and PMOS, 6.3 um apart | 10 um high |
 | cell | 180.2 by 65.9 um | 11,875 um2 (signoff figure cdac.area_um2) |
 
 - Unit: sg13g2::cap_cmim_draw with its defaults (w = l = 2 um), so a Metal5 bottom plate of 3.2 um square, the MIM, one Vmim and a TopMetal1 pad of 1.64 um square. The units sit on a 4 um pitch, with a 6.8 um channel added between columns 7 and 8 for the top-plate spine.
 - Ring: the same unit, 6 um from the outer units, both plates on vss. Its Metal5 plates are joined into a band and its TopMetal1 pads into a loop, tied together by TopVia1. signoff's LVS drops the shorted ring units, so the schematic does not list them.
-- Top plate: one TopMetal1 strip along each row through the pads, reaching half a pitch past the end units, and a spine in the channel that joins the rows and carries topp (topn) to the top edge. The ring's TopMetal1 keeps 4.4 um from the strips.
+- Top plate: one TopMetal1 strip along each row through the pads, reaching half a pitch past the end units, and a spine in the channel that joins the rows and carries topp (topn) to the top edge. The ring's TopMetal1 keeps 4.4 um from the outer strips and 3.2 um from their ends.
 - Bottom plates: a Via4 under each unit onto a Metal4 track of its group in its column. Each column has one track per group in it (two, or four in the central columns), all within 0.8 um of the column centre, so under the plates. The tracks run down past the ring to one Metal3 bus per group, which a Metal2 line joins to its driver's drain. The dummies' tracks go to a vrefn bus that drops to the vrefn rail at the left end.
 - Driver row: each slice has a kit sg13g2_buf_1 (placed upside down, so that its vss rail faces the drivers), an NMOS from sg13g2::sg13_lv_nmos_draw and a PMOS from sg13g2::sg13_lv_pmos_draw, gates strapped on Metal1. The rails run on Metal1 across the row: vdd, vss, vrefn, and vrefp on a well tap strip that ties the PMOS well (vrefp), 3.8 um above the buffers' vdd well.
 - Ports are labelled on metal in the top cell: controls on Metal2 at the bottom edge of each slice, supplies on the Metal1 rails at the left end, topp and topn on TopMetal1 at the top of each spine.
@@ -102,7 +102,7 @@ Figures from `signoff run signoff/mousa_cdac.toml` (24 runs, 8 mismatch samples 
 | inl_lsb, least to worst | 0.289 to 0.370 | 0.270 to 0.354 | 0.321 to 0.398 | 1 |
 | worst codes | 31, 63, 193, 225 | 31, 63, 193, 225 | 31, 63, 193, 225 | |
 
-The same run gives DRC 0 (the kit's KLayout deck), an LVS match, and the planted fault tests/faults/strapped_unit.patch caught by LVS. The worst codes are where the fine range starts or ends, so the fine weights set the figure, not the mismatch: the spread over samples is under 0.1 LSB. The configuration's own [limits] cannot take the row to 0.5 LSB, since signoff accepts only its listed limits there, so the locked 1 LSB stands.
+The same run gives DRC 0 (the kit's KLayout deck), an LVS match, and the planted fault tests/faults/strapped_unit.patch caught by LVS. The worst codes are where the fine range starts or ends, so the fine weights set the figure rather than the mismatch. The spread over samples is under 0.1 LSB. The configuration's own [limits] cannot take the row to 0.5 LSB, since signoff accepts only its listed limits there, so the locked 1 LSB stands.
 
 ### Schematic
 
