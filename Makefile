@@ -1,21 +1,31 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all rtl test check signoff conv plots clean
+.PHONY: all rtl layout test check signoff conv plots clean
 
 all: rtl
 
 rtl:
 	$(MAKE) -C rtl
 
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# the array and its drivers, build/cdac.gds
+# the script stops before writing on a failed centroid check, which fails the test
+layout:
+	rm -f build/cdac.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac.tcl </dev/null
+	test -f build/cdac.gds
+
 test: rtl
 	tclsh tests/measure_test.tcl
 	tclsh tests/converter_test.tcl
 	tclsh tests/bench_test.tcl
+	tclsh tests/array_weights_test.tcl
 	$(MAKE) -C tb
 
 # ngspice runs one thread each; signoff spreads the runs over the cores
-signoff: rtl
+signoff: rtl layout
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
