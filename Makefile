@@ -35,7 +35,7 @@ signoff: rtl layout
 
 check: test signoff
 
-conv: rtl
+conv: rtl layout
 	signoff sim signoff/mousa.toml conv_typ --corner $(CORNER)
 	@cat build/signoff/mousa.sim.conv_typ/spec/conv_typ/$(CORNER)/conversions.txt
 
