@@ -59,6 +59,23 @@ test resolve-wrong-decision {a comparator of the wrong polarity leaves no figure
     figure [stub_run fine_resolve comp_fine comp_fine_swapped.sp] resolve_ns
 } -result none
 
+# FINE OFFSET
+test fine-offset-by-common-mode {each common mode reads its own trip, with its sign} -body {
+    set output [stub_run fine_offset comp_fine comp_fine_offset_cm.sp]
+    list [near [figure $output offset_cm400_mv] 2.5 0.05] \
+        [near [figure $output offset_cm100_mv] -1.5 0.05] \
+        [near [figure $output offset_cm20_mv] 0.7 0.05]
+} -result {1 1 1}
+
+test fine-offset-out-of-range {a trip beyond the search range leaves no figure} -body {
+    figure [stub_run fine_offset comp_fine comp_fine_offset_far.sp] offset_cm400_mv
+} -result none
+
+test fine-offset-dead {a comparator that never switches leaves no figure} -body {
+    set output [stub_run fine_offset comp_fine comp_fine_dead.sp]
+    list [figure $output offset_cm400_mv] [figure $output offset_cm100_mv] [figure $output offset_cm20_mv]
+} -result {none none none}
+
 # COARSE OFFSET
 test offset-positive {a trip 3.3 mV above the taps reads +3.3 mV} -body {
     near [figure [stub_run coarse_offset comp_coarse comp_coarse_pos.sp] offset_mv] 3.3 0.1
