@@ -39,9 +39,22 @@ All figures are from the schematic with estimated wire loads, with vbias from th
 | power at 4 MS/s (uW) | 4.45 | 3.28 | 6.39 | fine_resolve, nominal |
 | noise_mv (estimate) | 0.54 | 0.35 | 0.81 | fine_noise, nominal |
 | integration time (ns) | 0.85 | 2.01 | 0.35 | fine_noise, nominal |
-| offset sigma at 0.4, 0.1 and 0.02 V (mV) | | 3.07, 3.15, 3.19 | | scratch trip search, 20 mismatch samples |
 
-The specification's row, 1 mV at 0.4 V common mode within 5 ns at the slow corner, is met at 3.95 ns. The offset comes from a binary search of the trip point at three common modes in a deck in the run folder (not a project bench). Its mean is 0.75 mV over the 20 samples.
+The specification's row, 1 mV at 0.4 V common mode within 5 ns at the slow corner, is met at 3.95 ns.
+
+## Offset
+
+Bench fine_offset (benches/blocks.toml) finds the input-referred offset by a binary search of the trip point, one decision a transient, at common modes of 0.4, 0.1 and 0.02 V. These are the common modes of the first fine decision, of the decisions after the flash and of the last one. The comparator has the same load and bias as in fine_resolve: 0.77 pF cap_cmim on each input through 100 ohm, vbias from the bias block, the clock through sg13g2_buf_1 with 0.5 ns edges, and one kit inverter on out. Each search takes 12 decisions over plus and minus 40 mV, which is 10 sigma of the design target, and ends within 0.02 mV of the trip. A search that never sees both decisions prints no figure, so a comparator that does not switch, or an offset beyond the range, leaves a missing figure and not a range edge. The offset is positive when the comparator needs inp above inn to switch.
+
+The design target is 4 mV sigma at every common mode, the fine comparator's line of the coarse error budget (Architecture, Budgets). Rows fine_offset_sigma_cm400, fine_offset_sigma_cm100 and fine_offset_sigma_cm20 of benches/blocks.toml hold it. The run was `signoff sim benches/blocks.toml fine_offset --corner slow --samples 20`.
+
+| common mode (V) | sigma (mV) | mean (mV) | range over 20 samples (mV) |
+|---|---|---|---|
+| 0.4 | 3.04 | 0.73 | -5.65 to 5.24 |
+| 0.1 | 3.12 | 0.77 | -5.77 to 5.48 |
+| 0.02 | 3.16 | 0.78 | -5.83 to 5.56 |
+
+All three meet the 4 mV target. The sigma grows by 4% as the common mode falls from 0.4 V to 0.02 V, and the mean moves by 0.05 mV. At 0.02 V, 4 sigma is 12.6 mV, or 2.0 LSB against the 2.6 LSB of the budget. The run took 990 CPU seconds, about 50 s a sample. The nominal offset at tt is within the 0.02 mV resolution of the search (fine_offset, tt, no samples).
 
 ## Noise estimate
 
@@ -61,5 +74,5 @@ As a check against kT/C: each drain holds about 24 fF, so kT/C is 0.41 mV at 27 
 
 - The noise estimate is 0.81 mV at the fast corner, over the 0.6 mV budget, because the integration window there is only 0.35 ns. A bias current that tracks the corners less, or more drain capacitance with a faster latch, would close it.
 - Power is 6.4 uW at the fast corner, against the 5 uW share taken at tt.
-- The offset with mismatch was run at the slow corner only, and from a deck outside the project.
+- The offset with mismatch was run at the slow corner only.
 - The kick onto the top plates was not measured. It is mostly common mode and returns in the reset phase.

@@ -5,7 +5,7 @@ The fine window overlaps each coarse subrange by 16 LSB on either side, so a coa
 | source | plan (LSB) | measured (LSB) | from |
 |---|---|---|---|
 | coarse offset, 4 sigma | 5.1 | 4.59 (7.17 mV sigma) | coarse_offset, slow, 40 samples |
-| fine offset, 4 sigma | 2.6 | 2.04 (3.19 mV sigma at 0.02 V common mode) | trip search of the fine comparator at three common modes, slow, 20 samples, from a deck kept outside the project (doc/comp_fine.md) |
+| fine offset, 4 sigma | 2.6 | 2.02 (3.16 mV sigma at 0.02 V common mode) | fine_offset, slow, 20 samples, `signoff sim benches/blocks.toml fine_offset --corner slow --samples 20` |
 | array attenuation, 80 LSB from mid-scale | 2.4 | 1.65 (2.06%) at tt, 2.38 (2.97%) at fast | dac_steps, tt; cdac_settle, fast, with a 12 fF stand-in for the comparator gate |
 | flash against array sampling instant | 1.4 | 0.17 (0.12 ns skew at 8.8 mV/ns) | sampler_track, slow |
 | hold-to-tap common mode, counted twice | 0.5 | 0.03 at 48 and 208 LSB (0.09 and 0.07 mV) | conv_typ, tt, last search run |
