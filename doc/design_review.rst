@@ -37,8 +37,9 @@ yet is named as such, and the part stands in signoff/pending.
      - serious
      - Lines for fine offset (4 mV sigma target) and noise. The table closes
        at 13.6 LSB with coarse comparators designed to 8 mV.
-     - Fine offset sigma 3.1 to 3.2 mV over 0.4 to 0.02 V common mode at
-       slow, 20 samples, and coarse offset 7.2 mV sigma at slow, 40 samples
+     - Fine offset sigma 3.0 to 3.2 mV over 0.4 to 0.02 V common mode at
+       slow, 20 samples (fine_offset), and coarse offset 7.2 mV sigma at
+       slow, 40 samples
        (doc/comp_fine.md, doc/comp_coarse.md). The table recomputed from
        measured figures is in doc/redundancy.md.
    * - R3
