@@ -1,6 +1,6 @@
 # Crossed corners
 
-The locked corners move process, passives, supply and temperature together: slow is ss with slow passives at 1.08 V and -40 C, fast is ff with fast passives at 1.32 V and 85 C. We add six crossings inside the ranges of the specification (1.08 to 1.32 V, -40 to 85 C) in benches/crossings.toml, with the blocks, options and row benches of the project, and run each analog block's shortest bench once at each of them without mismatch.
+The locked corners move process, passives, supply and temperature together. Slow is ss with slow passives at 1.08 V and -40 C, and fast is ff with fast passives at 1.32 V and 85 C. We add six crossings inside the ranges of the specification (1.08 to 1.32 V, -40 to 85 C) in benches/crossings.toml, with the blocks, options and row benches of the project, and run each analog block's shortest bench once at each of them without mismatch.
 
 | corner | MOS | vdd (V) | temp (C) | res, cap, hbt | what it stresses |
 |---|---|---|---|---|---|
