@@ -4,6 +4,7 @@ MOUSA array steps through the controller
 * is checked against the group that the timing table switches on that edge, which
 * catches a d_cosim vector read in the wrong order.
 .include $ROOT/circuits/mousa_core.sp
+.include $ROOT/benches/lib/pins_tb.sp
 .include $ROOT/benches/lib/mousa_tb.sp
 .param vdd=1.2 vrefp=0.8
 .param tclk=25n

@@ -2,6 +2,7 @@ MOUSA power-down current
 * pd rises just after the r0 of the second conversion and the clock stops after
 * two more rising edges (the 16th after reset is the last), the least that the datasheet allows.
 .include $ROOT/circuits/mousa_core.sp
+.include $ROOT/benches/lib/pins_tb.sp
 .include $ROOT/benches/lib/mousa_tb.sp
 .param vdd=1.2 vrefp=0.8
 .param tclk=25n

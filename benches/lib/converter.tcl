@@ -84,7 +84,9 @@ proc converter::input_sources {levels changes} {
     return "Vinp vinp_src 0 PWL($pwl_p)\nVinn vinn_src 0 PWL($pwl_n)\n"
 }
 
-# The includes of every deck and the text of a testbench file.
+# The includes of every deck and the text of its testbench files. The pin cells of
+# pins_tb.sp come first in every deck, so that the flash draws the same mismatch
+# sample in a flash run as in a converter run of the same seed.
 proc converter::deck_head {title bench} {
     variable header
     variable netlist
@@ -95,9 +97,11 @@ proc converter::deck_head {title bench} {
     append text ".include $header\n"
     append text ".include $netlist\n"
     append text ".include [file join $project circuits mousa_core.sp]\n"
-    set handle [open [file join $project benches lib $bench]]
-    append text [string map [list {$ROOT} $project] [read $handle]]
-    close $handle
+    foreach file [list pins_tb.sp $bench] {
+        set handle [open [file join $project benches lib $file]]
+        append text [string map [list {$ROOT} $project] [read $handle]] "\n"
+        close $handle
+    }
     variable reltol
     if {$reltol ne ""} {
         append text ".option reltol=$reltol\n"
@@ -129,8 +133,8 @@ proc converter::flash_deck {name levels} {
     # controller outputs, ideal with the d_cosim bridges' 100 ps edges
     append text "Vsample sample 0 PULSE(0 {vdd} [format %.4e [expr {$first - 2.5 * $period}]] 0.1n 0.1n [format %.4e [expr {2.5 * $period - 0.1e-9}]] [format %.4e $spacing])\n"
     append text "Vcclk cclk 0 PULSE(0 {vdd} [format %.4e [expr {$first + 0.5 * $period}]] 0.1n 0.1n [format %.4e [expr {0.5 * $period - 0.1e-9}]] [format %.4e $spacing])\n"
-    append text "Vpd pd_core 0 0\n"
-    append text "Vlisten listen_core 0 [expr {$mode ? {{vdd}} : 0}]\n"
+    append text "Vpd_core pd_core 0 0\n"
+    append text "Vlisten_core listen_core 0 [expr {$mode ? {{vdd}} : 0}]\n"
     append text [input_sources $levels $changes]
     append text ".save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)\n"
     append text ".save v(xflash.holdp) v(xflash.holdn) v(xflash.t15) v(xflash.t65)\n"

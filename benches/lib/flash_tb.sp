@@ -1,13 +1,9 @@
-* SUPPLIES AND REFERENCES
-Vdd vdd 0 {vdd}
-Vrp vrp_src 0 {vrefp}
-Rrp vrp_src vrefp 50
-Vrn vrn_src 0 0
-Rrn vrn_src vrefn 50
-
-* INPUT
-Rinp vinp_src vinp 100
-Rinn vinn_src vinn 100
+* PIN SOURCES
+* idle, for the pin cells that stand ahead of the flash as in the converter bench
+Vclk clk_src 0 0
+Vrst rst_src 0 0
+Vpd pd_src 0 0
+Vlisten listen_src 0 0
 
 * FLASH
 Xflash vdd 0 vrefp vrefn vinp vinn pd_core listen_core sample cclk topp topn

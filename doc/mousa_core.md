@@ -20,16 +20,17 @@ Coarse comparator j reads the tap pair (t15, t65) for j = 0 up to (t65, t15) for
 
 benches/lib/mousa_tb.sp places mousa_core with everything a user would connect: the supplies, the references through 50 ohm each, the input through 100 ohm a side, and the clock, rst_n, pd and listen through 50 ohm into a kit buffer each. The controller's inputs come from the comparator outputs through one kit buffer each, its own input stage. adc_bridge and dac_bridge models with explicit 20 ps and 100 ps edges stand for the controller's flip-flops at its boundary.
 
-conv_typ and conv_corner are command benches (benches/conv.tcl), because each needs several ngspice runs on one netlist.
+conv_typ and conv_corner are command benches (benches/conv.tcl, benches/lib/converter.tcl), because each needs several ngspice runs on one netlist. mousa_core holds the samplers, the ladder and the six coarse comparators in a subcircuit of their own, mousa_flash, so that the trip search can run on the flash alone.
 
-- The trip search bisects every threshold at once. Each run converts one trial input for each threshold and reads the coarse word 1.25 cycles after the sampling instant. Five runs over ±8 LSB about the nominal threshold leave each trip within ±0.25 LSB. A trip outside the window fails the bench. The flash needs neither the bias nor valid, so a search run reads from the first conversion after reset.
-- conv_typ then converts sixteen inputs: half an LSB either side of each of its six measured trips, 127.5 and 128.5, 8.5 and 247.5. conv_corner converts eight, half an LSB either side of the measured trips of the 48, 112, 144 and 208 LSB thresholds, so every pair crosses its real threshold at every corner, sample and rate.
-- The inputs follow the eight conversions (4 MS/s) or the one conversion (500 kS/s) that valid stays low after reset, and each code is read only with valid high. A level between 20% and 80% of vdd on any bit fails the run.
-- error_lsb is the largest difference between a code and the line through the codes of the two end inputs, rounded to a code. reversals counts codes that fall as the input rises. power_uw is the mean power from vdd and vrefp over the conversions read. Each run also prints the gain of the endpoint line, the highest top-plate voltage, each trip's error, the hold-to-tap common mode at each decision of the last search run, each input's coarse code, cpu_s, the time of its ngspice runs, and tight_runs.
+- The trip search bisects every threshold at once on mousa_flash (benches/lib/flash_tb.sp). Each top plate carries a 0.83 pF cap_cmim to vrefp in place of its array half at rest, and each comparator output the controller's input cell. Ideal sources with the bridges' 100 ps edges drive sample and cclk, one decision every five cycles, with the converter's own timing about the sampling instant (2.5 cycles of tracking, cclk half a cycle later, the word read 1.25 cycles after sampling). Six runs over ±16 LSB about the nominal threshold, the whole window that the fine loop corrects, leave each trip within ±0.25 LSB. A trip outside the window fails the bench.
+- conv_typ then converts sixteen inputs on the whole converter: half an LSB either side of each of its six measured trips, 127.5 and 128.5, 8.5 and 247.5. conv_corner converts eight, half an LSB either side of the measured trips of the 48, 112, 144 and 208 LSB thresholds. unsplit_pairs counts the trips whose two inputs took the same coarse code in the whole converter, so it shows where the flash alone found a trip that the converter does not have.
+- The inputs follow the two conversions (4 MS/s) or the one conversion (500 kS/s) that valid stays low after reset, and each code is read only with valid high. A level between 20% and 80% of vdd on any bit fails the run.
+- error_lsb is the largest difference between a code and the line through the codes of the two end inputs, rounded to a code. reversals counts codes that fall as the input rises. power_uw is the mean power from vdd and vrefp over the conversions read. Each run also prints the gain of the endpoint line, the highest top-plate voltage, each trip's error, the hold-to-tap common mode at each decision of the last search run, each input's coarse code, tight_runs, and its CPU time: cpu_s in all, flash_cpu_s for the search, and conversion_cpu_s, the CPU of the whole-converter run for each ten cycles of simulated time.
+- wake (benches/blocks.toml, slow corner) takes the controller through reset into power-down, stops the clock until 1.2 us, lets pd fall and restarts the clock. Four inputs follow the two blanked conversions and are converted again right after, once vbias has settled. wake_error_lsb is the largest difference between a code and its settled twin.
 
 power_down raises pd 1 ns after the r0 of the second conversion and stops the clock after two more rising edges, the least that the controller allows, then averages the vdd and vrefp current over the last 0.5 us of 3 us.
 
-dac_steps converts the top and the bottom of the range once each and measures the step of the differential top plate at every edge that the timing table switches. Every P group goes down in the first conversion and every N group in the second, so a step of the wrong size or sign is a group switched out of order. wrong_groups counts them and a goal holds it at 0. The planted fault tests/faults/lsbp_reversed.patch reverses the lsbp bits in the d_cosim wrapper, which is the order slip of the design review (R8).
+dac_steps converts the top and the bottom of the range once each and measures the step of the differential top plate at every edge that the timing table switches. Every P group goes down in the first conversion and every N group in the second, so a step of the wrong size or sign is a group switched out of order. wrong_groups counts them, and the row wrong_groups of signoff/mousa.toml holds it at 0. The planted fault tests/faults/lsbp_reversed.patch reverses the lsbp bits in the d_cosim wrapper, which is the order slip of the design review (R8).
 
 ## Simulation settings
 
