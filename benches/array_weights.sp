@@ -163,6 +163,7 @@ echo "wn_l3 = $&wn_l3"
 echo "wn_l2 = $&wn_l2"
 echo "wn_l1 = $&wn_l1"
 echo "wn_l0 = $&wn_l0"
+shell tclsh $ROOT/benches/lib/cpu.tcl
 .endc
 
 .end

@@ -26,5 +26,6 @@ let wake_us = (t90 - 1u) * 1e6
 echo "mirror_ua = $&mirror_ua"
 echo "vbias_v = $&vb"
 echo "wake_us = $&wake_us"
+shell tclsh $ROOT/benches/lib/cpu.tcl
 .endc
 .end

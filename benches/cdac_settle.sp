@@ -161,6 +161,7 @@ echo "six_step_lsb = $&six_step_lsb"
 echo "settle_ns = $&settle_ns"
 echo "power_uw = $&power_uw"
 echo "vrefp_idle_na = $&vrefp_idle_na"
+shell tclsh $ROOT/benches/lib/cpu.tcl
 .endc
 
 .end

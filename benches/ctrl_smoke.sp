@@ -167,6 +167,7 @@ meas tran sample_after_pd max v(sample) from=$&t_after to=2.8u
 echo "wake_edges = $&wake_edges"
 echo "pd_edges = $&pd_edges"
 echo "sample_after_pd_v = $&sample_after_pd"
+shell tclsh $ROOT/benches/lib/cpu.tcl
 .endc
 
 .end

@@ -59,5 +59,6 @@ let tint_ns = $tint * 1e9
 echo "noise_density_nv = $&density"
 echo "tint_ns = $&tint_ns"
 echo "noise_mv = $&noise"
+shell tclsh $ROOT/benches/lib/cpu.tcl
 .endc
 .end

@@ -66,5 +66,6 @@ foreach level 400 100 20
     echo "no trip found at $level mV common mode"
   end
 end
+shell tclsh $ROOT/benches/lib/cpu.tcl
 .endc
 .end

@@ -50,5 +50,6 @@ meas tran ipd avg i(Vrp) from=5.5u to=6u
 meas tran iddpd avg i(Vdd) from=5.5u to=6u
 let pd_na = -(ipd + iddpd) * 1e9
 echo "pd_na = $&pd_na"
+shell tclsh $ROOT/benches/lib/cpu.tcl
 .endc
 .end

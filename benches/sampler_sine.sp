@@ -49,5 +49,6 @@ while k < 128
   echo "held $&k $&top $&hold"
   let k = k + 1
 end
+shell tclsh $ROOT/benches/lib/cpu.tcl
 .endc
 .end

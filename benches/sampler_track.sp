@@ -102,6 +102,7 @@ echo "sw_cap_ff = $&sw_cap_ff"
 echo "top_hold_v = $&vd_a"
 echo "droop_lsb = $&droop_lsb"
 echo "power_uw = $&power_uw"
+shell tclsh $ROOT/benches/lib/cpu.tcl
 .endc
 
 .end

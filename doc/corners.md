@@ -15,7 +15,7 @@ The passives of fast_cold_high and slow_hot_high are our choice. We took fast pa
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, with no mismatch samples, from `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0` with BENCH and CORNER as given, each into its own run folder. The budgets are those of the architecture (Architecture, Budgets), except the 0.4 V fine decision, which is the specification's fine_resolution row. Rows of benches/crossings.toml hold each budget at every crossing. All 36 runs were made twice, before and after the rows were added, with the same figures, and every row printed met in the second pass.
+Every figure is from the schematic with estimated wire loads, as it stood before the array was drawn (benches/crossings.toml now takes the extracted array), with no mismatch samples, from `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0` with BENCH and CORNER as given, each into its own run folder. The budgets are those of the architecture (Architecture, Budgets), except the 0.4 V fine decision, which is the specification's fine_resolution row. Rows of benches/crossings.toml hold each budget at every crossing. All 36 runs were made twice, before and after the rows were added, with the same figures, and every row printed met in the second pass.
 
 | figure | bench | budget | slow_cold_low | fast_hot_low | fast_cold_high | slow_hot_high | slow_nmos_fast_pmos | fast_nmos_slow_pmos |
 |---|---|---|---|---|---|---|---|---|
@@ -32,9 +32,9 @@ Every figure is from the schematic with estimated wire loads, with no mismatch s
 | fine decision, 1 mV at 0.02 V (ns) | fine_resolve | 5 or less | 2.26 | 1.62 | 1.02 | 1.73 | 1.60 | 1.56 |
 | t65 - t15 against 0.5 V, fast string (mV) | ladder_taps | within 6.25 (1 LSB) | -3.78 | -2.28 | -2.67 | -3.12 | -2.58 | -3.01 |
 | t65 - t15 against 0.5 V, listen string (mV) | ladder_taps | within 6.25 (1 LSB) | -3.26 | -1.85 | -2.13 | -2.67 | -2.11 | -2.53 |
-| bias wake-up to 10% after pd falls (us) | bias_wake | 1.0 or less | 0.19 | 0.22 | 0.14 | 0.22 | 0.19 | 0.20 |
+| bias wake-up to 10% after pd falls (us) | bias_wake | 0.5 or less | 0.19 | 0.22 | 0.14 | 0.22 | 0.19 | 0.20 |
 
-The bias wake-up budget is 2.3 time constants of the 0.4 us that the architecture allows vbias, which is half of the 2 us that valid stays low after pd falls. The coarse offset without mismatch is held to the 5.1 LSB share of the redundancy that the coarse offset has. The sigma over mismatch is the locked row at the slow corner and was not rerun here.
+The bias wake-up to 10% must fall inside the 0.5 us that valid stays low after pd falls at 4 MS/s. The wake run at the slow corner (doc/mousa_core.md) shows that the codes after that blanking are right. The coarse offset without mismatch is held to the 5.1 LSB share of the redundancy that the coarse offset has. The sigma over mismatch is the locked row at the slow corner and was not rerun here.
 
 Other figures of the same runs, which have no budget at these corners:
 

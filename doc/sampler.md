@@ -29,7 +29,7 @@ By the bias at track and hold, checked by hand and not by a probe in the bench, 
 
 ## Results
 
-Bench benches/sampler_track.sp on the schematic with estimated wire loads. Two samplers are driven from a 100 ohm differential source, each top is loaded by 0.81 pF of cap_cmim plus 24 fF of cparasitic, and sample comes from a kit buffer with 0.5 ns edges and 40 MHz timing (62.5 ns of tracking). The time constants come from the 10% to 90% rise of topp and holdp for a 0 to 0.8 V step. The droop is read on topp near 0 V with vinp at 0.8 V for 2 us. power_uw is both samplers from vdd over one 250 ns period. Each run was made with `signoff sim /work/runs/frontend/frontend.toml sampler_track --corner CORNER`.
+Bench benches/sampler_track.sp on the schematic with estimated wire loads. Two samplers are driven from a 100 ohm differential source, each top is loaded by 0.81 pF of cap_cmim plus 24 fF of cparasitic, and sample comes from a kit buffer with 0.5 ns edges and 40 MHz timing (62.5 ns of tracking). The time constants come from the 10% to 90% rise of topp and holdp for a 0 to 0.8 V step. The droop is read on topp near 0 V with vinp at 0.8 V for 2 us. power_uw is both samplers from vdd over one 250 ns period. Each run was made with `signoff sim benches/blocks.toml sampler_track --corner CORNER`.
 
 | figure | tt | slow | fast | target |
 |---|---|---|---|---|
