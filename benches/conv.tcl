@@ -8,7 +8,7 @@ proc usage {} {
 }
 
 # SOLVER OVERRIDES
-# for convergence checks against the configuration's options
+# for convergence checks: -reltol for every run, -step for the flash and converter runs alike
 set solver {}
 while {[string match -* [lindex $argv 0]]} {
     set option [lindex $argv 0]

@@ -43,11 +43,17 @@ proc converter::setup {root listen {solver {}} {wake 0}} {
     variable blanking [expr {$listen ? 1 : 2}]
 
     # SOLVER
-    # largest time step, and a reltol that overrides the configuration's
+    # Largest time step of the converter runs, and a reltol that overrides the
+    # configuration's. The flash runs idle through most of a 200 ns cycle in listen
+    # mode, where 10 ns steps gave the same decisions at half the cost.
     variable step 1e-9
+    variable flash_step [expr {$listen ? 1e-8 : 1e-9}]
     variable reltol ""
     dict for {name value} $solver {
         set $name $value
+    }
+    if {[dict exists $solver step]} {
+        set flash_step $step
     }
 }
 
@@ -119,7 +125,7 @@ proc converter::deck_head {title bench} {
 proc converter::flash_deck {name levels} {
     variable period
     variable mode
-    variable step
+    variable flash_step
     set spacing [expr {5 * $period}]
     set first [expr {3 * $period}]
     set changes {}
@@ -138,7 +144,7 @@ proc converter::flash_deck {name levels} {
     append text [input_sources $levels $changes]
     append text ".save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)\n"
     append text ".save v(xflash.holdp) v(xflash.holdn) v(xflash.t15) v(xflash.t65)\n"
-    append text ".tran 1n [format %.4e $stop] 0 [format %.4e $step]\n"
+    append text ".tran 1n [format %.4e $stop] 0 [format %.4e $flash_step]\n"
     append text ".control\nrun\n"
     for {set index 0} {$index < [llength $levels]} {incr index} {
         set sampled [expr {$first + $index * $spacing}]
