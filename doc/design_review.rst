@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it and
 worked concrete cases through it. A second reading of the plan against the
-specification added S1 to S3. Each row gives the failing case, its severity,
-the fix, and the run that covers it. A run that belongs to a part not built
-yet is named as such, and the part stands in signoff/pending.
+specification added S1 to S3, and a review of the first converter added C1
+to C9 and the crossed corners. Each row gives the failing case, its
+severity, the fix, and the run that covers it. A run that belongs to a part
+not built yet is named as such, and the part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -25,11 +26,13 @@ yet is named as such, and the part stands in signoff/pending.
        third of the hold, because a hold node carries six comparator inputs
        and a tap two. The coarse comparator opens its tail once decided and
        cancels its own kick with MOS capacitors on its inputs.
-     - conv_typ at tt: every trip point within ±0.25 LSB of nominal (the
-       search resolution), hold-to-tap common mode 0.09 and 0.07 mV at the
-       outer thresholds and up to 2.0 mV at the inner four, where both input
-       pairs conduct. conv_corner with mismatch: trips within ±2.25 LSB.
-       flash_trip is not built as its own bench.
+     - The trip search of conv_typ and conv_corner is the flash_trip bench:
+       the whole flash fires together through its samplers on floating
+       holds, at every corner, sample and rate, and unsplit_pairs shows
+       that the converter has the same trips. At tt every trip lies within
+       ±0.25 LSB of nominal (the search resolution), and the hold-to-tap
+       common mode is under 0.2 mV at the outer thresholds and 2.0 to
+       2.6 mV at the inner four, where both input pairs conduct.
    * - R2
      - Fine comparator offset and noise were missing from the redundancy
        table. A coarse trip at 31.5 LSB with +1.9 LSB fine offset loses
@@ -64,20 +67,23 @@ yet is named as such, and the part stands in signoff/pending.
      - serious
      - One transient per seed characterises every block, and each bench run
        is counted against a per-run CPU budget.
-     - conv_typ and conv_corner print cpu_s: 945 to 950 s for conv_typ,
-       580 to 930 s for a conv_corner run in .ci/run, over the 3 and 5
-       minute budgets (signoff/pending). The model is not built yet.
+     - conv_typ and conv_corner print cpu_s, flash_cpu_s and
+       conversion_cpu_s; the README gives them from the clean-clone run
+       (C1). The model is not built yet.
    * - R6
      - vbias recovers in 0.6 to 0.9 us per pF while valid rose after 500 ns,
        and pd rising late in a conversion reached the bias before the
        controller.
      - serious
      - pd and listen are synchronised. listen applies at a conversion
-       boundary, pd as soon as it is synchronised. valid stays low for 2 us
-       after reset, pd and listen. vbias wakes to within 10% in 0.19 us at
-       tt and 0.34 us slow (bias_wake in benches/blocks.toml).
+       boundary, pd as soon as it is synchronised. valid stays low for two
+       conversions (0.5 us) at 4 MS/s and one (2 us) at 500 kS/s after
+       reset, pd and listen. vbias wakes to within 10% in 0.19 us at tt
+       and 0.34 us slow (bias_wake in benches/blocks.toml).
      - tb/tb_mousa_ctrl.sv raises pd in every cycle and counts blanked
-       conversions. The wake run on transistors is not built yet.
+       conversions. wake (benches/blocks.toml, slow): pd high with the
+       clock stopped for 1.1 us, then four codes right after the blanking
+       equal to their settled twins (wake_error_lsb = 0).
    * - R7
      - Bottom-plate reset and sample on one edge could lift a top plate
        toward 1.6 V.
@@ -135,3 +141,81 @@ yet is named as such, and the part stands in signoff/pending.
        fast against the -60 dBc budget; hold against array skew 0.36, 0.56
        and 0.24 ns. Passing the held error to the model waits for the model
        (signoff/pending).
+   * - C1
+     - On a slower CI machine, conv_typ and one conv_corner run passed their
+       40-minute time-outs, and the whole run needed 456 CPU minutes.
+     - serious
+     - The trip search runs on the flash alone (mousa_flash), with the pin
+       cells ahead of it so that it draws the converter's own mismatch
+       sample. The blanking after reset and pd falls from eight to two
+       conversions at 4 MS/s. Flash runs in listen mode take 10 ns steps.
+       Time-outs leave room for a machine three times slower.
+     - The CPU table of the README, from the clean-clone run.
+   * - C2
+     - The CI budget allowed 208 CPU s for a conv_corner run whose
+       conversions alone cost about 670 s.
+     - serious
+     - Fewer simulated conversions: no whole-converter search runs, two
+       blanked conversions in place of eight.
+     - As C1. Each converter run prints flash_cpu_s and conversion_cpu_s.
+   * - C3
+     - A circuit fault moves the model and the transistors alike, so it
+       cannot fail model_agreement.
+     - serious
+     - The model's circuit fault fails a model_sndr row of the project's
+       own at one corner and one seed.
+     - Not built: the model is not built yet (signoff/pending).
+   * - C4
+     - The redundancy hides a wrong model trip from model_diff_lsb.
+     - serious
+     - conv_typ and conv_corner print the model's trips beside the measured
+       ones, held within 1 LSB by a goal.
+     - Not built: the model is not built yet. The measured trips are
+       printed (trip*_err_lsb).
+   * - C5
+     - No run showed that the codes at reltol 1e-4 are converged.
+     - serious
+     - The sixteen conv_typ codes at 1e-4 against 3e-5. Cheaper settings
+       only where a recorded run gives the same codes.
+     - conv_typ_reltol_1e-4 and conv_typ_reltol_3e-5 (benches/blocks.toml,
+       tt): the same sixteen codes and trips, 18.65 and 18.70 uW. reltol
+       3e-4 stalled on a time step in the converter run and was not taken
+       (doc/mousa_core.md).
+   * - C6
+     - One unit strapped to the neighbouring group moves a weight by under
+       1 LSB and passes array_linearity.
+     - minor
+     - inl_lsb from the differential steps, printed unrounded; the layout
+       script checks each group's centroid; the layout fault is aimed at
+       LVS.
+     - array_weights in signoff/mousa_cdac.toml (0.27 to 0.40 LSB over
+       three corners and 8 samples), and tests/faults/strapped_unit.patch
+       caught by LVS.
+   * - C7
+     - The fine comparator's offset over common mode and cdac_settle's
+       table came from decks outside the project.
+     - minor
+     - Both are benches of benches/blocks.toml.
+     - fine_offset at slow, 20 samples (3.04 to 3.16 mV sigma), and
+       cdac_settle at tt, slow and fast (doc/comp_fine.md, doc/cdac.md).
+       sampler_track's table is also rerun from benches/blocks.toml.
+   * - C8
+     - The own check of dac_steps wrapped signoff sim.
+     - minor
+     - wrong_groups is a row of signoff/mousa.toml, and the lsbp_reversed
+       fault names it.
+     - dac_steps at tt, and the fault run of signoff run.
+   * - C9
+     - The trip search window of ±8 LSB failed converters that the
+       redundancy corrects.
+     - minor
+     - The window is ±16 LSB, six bisection steps.
+     - conv_typ and conv_corner.
+   * - X1
+     - The locked corners move process, passives, supply and temperature
+       together, so a block could fail where they cross.
+     - serious
+     - Each block's shortest bench at six crossings (benches/crossings.toml),
+       with the block budgets as rows there.
+     - doc/corners.md: every block within its budget at every crossing, no
+       circuit changed. conv_corner at slow_cold_low, 4 MS/s.

@@ -40,6 +40,7 @@ dac_steps converts the top and the bottom of the range once each and measures th
 | xtrtol=7 | ngspice lowers trtol to 1 once XSPICE devices are in, which made the sixteen-input run take 11 minutes instead of 7; the codes were the same and the power 0.3% apart (below) |
 | reltol=1e-4 | a run at 1e-3 moved codes by one LSB and power by 18% against 1e-4 (conv_typ at tt, below) |
 | .tran step 1 ns | a 0.1 ns step capped every time step at 0.1 ns |
+| largest step 10 ns in flash runs at 500 kS/s | the same trips as at 1 ns at half the CPU; the whole-converter runs keep 1 ns (below) |
 
 ## Failures met
 
@@ -49,7 +50,17 @@ dac_steps converts the top and the bottom of the range once each and measures th
 | ngspice "unknown subckt" in a command bench | a command bench's netlist holds only the kit cells that the listed blocks use, and the testbench used sg13g2_buf_2 | the testbench uses sg13g2_buf_1 |
 | a conversion cost about 50 s of CPU | trtol of 1, a 0.1 ns step cap, and a warm-up of two conversions in every search run | xtrtol=7, 1 ns step, search runs read from the first conversion |
 | codes one LSB high and power 22.1 uW at reltol 1e-3 | coarser truncation error on the top-plate steps | reltol stays at 1e-4 |
+| the op of a flash run at reltol 3e-5 went through source stepping, and the bench failed it on the line "Dynamic gmin stepping failed" | the log check took every line with "failed" for a failure | a failed gmin or source step is no failure where a later stepping or ngspice's transient operating point finds the operating point (tests/converter_test.tcl) |
+| the flash runs with mismatch found other trips than the converter | agauss draws in netlist order, and the converter bench placed four pin cells ahead of the flash | every deck starts with benches/lib/pins_tb.sp, so the flash draws the same numbers in both (checked by printing delvto of three flash devices in both decks at tt, sample 1); unsplit_pairs shows it in every run |
+| the first wake run sampled two cycles early with valid low | d_cosim sees no falling edge of a reset that is low from time 0, so the controller came up unreset when the clock started after 1.2 us | the wake run clocks the controller through reset into power-down before it stops the clock |
+| fine_resolve's .meas param figures read failed once the deck printed its CPU time | ngspice evaluates .meas param lines again after a control section's run, and they then fail | the figures are worked out with let in the control section |
 | "timestep too small" at 2.0 us in the second search run of conv_corner at fast, listen 1, sample 1 (full signoff run) | gear with the default chgtol of 1e-14 C stalls on a fine comparator edge | a run that stalls is run again with chgtol=1e-16; conv prints tight_runs, the count of such runs. chgtol=1e-16 for every run cost 2.5 times the CPU time of a tt search run, and 1e-15 2.3 times; abstol=1e-11, itl4=100, maxord=2 and trtol 1 did not get through, and method=trap did, but we keep gear for every run |
+
+### Convergence of the converter runs
+
+We ran conv_typ at tt three times with only reltol changed (conv_typ_reltol_3e-5, conv_typ_reltol_1e-4 and conv_typ_reltol_3e-4 of benches/blocks.toml, on the schematic array with its wire loads before the array was drawn). All three found the same six trips (48.25, 80.25, 112.25, 143.75, 175.75 and 207.75 LSB) and gave the same sixteen codes. Power was 18.70, 18.65 and 18.71 uW. So 1e-4 is converged on the codes, and we keep it. At 3e-4 the whole-converter run stopped on a time step at 2.48 us and went through only on its retry with chgtol=1e-16, which took its CPU time from 1,376 s to 2,575 s, so 3e-4 saves nothing.
+
+conv_listen_step_1n and conv_listen_step_10n ran conv_corner at tt and 500 kS/s with the largest step at 1 ns and at 10 ns for every run. The six flash runs found the same trips (48.25, 112.25, 143.75 and 207.75 LSB) and took half the time at 10 ns. The whole-converter run at 10 ns stopped on a time step and had to be retried, so 10 ns is kept for the flash runs alone.
 
 The reltol check reran the sixteen-input conversion of one conv_typ run at tt with reltol 1e-4 against 1e-3, both with xtrtol=7. Fourteen of the sixteen codes differed by one, one by two (144.25 LSB) and one not at all, and the endpoint error fell from 1 to 0 LSB. The same sixteen-input deck at reltol 1e-4 with trtol 1 gave the same sixteen codes as with xtrtol=7, and 18.71 against 18.65 uW.
 
