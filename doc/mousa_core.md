@@ -62,6 +62,20 @@ We ran conv_typ at tt three times with only reltol changed (conv_typ_reltol_3e-5
 
 conv_listen_step_1n and conv_listen_step_10n ran conv_corner at tt and 500 kS/s with the largest step at 1 ns and at 10 ns for every run. The six flash runs found the same trips (48.25, 112.25, 143.75 and 207.75 LSB) and took half the time at 10 ns. The whole-converter run at 10 ns stopped on a time step and had to be retried, so 10 ns is kept for the flash runs alone.
 
+conv_typ_step_2n5 ran conv_typ at tt on the extracted array with the largest step at 2.5 ns. It gave the same sixteen codes as conv_typ_reltol_1e-4 on the same array and saved 4% of the CPU, so we keep 1 ns.
+
+### Verification cost
+
+The landed converter benches searched the trips with five whole-converter runs and blanked eight conversions at 4 MS/s. We now search on the flash alone and blank two, so a conv_corner run at 4 MS/s simulates 10.5 conversions of the whole converter where it simulated 35.5. The CPU of one run of each bench at tt, side by side on one 8-core machine (user CPU of `signoff sim ... --samples 0`, the landed version with its time-out raised so that it could finish):
+
+| bench | landed (CPU s) | now (CPU s) | share | flash runs (CPU s) | CPU s a conversion |
+|---|---|---|---|---|---|
+| conv_corner, 4 MS/s | 1,927 | 802 | 42% | 195 | 57.8 |
+| conv_corner, 500 kS/s | 2,389 | 1,029 | 43% | 210 | 86.4 |
+| conv_typ | 2,977 | 1,340 | 45% | 298 | 56.5 |
+
+The landed runs shared the machine with more runs than ours did, so their CPU time may read a little high. conv_typ's sixteen inputs and conv_corner's eight are the rows' own, so the whole-converter conversions that remain are two blanked ones, the inputs and the start-up, and the share stays above the third we aimed at (signoff/pending).
+
 The reltol check reran the sixteen-input conversion of one conv_typ run at tt with reltol 1e-4 against 1e-3, both with xtrtol=7. Fourteen of the sixteen codes differed by one, one by two (144.25 LSB) and one not at all, and the endpoint error fell from 1 to 0 LSB. The same sixteen-input deck at reltol 1e-4 with trtol 1 gave the same sixteen codes as with xtrtol=7, and 18.71 against 18.65 uW.
 
 ## Power-down current
@@ -78,4 +92,4 @@ power_down gives 12.5 nA at tt and 646 nA at fast, against the 150 nA of the str
 | bias | 7 |
 | vrefp | 12 |
 
-The comparators and the array's buffers take three quarters of it. A header switch on their supply, opened by pd_core, is the likely way to the stretch figure.
+The comparators and the array's buffers take three quarters of it. A supply gate on them and the samplers reached 125 nA at fast on a copy of the converter, but the converter run on it stalled on its decoupling, so it is not adopted yet (doc/power_down.md).
