@@ -105,10 +105,4 @@ test post-no-log {a missing log fails} -body {
     exec tclsh $post [file join $cases no_such.log]
 } -returnCodes error -match glob -result {*no simulation log*}
 
-set passed $::tcltest::numTests(Passed)
-set failed $::tcltest::numTests(Failed)
-cleanupTests
-puts "[file rootname [file tail [info script]]]: $passed passed, $failed failed"
-if {$failed > 0} {
-    exit 1
-}
+source [file join $root tests summary.tcl]

@@ -89,10 +89,4 @@ test offset-dead {a comparator that never switches leaves no figure} -body {
     figure [stub_run coarse_offset comp_coarse comp_coarse_dead.sp] offset_mv
 } -result none
 
-set passed $::tcltest::numTests(Passed)
-set failed $::tcltest::numTests(Failed)
-cleanupTests
-puts "[file rootname [file tail [info script]]]: $passed passed, $failed failed"
-if {$failed > 0} {
-    exit 1
-}
+source [file join $root tests summary.tcl]

@@ -71,10 +71,4 @@ test deck-cpu-alone {outside ngspice the reading fails} -body {
     exec tclsh [file join $root benches lib cpu.tcl]
 } -returnCodes error -match glob -result {*no ngspice among the parent processes*}
 
-set passed $::tcltest::numTests(Passed)
-set failed $::tcltest::numTests(Failed)
-cleanupTests
-puts "[file rootname [file tail [info script]]]: $passed passed, $failed failed"
-if {$failed > 0} {
-    exit 1
-}
+source [file join $root tests summary.tcl]

@@ -230,10 +230,4 @@ test coarse-short {a coarse line with a bit missing fails} -body {
     measure::read_coarse [file join $cases coarse_short.log] 1.2
 } -returnCodes error -match glob -result {*unreadable coarse line*}
 
-set passed $::tcltest::numTests(Passed)
-set failed $::tcltest::numTests(Failed)
-cleanupTests
-puts "[file rootname [file tail [info script]]]: $passed passed, $failed failed"
-if {$failed > 0} {
-    exit 1
-}
+source [file join $root tests summary.tcl]

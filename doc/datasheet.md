@@ -2,7 +2,7 @@
 
 MOUSA is an 8-bit subranged SAR ADC for IHP SG13G2 at 1.2 V. It converts at 4 MS/s from a 40 MHz clock, or at 500 kS/s from a 5 MHz clock in listen mode, and a power-down pin turns off its ladder and bias. A six-comparator flash gives the top three bits in one step and a 6-bit SAR loop over a 64-code window gives the rest, with 16 codes of overlap on either side of each coarse subrange.
 
-Every figure here is from the schematic with estimated wire loads. No block is drawn yet. Each figure names the bench and corner of the run that made it (`signoff sim signoff/mousa.toml BENCH --corner CORNER`, or benches/blocks.toml for the block benches).
+The array and its drivers are drawn, and every converter figure here is from the extracted array with the other blocks as schematics with estimated wire loads. The block figures are from schematics. Each figure names the bench and corner of the run that made it (`signoff sim signoff/mousa.toml BENCH --corner CORNER`, or benches/blocks.toml for the block benches).
 
 ## Pins
 
@@ -58,3 +58,9 @@ The sixteen conv_typ inputs sit half an LSB either side of each measured coarse 
 | sampler held SNDR at 1.97 MHz, -1 dBFS (dB) | 77.3 | 63.7 | 94.7 | sampler_sine |
 | hold against array sampling skew (ns) | 0.36 | 0.56 | 0.24 | sampler_sine |
 | vbias wake-up from power-down (us) | 0.19 | 0.34 | 0.12 | bias_wake |
+
+## Array layout
+
+![cdac layout](plots/cdac_layout.png)
+
+The array with its 22 drivers and input buffers is 180.2 by 65.9 um (11,875 um2). It signs off alone in signoff/mousa_cdac.toml with no DRC error, an LVS match and array_linearity of 0.27 to 0.40 LSB over tt, slow and fast with 8 samples each (limit 1 LSB). Its extracted netlist replaces the schematic in every converter bench (doc/cdac.md).

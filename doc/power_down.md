@@ -15,7 +15,7 @@ We tried a supply gate: a PMOS header from vdd, opened by pd_core, feeding a rai
 - The samplers move onto the gated rail too. The header shrinks to 60 um / 0.3 um (83 ohm at slow, about 24 nA off at fast), because 0.3 um gave about the least off current for a given on-resistance in a sweep of one device, and the decoupling grows to a 4 pF cap_cmim.
 - power_down: 125.2 nA at fast and 2.14 nA at tt. Met.
 - Other rows on the same copy: fine_resolve 3.98 ns at slow, coarse_offset 0.26 mV nominal at slow, wrong_groups 0 at tt, and the wake run at slow with wake_error_lsb 0. The gated rail wakes in 6 ns at slow and drops by up to 44 mV for a moment at r3, where the six comparators precharge and the MSB buffers switch, 12.5 ns before the first fine decision.
-- conv_typ at tt did not go through. Its sixteen-input run stopped on a time step 1.4 ns after an fclk edge, and its retry with chgtol=1e-16 passed the bench's time-out. Two scratch runs of the same deck place the cause. Without the gate, and with the gate but an ideal 4 pF capacitor in place of the cap_cmim, both ran past the stall. The kit's cap_cmim puts 55 mOhm in series with 4 pF, a time constant of 0.2 ps, which gear cannot step past at that edge.
+- conv_typ at tt did not go through. Its sixteen-input run stopped on a time step 1.4 ns after an fclk edge, and its retry with chgtol=1e-16 passed the bench's time-out. Two scratch runs of the same deck place the cause. Without the gate, and with the gate but an ideal 4 pF capacitor in place of the cap_cmim, both ran past the stall. The kit's cap_cmim puts 55 mOhm in series with 4 pF, a time constant of 0.2 ps, which gear cannot step past at that edge. The retry deck, run alone outside the bench, went through in 47 CPU minutes with all sixteen codes on the endpoint line and 18.67 uW, so the gated converter converts, but at that cost a converter run would no longer fit CI.
 
 ## Next
 
