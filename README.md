@@ -18,25 +18,46 @@ The differential input (1.6 V peak-to-peak at 0.4 V common mode, 6.25 mV a code)
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (cparasitic), at the corner named, from the bench named, in one run of `.ci/run` on a clean clone (make check, then `signoff run signoff/mousa.toml` whole). The array is drawn (layout/cdac.tcl, with its own configuration signoff/mousa_cdac.toml), but the converter benches still run its schematic. The real-number model, the logic rows and the flow are not built (signoff/pending).
+Every figure below comes from one run of `.ci/run` on a clean clone (make check, then `signoff run` on both configurations whole), at the corner named and from the bench named. The converter benches simulate the extracted array (layout/cdac.tcl, signed off alone in signoff/mousa_cdac.toml) with the other blocks as schematics with estimated wire loads (cparasitic), and coarse_offset and fine_resolve simulate the comparators' schematics. The real-number model, the logic rows and the flow are not built (signoff/pending).
 
 | row | limit | figure | run |
 |---|---|---|---|
-| conversion_typ | 1 LSB | 0 LSB | conv_typ, tt |
-| power_fast | 100 uW | 18.7 uW | conv_typ, tt |
+| conversion_typ | 1 LSB | 0 LSB | conv_typ, tt, extracted array |
+| power_fast | 100 uW | 19.2 uW | conv_typ, tt |
 | conversion_corners | 2 LSB | 1 LSB, the worst of 12 runs | conv_corner, tt/slow/fast, listen 0 and 1, 2 samples |
 | conversion_corners_monotonic | 0 | 0 in every run | conv_corner |
-| power_listen | 15 uW | 4.28 uW | conv_corner, tt, listen 1 |
+| power_listen | 15 uW | 4.35 uW | conv_corner, tt, listen 1 |
 | coarse_offset_sigma | 15 mV | 7.17 mV | coarse_offset, slow, 40 samples |
 | fine_resolution | 5 ns | 3.95 ns | fine_resolve, slow |
-| powerdown_current (stretch) | 150 nA | 646 nA, missed (12.5 nA at tt from `signoff sim`) | power_down, fast |
+| powerdown_current (stretch) | 150 nA | 641 nA, missed | power_down, fast |
+| array_linearity | 1 LSB | 0.27 to 0.40 LSB over 8 samples a corner | array_weights, tt/slow/fast, extracted (signoff/mousa_cdac.toml, with DRC and LVS) |
 | model_sndr, model_sndr_stretch, model_agreement | 45 dB, 47 dB, 1 LSB | not built | |
 | logic_bench, logic_reset | 0, 0 | not built as rows | |
 | flow_slack_slow, flow_slack_fast, flow_violations | 0 ns, 0 ns, 0 | not built | |
 
-Power at 4 MS/s was 13.8 uW at slow and 27.8 uW at fast, and at 500 kS/s 2.85 and 7.56 uW (conv_corner). Trip errors of the flash with mismatch stayed within ±2.25 LSB of nominal against the 16 LSB of overlap. One run (fast, listen 1, sample 1) stalled on a time step in one search run and went through on its retry with a tighter charge tolerance (doc/mousa_core.md).
+The project's own rows of the same run: wrong_groups 0 (dac_steps, tt), and split_pairs_typ and split_pairs_corners 0 in every run, so every input pair crossed its threshold in the whole converter. The wake run, outside CI (benches/blocks.toml, slow, on the array's schematic before it was drawn), gave wake_error_lsb 0: four codes right after the two blanked conversions that follow pd equal their settled twins. The supply gate that brought powerdown_current to 125 nA on a copy of the converter is not adopted yet (doc/power_down.md).
 
-The CPU time of one ngspice thread, from the cpu_s figure of each run with eight runs sharing the 8 cores, is over the plan's budget (design review R5). In two runs of `.ci/run` on clean clones, conv_typ took 945 and 950 s at tt, and a conv_corner run 580 to 930 s, against 3 minutes at 4 MS/s and 5 minutes at 500 kS/s. `.ci/run` took 31 and 29 minutes of wall time on 8 cores.
+## Verification cost
+
+The trip search runs on the flash alone and the controller blanks two conversions after a wake-up at 4 MS/s, so a conv_corner run simulates 10.5 whole-converter conversions where it simulated 35.5. Side by side with the landed benches on one machine, one run each at tt, the converter benches take 41 to 45% of their former CPU, short of the third aimed at (doc/mousa_core.md, signoff/pending).
+
+CPU of the clean-clone run of `.ci/run` on an 8-core machine, each figure the CPU of the simulator runs as the bench prints it (cpu_s):
+
+| bench | runs | CPU s a run | CPU s in all |
+|---|---|---|---|
+| conv_corner, 4 MS/s | 6 | 751 to 844, and 2,249 for one run retried after a time-step stall | 6,190 |
+| conv_corner, 500 kS/s | 7 | 974 to 1,053 | 7,101 |
+| conv_typ | 1 | 1,282 | 1,282 |
+| coarse_offset | 40 | 17 to 24 | 822 |
+| dac_steps | 1 | 173 | 173 |
+| power_down | 1 | 134 | 134 |
+| fine_resolve | 1 | 20 | 20 |
+| faults (lsbp_reversed on dac_steps, fine_tail_phase on fine_resolve) | 2 | 180 and 15 | 195 |
+| array_weights (signoff/mousa_cdac.toml) | 24 | 22 to 27 | 588 |
+| builds, make test, DRC, LVS, extraction and signoff itself | | | about 200 |
+| whole `.ci/run` | | | 16,704 |
+
+One 4 MS/s conversion of the whole converter cost 54 to 61 CPU s on this machine (conversion_cpu_s), against the 20 CPU s of the machine that the plan's budget counts in. `.ci/run` took 50 minutes of wall time and 278 CPU minutes, which scale to about 99 CPU minutes on that machine against the budget of 110. On 2 cores of this machine the run would take about 140 minutes, over CI's 120, and about 50 minutes on 2 cores of the faster machine.
 
 ## Use
 
@@ -44,17 +65,17 @@ The main job converts the sixteen inputs of conv_typ at the typical corner and p
 
     make conv
 
-The tests build the controller library, run our own measurement tests and the controller benches, and then `signoff run` on each configuration in signoff/:
+The tests build the controller library and the array's GDS, run our own measurement tests and the controller benches, and then `signoff run` on each configuration in signoff/ (the converter, then the drawn array):
 
     make check
 
-`make conv CORNER=slow` runs the same job at another corner. `signoff sim benches/blocks.toml BENCH --corner tt` runs the block benches (sampler_track, sampler_sine, cdac_settle, fine_noise, bias_wake, ctrl_smoke), which no row uses.
+`make conv CORNER=slow` runs the same job at another corner. `signoff sim benches/blocks.toml BENCH --corner tt` runs the block benches (sampler_track, sampler_sine, cdac_settle, fine_noise, fine_offset, bias_wake, ladder_taps, ctrl_smoke), the wake run (wake, at slow) and the convergence runs of the converter, which CI does not run. `signoff sim benches/crossings.toml BENCH --corner CORNER` runs them at the six crossed corners (doc/corners.md).
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches at the corners of signoff/mousa.limits.toml, a copy of the locked limits, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row, cell and fault not met or not built yet, with its reason.
+The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches at the corners of signoff/mousa.limits.toml and signoff/mousa_cdac.limits.toml, copies of the locked limits, holds each figure to the specification, and for the drawn array also checks DRC and LVS and simulates the extracted netlist. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row, cell and fault not met or not built yet, with its reason.
 
-Other tools used from the machine: ngspice 45 with the kit's OSDI models, Verilator (through `ngspice vlnggen`), Icarus Verilog, Tcl 8.6 and the IHP SG13G2 kit under $PDK_ROOT. `.ci/run` installs make, Tcl and g++ from Debian and fails at once if a tool is missing.
+Other tools used from the machine: ngspice 45 with the kit's OSDI models, Verilator (through `ngspice vlnggen`), Icarus Verilog, Magic, Tcl 8.6 and the IHP SG13G2 kit under $PDK_ROOT. `.ci/run` installs make, Tcl and g++ from Debian and fails at once if a tool is missing.
 
 ## Files
 
@@ -67,4 +88,4 @@ Other tools used from the machine: ngspice 45 with the kit's OSDI models, Verila
 | tb | Icarus benches of the controller |
 | signoff | the configurations, the copies of the locked limits, and pending |
 | tests | cases for our own measurements, their tests, and planted faults |
-| doc | block notes, design review, redundancy table |
+| doc | datasheet, block notes, design review, redundancy table, crossed corners, power-down attempts |

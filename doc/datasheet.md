@@ -28,33 +28,35 @@ The array and its drivers are drawn, and every converter figure here is from the
 
 ## Measured rows
 
-| row | limit | figure | corner | run |
-|---|---|---|---|---|
-| conversion_typ, sixteen held inputs | 1 LSB | 0 LSB | tt | conv_typ |
-| conversion_corners, eight inputs across the coarse thresholds | 2 LSB | 1 LSB, the worst of 12 runs | tt, slow, fast, both rates, 2 samples | conv_corner |
-| conversion_corners_monotonic | 0 | 0 in every run | tt, slow, fast, both rates, 2 samples | conv_corner |
-| coarse_offset_sigma | 15 mV | 7.17 mV | slow, 40 samples | coarse_offset |
-| fine_resolution, 1 mV at 0.4 V | 5 ns | 3.95 ns | slow | fine_resolve |
-| power_fast, 4 MS/s | 100 uW | 18.7 uW (13.8 at slow, 27.8 at fast) | tt | conv_typ, conv_corner |
-| power_listen, 500 kS/s | 15 uW | 4.28 uW (2.85 at slow, 7.56 at fast) | tt | conv_corner |
-| powerdown_current (stretch) | 150 nA | 646 nA, missed (12.5 nA at tt) | fast | power_down |
-| model_sndr, model_sndr_stretch | 45 dB, 47 dB | not measured: the model is not built | | |
-| model_agreement | 1 LSB | not measured: the model is not built | | |
-| logic_bench, logic_reset | 0, 0 | not measured as rows: the logic bench around the model is not built | | |
-| flow_slack_slow, flow_slack_fast, flow_violations | 0 ns, 0 ns, 0 | not measured: the flow is not run | | |
+| row | limit | figure | corner | from | run |
+|---|---|---|---|---|---|
+| conversion_typ, sixteen held inputs | 1 LSB | 0 LSB | tt | extracted array | conv_typ |
+| conversion_corners, eight inputs across the coarse thresholds | 2 LSB | 1 LSB, the worst of 12 runs | tt, slow, fast, both rates, 2 samples | extracted array | conv_corner |
+| conversion_corners_monotonic | 0 | 0 in every run | tt, slow, fast, both rates, 2 samples | extracted array | conv_corner |
+| coarse_offset_sigma | 15 mV | 7.17 mV | slow, 40 samples | schematic | coarse_offset |
+| fine_resolution, 1 mV at 0.4 V | 5 ns | 3.95 ns | slow | schematic | fine_resolve |
+| power_fast, 4 MS/s | 100 uW | 19.2 uW (14.4 at slow, 28.4 at fast) | tt | extracted array | conv_typ, conv_corner |
+| power_listen, 500 kS/s | 15 uW | 4.35 uW (2.92 at slow, 7.63 at fast) | tt | extracted array | conv_corner |
+| powerdown_current (stretch) | 150 nA | 641 nA, missed | fast | extracted array | power_down |
+| array_linearity | 1 LSB | 0.27 to 0.40 LSB | tt, slow, fast, 8 samples | extracted array | array_weights (signoff/mousa_cdac.toml) |
+| model_sndr, model_sndr_stretch | 45 dB, 47 dB | not measured: the model is not built | | | |
+| model_agreement | 1 LSB | not measured: the model is not built | | | |
+| logic_bench, logic_reset | 0, 0 | not measured as rows: the logic bench around the model is not built | | | |
+| flow_slack_slow, flow_slack_fast, flow_violations | 0 ns, 0 ns, 0 | not measured: the flow is not run | | | |
 
 ![conv_typ transfer at tt](plots/conv_typ_tt.png)
 
-The sixteen conv_typ inputs sit half an LSB either side of each measured coarse trip point, at 127.5 and 128.5 LSB, and near both ends. The endpoint fit has a gain of 1.0167, the array's 2% attenuation seen from the input.
+The sixteen conv_typ inputs sit half an LSB either side of each measured coarse trip point, at 127.5 and 128.5 LSB, and near both ends. The endpoint fit has a gain of 1.0251, the extracted array's attenuation seen from the input.
 
 ## Block figures
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
 | tracking time constant, array / hold (ns) | 2.24 / 2.19 | 3.58 / 3.46 | 1.72 / 1.69 | sampler_track |
-| array attenuation (%) | 2.06 | | | dac_steps |
+| array attenuation, extracted, with the comparator's input devices (%) | 2.38 to 2.41 | 2.19 to 2.22 | 2.62 to 2.65 | array_weights, 8 samples |
 | fine comparator noise (mV rms, .noise estimate) | 0.54 | 0.35 | 0.81 | fine_noise |
-| coarse trip errors (LSB) | within ±0.25 | | | conv_typ |
+| coarse trip errors (LSB) | within ±0.25 | | | conv_typ (flash runs) |
+| fine comparator offset sigma at 0.4 / 0.1 / 0.02 V common mode (mV) | | 3.04 / 3.12 / 3.16 | | fine_offset, 20 samples |
 | sampler held SNDR at 1.97 MHz, -1 dBFS (dB) | 77.3 | 63.7 | 94.7 | sampler_sine |
 | hold against array sampling skew (ns) | 0.36 | 0.56 | 0.24 | sampler_sine |
 | vbias wake-up from power-down (us) | 0.19 | 0.34 | 0.12 | bias_wake |

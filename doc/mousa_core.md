@@ -54,6 +54,7 @@ dac_steps converts the top and the bottom of the range once each and measures th
 | the flash runs with mismatch found other trips than the converter | agauss draws in netlist order, and the converter bench placed four pin cells ahead of the flash | every deck starts with benches/lib/pins_tb.sp, so the flash draws the same numbers in both (checked by printing delvto of three flash devices in both decks at tt, sample 1); unsplit_pairs shows it in every run |
 | the first wake run sampled two cycles early with valid low | d_cosim sees no falling edge of a reset that is low from time 0, so the controller came up unreset when the clock started after 1.2 us | the wake run clocks the controller through reset into power-down before it stops the clock |
 | fine_resolve's .meas param figures read failed once the deck printed its CPU time | ngspice evaluates .meas param lines again after a control section's run, and they then fail | the figures are worked out with let in the control section |
+| signoff run ended in error on two goals on unsplit_pairs | a goal reads only the figures of rows, not a bench's own figures | split_pairs_typ and split_pairs_corners are rows of signoff/mousa.toml, which take the runs of conversion_typ and conversion_corners |
 | "timestep too small" at 2.0 us in the second search run of conv_corner at fast, listen 1, sample 1 (full signoff run) | gear with the default chgtol of 1e-14 C stalls on a fine comparator edge | a run that stalls is run again with chgtol=1e-16; conv prints tight_runs, the count of such runs. chgtol=1e-16 for every run cost 2.5 times the CPU time of a tt search run, and 1e-15 2.3 times; abstol=1e-11, itl4=100, maxord=2 and trtol 1 did not get through, and method=trap did, but we keep gear for every run |
 
 ### Convergence of the converter runs
@@ -80,7 +81,7 @@ The reltol check reran the sixteen-input conversion of one conv_typ run at tt wi
 
 ## Power-down current
 
-power_down gives 12.5 nA at tt and 646 nA at fast, against the 150 nA of the stretch row. The ladder and the bias are open in power-down, so the rest is leakage at 85 C. A run with each block on its own supply at fast, pd high and every control low (a scratch deck, not kept in the project) split it as follows.
+power_down gave 12.5 nA at tt and 646 nA at fast on the array's schematic, and 641 nA at fast on the extracted array (clean-clone run), against the 150 nA of the stretch row. The ladder and the bias are open in power-down, so the rest is leakage at 85 C. A run with each block on its own supply at fast, pd high and every control low (a scratch deck, not kept in the project) split it as follows.
 
 | block | leakage at fast (nA) |
 |---|---|

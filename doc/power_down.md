@@ -1,6 +1,6 @@
 # Power-down current
 
-The stretch row powerdown_current holds the vdd and vrefp current with pd high and the clock stopped under 150 nA at the fast corner (ff, 1.32 V, 85 C). The converter in the project gives 646 nA there (power_down, fast), nearly all of it leakage of blocks that stay powered in power-down (doc/mousa_core.md, section Power-down current). The row is printed as missed and gates nothing.
+The stretch row powerdown_current holds the vdd and vrefp current with pd high and the clock stopped under 150 nA at the fast corner (ff, 1.32 V, 85 C). The converter in the project gives 641 nA there (power_down, fast, in the clean-clone run; 646 nA before the array was drawn), nearly all of it leakage of blocks that stay powered in power-down (doc/mousa_core.md, section Power-down current). The row is printed as missed and gates nothing.
 
 We tried a supply gate: a PMOS header from vdd, opened by pd_core, feeding a rail vdd_gated for the blocks that leak most, with a small NMOS that holds the rail at vss in power-down and a cap_cmim to carry the comparators' current at a clock edge. The comparators and the array keep their sizes and topology. The attempts were run on a copy of the converter with the gate wired in. The gate is not in the project, because the converter run on it has not gone through (attempt 2). The figures below come from the project's benches on that copy.
 
@@ -19,4 +19,4 @@ We tried a supply gate: a PMOS header from vdd, opened by pd_core, feeding a rai
 
 ## Next
 
-A decoupling that does not stall gear (a MOS capacitor, or the cap_cmim split with a resistor of the kit in series), then conv_typ, conv_corner and the wake run on the gated converter, which is the third attempt. Until it is made, powerdown_current stays at 646 nA, missed.
+A decoupling that does not stall gear (a MOS capacitor, or the cap_cmim split with a resistor of the kit in series), then conv_typ, conv_corner and the wake run on the gated converter, which is the third attempt. Until it is made, powerdown_current stays at 641 nA, missed.
