@@ -57,7 +57,19 @@ No block stopped working or missed its budget at any crossing, so no circuit was
 
 ## Worst crossing for the converter
 
-We did not run conv_typ or conv_corner here. For one later conv_corner run at 4 MS/s we would pick slow_cold_low. Its comparators and tracking are the slowest of the crossings (fine decision 2.92 ns, coarse 1.89 ns, tracking 3.19 ns), and it also has the largest array attenuation (2.97%), the largest ladder span error (3.78 mV), the largest tap common-mode error (1.08 mV) and the largest kick on the conducting coarse input (0.53 fC). The locked slow corner is slower still, but its slow passives shrink the attenuation and ladder errors. slow_cold_low is the one crossing where the threshold errors and the timing margins are both near their worst.
+We picked slow_cold_low for one conv_corner run at 4 MS/s. Its comparators and tracking are the slowest of the crossings (fine decision 2.92 ns, coarse 1.89 ns, tracking 3.19 ns), and it also has the largest array attenuation (2.97%), the largest ladder span error (3.78 mV), the largest tap common-mode error (1.08 mV) and the largest kick on the conducting coarse input (0.53 fC). The locked slow corner is slower still, but its slow passives shrink the attenuation and ladder errors.
+
+`signoff sim benches/crossings.toml conv_corner --corner slow_cold_low --at listen=0 --samples 0`, on the extracted array, without mismatch:
+
+| figure | limit | slow_cold_low |
+|---|---|---|
+| error_lsb | 2 LSB (conversion_corners) | 0 |
+| reversals | 0 | 0 |
+| unsplit_pairs | 0 | 0 |
+| trip errors (LSB) | | within ±0.25 at 48, 112, 144 and 208 LSB |
+| gain of the endpoint line | | 1.028 |
+| power_uw | | 17.8 |
+| cpu_s | | 873 |
 
 ## CPU time
 
