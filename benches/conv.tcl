@@ -67,11 +67,9 @@ proc wake_run {} {
         lappend codes [lindex $row 3]
     }
     set differences {}
-    foreach first [lrange $codes 0 3] settled [lrange $codes 4 end] {
-        lappend differences [expr {$first - $settled}]
-    }
     foreach input $inputs first [lrange $codes 0 3] settled [lrange $codes 4 end] {
         puts [format "wake input %.1f: code %d, settled %d" $input $first $settled]
+        lappend differences [expr {$first - $settled}]
     }
     puts [format "wake_error_lsb = %d" [measure::worst_abs $differences]]
     puts [format "power_uw = %.3f" [dict get $result power_uw]]
