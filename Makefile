@@ -22,6 +22,7 @@ test: rtl
 	tclsh tests/converter_test.tcl
 	tclsh tests/bench_test.tcl
 	tclsh tests/array_weights_test.tcl
+	tclsh tests/spectrum_test.tcl
 	$(MAKE) -C tb
 
 # ngspice runs one thread each; signoff spreads the runs over the cores
