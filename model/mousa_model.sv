@@ -86,28 +86,25 @@ module mousa_model (
 
   task automatic set(input string name, input real value);
     int index;
-    case (name)
-      "coarse_noise": coarse_noise = value;
-      "coarse_t1":    coarse_t1 = value;
-      "coarse_tau":   coarse_tau = value;
-      "gain":         gain = value;
-      "offset":       offset = value;
-      "second":       second = value;
-      "third":        third = value;
-      "track_delay":  track_delay = value;
-      "hold_delay":   hold_delay = value;
-      "top_cm":       top_cm = value;
-      "fine_noise":   fine_noise = value;
-      "fine_t1":      fine_t1 = value;
-      "fine_tau":     fine_tau = value;
-      default:
-        if ($sscanf(name, "trip%d", index) == 1 && index >= 0 && index < 6) trip[index] = value;
-        else if ($sscanf(name, "weight_p%d", index) == 1 && index >= 0 && index < 11) weight_p[index] = value;
-        else if ($sscanf(name, "weight_n%d", index) == 1 && index >= 0 && index < 11) weight_n[index] = value;
-        else if ($sscanf(name, "fine_cm%d", index) == 1 && index >= 0 && index < 3) fine_cm[index] = value;
-        else if ($sscanf(name, "fine_offset%d", index) == 1 && index >= 0 && index < 3) fine_offset[index] = value;
-        else $fatal(1, "model: unknown parameter %s", name);
-    endcase
+    if      (name == "coarse_noise") coarse_noise = value;
+    else if (name == "coarse_t1")    coarse_t1 = value;
+    else if (name == "coarse_tau")   coarse_tau = value;
+    else if (name == "gain")         gain = value;
+    else if (name == "offset")       offset = value;
+    else if (name == "second")       second = value;
+    else if (name == "third")        third = value;
+    else if (name == "track_delay")  track_delay = value;
+    else if (name == "hold_delay")   hold_delay = value;
+    else if (name == "top_cm")       top_cm = value;
+    else if (name == "fine_noise")   fine_noise = value;
+    else if (name == "fine_t1")      fine_t1 = value;
+    else if (name == "fine_tau")     fine_tau = value;
+    else if ($sscanf(name, "trip%d", index) == 1 && index >= 0 && index < 6) trip[index] = value;
+    else if ($sscanf(name, "weight_p%d", index) == 1 && index >= 0 && index < 11) weight_p[index] = value;
+    else if ($sscanf(name, "weight_n%d", index) == 1 && index >= 0 && index < 11) weight_n[index] = value;
+    else if ($sscanf(name, "fine_cm%d", index) == 1 && index >= 0 && index < 3) fine_cm[index] = value;
+    else if ($sscanf(name, "fine_offset%d", index) == 1 && index >= 0 && index < 3) fine_offset[index] = value;
+    else $fatal(1, "model: unknown parameter %s", name);
   endtask
 
   // CONTROLLER
