@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all rtl layout test check signoff conv plots clean
+.PHONY: all rtl layout test logic check signoff conv plots clean
 
 all: rtl
 
@@ -23,6 +23,10 @@ test: rtl
 	tclsh tests/bench_test.tcl
 	tclsh tests/array_weights_test.tcl
 	$(MAKE) -C tb
+
+# the controller benches around the real-number model, as the signoff bench logic runs them
+logic:
+	$(MAKE) -C tb logic
 
 # ngspice runs one thread each; signoff spreads the runs over the cores
 signoff: rtl layout

@@ -1,23 +1,41 @@
 `timescale 1ns / 1ps
 
-// Self-checking bench of mousa_ctrl around an ideal converter.
+// Self-checking bench of mousa_ctrl inside the real-number model of the converter.
 module tb_mousa_ctrl;
 
   localparam real PERIOD_FAST   = 25.0;
   localparam real PERIOD_LISTEN = 200.0;
   localparam real SETTLE        = 0.5;   // check delay after an edge
-  localparam real COMPARE_DELAY = 2.0;   // comparator clock to latched output
+  localparam real LSB           = 0.00625;
 
-  // DUT
+  // MODEL
   logic       clk = 1'b0, rst_n = 1'b0, pd = 1'b0, listen = 1'b0;
-  logic [5:0] c = 6'b0;
-  logic       f = 1'b0;
-  logic       sample, cclk, fclk, pd_core, listen_core, valid;
-  logic [5:0] msbp, msbn;
-  logic [4:0] lsbp, lsbn;
+  real        vin = 0.0;
   logic [7:0] dout;
+  logic       valid;
 
-  mousa_ctrl dut (.*);
+  mousa_model model (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .pd    (pd),
+    .listen(listen),
+    .vin   (vin),
+    .slope (0.0),
+    .dout  (dout),
+    .valid (valid)
+  );
+
+  wire       sample      = model.ctrl.sample;
+  wire       cclk        = model.ctrl.cclk;
+  wire       fclk        = model.ctrl.fclk;
+  wire [5:0] msbp        = model.ctrl.msbp;
+  wire [5:0] msbn        = model.ctrl.msbn;
+  wire [4:0] lsbp        = model.ctrl.lsbp;
+  wire [4:0] lsbn        = model.ctrl.lsbn;
+  wire       pd_core     = model.ctrl.pd_core;
+  wire       listen_core = model.ctrl.listen_core;
+  wire [5:0] c           = model.c;
+  wire       f           = model.f;
 
   // CLOCK
   // last_edge is written before the toggle, so monitors woken by the edge see it.
@@ -33,36 +51,15 @@ module tb_mousa_ctrl;
     end
   end
 
-  // IDEAL CONVERTER
-  // Input and top plates in LSB. Pulling n Cu of one side to vrefn moves that top plate by n LSB.
-  real vin = 0.0, held = 0.0;
-  real offset [6];
+  // HELD INPUT
+  // Input in LSB from the negative full scale. The model reads vin on the same edge.
+  real level = 0.0, held = 0.0;
 
-  always @(negedge sample) held = vin;
-
-  function automatic real top_diff();
-    real v;
-    v = held - 128.0;
-    for (int j = 0; j < 6; j++) v = v - 16.0 * msbp[j] + 16.0 * msbn[j];
-    for (int i = 0; i < 5; i++) v = v - (1 << i) * lsbp[i] + (1 << i) * lsbn[i];
-    return v;
-  endfunction
-
-  always @(posedge cclk) begin : coarse
-    logic [5:0] decision;
-    for (int j = 0; j < 6; j++) decision[j] = held > 48.0 + 32.0 * j + offset[j];
-    #(COMPARE_DELAY) c = decision;
-  end
-
-  always @(posedge fclk) begin : fine
-    logic decision;
-    decision = top_diff() > 0.0;
-    #(COMPARE_DELAY) f = decision;
-  end
+  always @(negedge sample) held = level;
 
   function automatic int ideal_code(real x);
     int code;
-    code = $rtoi(x);
+    code = $rtoi($floor(x));
     if (code < 0) code = 0;
     if (code > 255) code = 255;
     return code;
@@ -95,16 +92,9 @@ module tb_mousa_ctrl;
   bit  window_full = 1'b0;
   int  n_sample = 0, n_cclk = 0, n_fclk = 0;
 
-  int  code_errors = 0;
-  int  codes_checked = 0, blanked = 0, listen_changes = 0, powerdowns = 0;
+  int  code_errors = 0, codes_checked = 0, codes_fast = 0, codes_listen = 0, codes_moved = 0;
+  int  blanked = 0, listen_changes = 0, powerdowns = 0, resets = 0;
   int  last_blank_run = 0, blank_run = 0;
-
-  // STIMULUS
-  localparam int MAX_STIM = 1200;
-  real stim_x [MAX_STIM];
-  int  stim_set [MAX_STIM];  // coarse offset set
-  int  n_stim = 0;
-  int  idx = 0;
 
   task automatic fail(input string what);
     failures++;
@@ -121,15 +111,70 @@ module tb_mousa_ctrl;
     return n;
   endfunction
 
-  // set 1 and 2 push each threshold 15 LSB the other way
-  task automatic apply_offsets(input int set);
-    for (int j = 0; j < 6; j++)
-      case (set)
-        1: offset[j] = (j % 2 == 0) ? 15.0 : -15.0;
-        2: offset[j] = (j % 2 == 0) ? -15.0 : 15.0;
-        default: offset[j] = 0.0;
-      endcase
+  // STIMULUS
+  // Planned inputs first, then a random input with random trip errors for every code.
+  // Set 0 keeps the ideal trips, sets 1 and 2 push each trip 15 LSB the other way and
+  // set 3 draws every trip error from -15 to +15 LSB.
+  int unsigned seed = 32'd7;
+  real plan_x [$];
+  int  plan_set [$];
+  int  planned = 0;        // plan_x.size(), which wait cannot watch
+  int  input_set = 0;      // set of the input now applied
+  int  held_set = 0;       // set of the conversion ending
+
+  function automatic int unsigned lcg();
+    seed = seed * 32'd1664525 + 32'd1013904223;
+    return seed >> 8;
+  endfunction
+
+  function automatic real random_level();
+    return (lcg() % 256000 + 0.5) / 1000.0;
+  endfunction
+
+  task automatic plan_sweep(input int set);
+    for (int k = -4; k < 260; k++) begin
+      plan_x.push_back(k + 0.5);
+      plan_set.push_back(set);
+      planned++;
+    end
   endtask
+
+  task automatic plan_random(input int count, input int set);
+    repeat (count) begin
+      plan_x.push_back(random_level());
+      plan_set.push_back(set);
+      planned++;
+    end
+  endtask
+
+  task automatic apply_trips(input int set);
+    real error;
+    for (int j = 0; j < 6; j++) begin
+      case (set)
+        1: error = (j % 2 == 0) ? 15.0 : -15.0;
+        2: error = (j % 2 == 0) ? -15.0 : 15.0;
+        3: error = (lcg() % 30001) / 1000.0 - 15.0;
+        default: error = 0.0;
+      endcase
+      model.trip[j] = (48.0 + 32.0 * j + error - 128.0) * LSB;
+    end
+  endtask
+
+  // Called 0.5 ns after r9, well clear of the sampling edge at r2, where the model reads vin.
+  task automatic next_input();
+    if (plan_x.size() > 0) begin
+      level = plan_x.pop_front();
+      input_set = plan_set.pop_front();
+      planned--;
+    end else begin
+      level = random_level();
+      input_set = 3;
+    end
+    vin = (level - 128.0) * LSB;
+    apply_trips(input_set);
+  endtask
+
+  always @(negedge sample) held_set = input_set;
 
   // CONVERSION END (r9)
   task automatic conversion_end();
@@ -162,7 +207,7 @@ module tb_mousa_ctrl;
       expected = ideal_code(held);
       check(valid, "valid missing");
       if (dout !== expected) code_errors++;
-      check(dout == expected, $sformatf("x=%.3f dout=%0d expected %0d", held, dout, expected));
+      check(dout == expected, $sformatf("x=%.4f set %0d dout=%0d expected %0d", held, held_set, dout, expected));
       check(dout == 32 * popcount6(coarse_read) + fine_read,
             $sformatf("dout=%0d, coarse %b fine %b", dout, coarse_read, fine_read));
       if (blank_run != 0) last_blank_run = blank_run;
@@ -170,11 +215,10 @@ module tb_mousa_ctrl;
       dout_exp = dout;
       valid_exp = 1'b1;
       codes_checked++;
-      if (idx < n_stim - 1) begin
-        idx++;
-        vin = stim_x[idx];
-        apply_offsets(stim_set[idx]);
-      end
+      if (listen_exp) codes_listen++;
+      else codes_fast++;
+      if (held_set != 0) codes_moved++;
+      next_input();
     end
   endtask
 
@@ -308,6 +352,11 @@ module tb_mousa_ctrl;
     wait (codes_checked >= target);
   endtask
 
+  task automatic wait_plan();
+    wait (planned == 0);
+    wait_codes(1);
+  endtask
+
   task automatic restart(input bit mode);
     state = RESTART;
     edges = 0;
@@ -345,12 +394,14 @@ module tb_mousa_ctrl;
     pd = 1'b0;
     restart(listen);
     wait_codes(3);
-    check(last_blank_run == (listen ? BLANK_LISTEN : BLANK_FAST), $sformatf("%0d conversions blanked after pd", last_blank_run));
+    check(last_blank_run == (listen ? BLANK_LISTEN : BLANK_FAST),
+          $sformatf("%0d conversions blanked after pd raised in cycle %0d", last_blank_run, cycle));
   endtask
 
+  // The clock takes the new rate on the edge after the change, before the controller does.
   task automatic listen_case(input int cycle);
     wait_cycle(cycle);
-    #(period * 0.3);
+    #(period * (listen ? 0.7 : 0.3));
     listen = ~listen;
     listen_new = listen;
     listen_pending = 1'b1;
@@ -358,18 +409,23 @@ module tb_mousa_ctrl;
     @(posedge clk);
     period = listen ? PERIOD_LISTEN : PERIOD_FAST;
     wait_codes(3);
-    check(last_blank_run == (listen ? BLANK_LISTEN : BLANK_FAST), $sformatf("%0d conversions blanked after listen change", last_blank_run));
+    check(last_blank_run == (listen ? BLANK_LISTEN : BLANK_FAST),
+          $sformatf("%0d conversions blanked after listen changed in cycle %0d", last_blank_run, cycle));
   endtask
 
-  task automatic reset_case(input bit mode);
-    #(period * 0.35);
+  // Reset in the high half of even cycles and the low half of odd ones, released in mode.
+  task automatic reset_case(input int cycle, input bit mode);
+    wait_cycle(cycle);
+    #(period * (cycle % 2 ? 0.7 : 0.3));
     rst_n = 1'b0;
     state = RESET;
     pd_pending = 1'b0;
+    pd_valid_hold = 1'b0;
     listen_pending = 1'b0;
+    resets++;
     #0.1;
     check({sample, cclk, fclk, msbp, msbn, lsbp, lsbn, listen_core, dout, valid} === '0 && pd_core === 1'b1,
-          "outputs not at their reset values right after rst_n fell");
+          $sformatf("outputs not at their reset values right after rst_n fell in cycle %0d", cycle));
     dout_exp = 8'd0;
     listen = mode;
     period = mode ? PERIOD_LISTEN : PERIOD_FAST;
@@ -378,73 +434,84 @@ module tb_mousa_ctrl;
     rst_n = 1'b1;
     restart(mode);
     wait_codes(3);
-    check(last_blank_run == (mode ? BLANK_LISTEN : BLANK_FAST), $sformatf("%0d conversions blanked after reset", last_blank_run));
+    check(last_blank_run == (mode ? BLANK_LISTEN : BLANK_FAST),
+          $sformatf("%0d conversions blanked after reset in cycle %0d", last_blank_run, cycle));
   endtask
 
   // TEST SEQUENCE
-  int unsigned seed = 32'd7;
-
-  function automatic int unsigned lcg();
-    seed = seed * 32'd1664525 + 32'd1013904223;
-    return seed >> 8;
-  endfunction
-
+  // The model sets its ideal trips at time 0, so the bench writes its own after that.
   initial begin
-    int first_random, first_offset;
+    int planned_fast, planned_listen;
 
-    // sweep, random inputs, then sweeps with coarse errors of 15 LSB
-    for (int k = 0; k < 256; k++) begin
-      stim_x[n_stim] = k + 0.5; stim_set[n_stim] = 0; n_stim++;
-    end
-    first_random = n_stim;
-    for (int k = 0; k < 200; k++) begin
-      stim_x[n_stim] = (lcg() % 256000 + 0.5) / 1000.0; stim_set[n_stim] = 0; n_stim++;
-    end
-    first_offset = n_stim;
-    for (int s = 1; s <= 2; s++)
-      for (int k = 0; k < 256; k++) begin
-        stim_x[n_stim] = k + 0.5; stim_set[n_stim] = s; n_stim++;
-      end
-    apply_offsets(0);
-    vin = stim_x[0];
+    #1;
+    plan_sweep(0);
+    plan_random(200, 0);
+    plan_sweep(1);
+    plan_sweep(2);
+    plan_random(200, 3);
+    planned_fast = planned;
+    next_input();
 
     #(period * 2.3);
     rst_n = 1'b1;
     restart(1'b0);
 
-    wait (idx >= n_stim - 1);
-    wait_codes(1);
-    $display("codes: %0d checked (%0d sweep, %0d random, %0d with coarse errors)",
-             codes_checked, first_random, first_offset - first_random, n_stim - first_offset);
+    // codes at 4 MS/s
+    wait_plan();
+    check(codes_fast >= planned_fast, $sformatf("%0d codes at 4 MS/s, %0d planned", codes_fast, planned_fast));
 
+    // codes at 500 kS/s
+    listen_case(5);
+    plan_sweep(0);
+    plan_random(200, 0);
+    plan_random(100, 3);
+    planned_listen = planned;
+    wait_plan();
+    check(codes_listen >= planned_listen, $sformatf("%0d codes at 500 kS/s, %0d planned", codes_listen, planned_listen));
+    $display("codes: %0d at 4 MS/s and %0d at 500 kS/s planned (sweeps of 264, random, coarse trips moved)",
+             planned_fast, planned_listen);
+
+    // listen lowered at 500 kS/s and raised at 4 MS/s in every cycle
+    for (int cycle = 0; cycle < 10; cycle++) begin
+      listen_case(cycle);
+      listen_case(cycle);
+    end
+    $display("listen: %0d changes applied", listen_changes);
+
+    // pd raised in every cycle at 500 kS/s
     for (int cycle = 0; cycle < 10; cycle++) begin
       power_down_case(cycle, 1'b0);
       power_down_case(cycle, 1'b1);
     end
-    $display("power-down: %0d cases, pd raised in every cycle, clock stopped high and low", powerdowns);
 
-    listen_case(5);
-    listen_case(0);
-    listen_case(9);
-    listen_case(3);
-    power_down_case(6, 1'b1);   // wake in listen mode
-    listen_case(8);
-    $display("listen: %0d changes applied", listen_changes);
+    // reset in every cycle at 500 kS/s, the last one released at 4 MS/s
+    for (int cycle = 0; cycle < 10; cycle++)
+      reset_case(cycle, cycle == 9 ? 1'b0 : 1'b1);
 
-    reset_case(1'b0);
-    reset_case(1'b1);
-    reset_case(1'b0);
-    $display("reset: 3 cases");
+    // pd raised in every cycle at 4 MS/s
+    for (int cycle = 0; cycle < 10; cycle++) begin
+      power_down_case(cycle, 1'b0);
+      power_down_case(cycle, 1'b1);
+    end
+    $display("power-down: %0d cases, pd raised in every cycle at both rates, clock stopped high and low", powerdowns);
 
-    $display("conversions checked = %0d, blanked = %0d, wrong codes = %0d", codes_checked, blanked, code_errors);
+    // reset in every cycle at 4 MS/s, the last one released at 500 kS/s
+    for (int cycle = 0; cycle < 10; cycle++)
+      reset_case(cycle, cycle == 9 ? 1'b1 : 1'b0);
+    $display("reset: %0d cases, in every cycle at both rates", resets);
+
+    $display("conversions checked = %0d (%0d at 4 MS/s, %0d at 500 kS/s, %0d with trips moved), blanked = %0d, wrong codes = %0d",
+             codes_checked, codes_fast, codes_listen, codes_moved, blanked, code_errors);
+    $display("codes_checked = %0d", codes_checked);
     $display("failures = %0d", failures);
     $finish;
   end
 
   // A stuck sequence is a failure.
   initial begin
-    #2ms;
+    #10ms;
     fail("time limit");
+    $display("codes_checked = %0d", codes_checked);
     $display("failures = %0d", failures);
     $finish;
   end

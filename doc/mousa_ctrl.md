@@ -78,17 +78,54 @@ rtl/mousa_ctrl_cosim.v has one 11-bit input vector and one 36-bit output vector,
 
 The stock Verilator shim of ngspice 45 tests output bit i with (1 << i), an int, so bits 31 to 35 of a 36-bit output come out wrong (a test vector showed bits 32 to 35 repeating bits 0 to 3). rtl/Makefile copies the shim into build/cosim/src with 64-bit masks, and vlnggen compiles that copy because it searches ./src before its own folder. `make` in rtl/ builds build/cosim/mousa_ctrl_cosim.so (about 10 s) and works from a copy of rtl/ alone. A deck names the library as "$ROOT/build/cosim/mousa_ctrl_cosim.so", which signoff fills in. A bare ngspice run needs $ROOT replaced by hand in the .model line. Each deck holds one controller instance, since the shim keeps its output history in a static array.
 
+## Logic bench
+
+tb/tb_mousa_ctrl.sv runs the controller inside the real-number model of the converter (model/mousa_model.sv), ideal and noiseless, so every code comes from the model's flash, array and fine comparator switched by this RTL. The bench holds an input for each conversion, changing it half a cycle after r9 so that it never moves on the sampling edge, and compares each code with the ideal one, floor(x) clamped to 0 to 255 for an input x in LSB from the negative full scale. Coarse errors are written into model.trip. Every code is also checked against the coarse and fine decisions that the bench read on the controller's own edges.
+
+The bench checks every output 0.5 ns after every clock edge against the timing table, requires each strobe edge to fall on the clock edge of the right direction, and counts 2 sample, 2 cclk and 12 fclk edges per conversion. valid must follow the blanking after every wake-up, and dout may change only with a good conversion.
+
+| part | 4 MS/s | 500 kS/s |
+|---|---|---|
+| sweep of 264 inputs, x = -3.5 to 259.5, ideal trips | 264 | 264 |
+| random inputs over the range, fixed seed, ideal trips | 200 | 200 |
+| sweeps with the trips 15 LSB off, alternately up and down, both ways | 528 | |
+| random inputs with each trip off by a random -15 to +15 LSB | 200 | 100 |
+| pd raised in each of the ten cycles, the clock stopped high and low | 20 cases | 20 cases |
+| listen raised at 4 MS/s and lowered at 500 kS/s in each of the ten cycles, and once more raised to start the 500 kS/s part | 11 cases | 10 cases |
+| reset in each of the ten cycles, high half in even cycles, low half in odd | 10 cases | 10 cases |
+
+Every code in the pd, listen and reset cases comes from a new random input with random trip errors. One reset at each rate wakes at the other rate. The run checks 2016 codes, 1320 at 4 MS/s and 696 at 500 kS/s, 1088 of them with trips moved, and 123 blanked conversions.
+
+tb/tb_mousa_ctrl_reset.sv stays on the controller alone, because only there can c and f be unknown too. It starts with every input unknown, resets with the clock stopped and running, converts 20 times and resets in mid-conversion, and counts output bits that are not 0 or 1 and outputs away from their reset values.
+
+tb/logic.tcl builds both with iverilog -g2012 and prints failures (the bench's failed checks plus the reset test's wrong reset values), unknown_outputs, codes_checked and cpu_s, the CPU of its child processes. A compile error, a $fatal, a run without $finish or a missing count line exits 1 and prints no count. signoff runs it as the bench logic, judged by the rows logic_bench and logic_reset. `make logic` runs it with -strict, which also exits 1 on any count above 0, and `make test` runs tb/logic_test.tcl (19 tests of the runner on small benches) and then the same. The bench has a limit of 10 ms of simulated time, counted as a failure, and signoff stops it after 5 minutes.
+
+The fault tests/faults/stale_last_bit.patch takes the last bit of the code from a flop on f, so dout carries b1 in place of b0. signoff plants it for the row logic_bench. Applied by hand to a copy of the project, `signoff sim signoff/mousa.toml logic` gave failures = 2000, with 1000 of the 2016 codes wrong, and the row missed.
+
+We also ran the bench on scratch copies of the controller, not kept in the project.
+
+| copy | failures | wrong codes |
+|---|---|---|
+| lsbp bit-reversed | 16713 | 1700 |
+| msbp and msbn swapped | 29664 | 1773 |
+| coarse count left out of dout | 3276 | 1638 |
+| lsbp[0] never set | 4196 | 1014 |
+| seven blanked conversions at 4 MS/s | 657 | 128 |
+| two blanked conversions at 500 kS/s | 205 | 41 |
+| no blanking after a listen change | 713 | 0 |
+| fclk not gated by pd | 36 | 0 |
+| fclk enable kept through pd | 144 | 0 |
+| valid not cleared by pd | 48 | 0 |
+| dout without reset | 1184 | 0 |
+
+With dout left out of the reset, the reset test gave unknown_outputs = 16 and reset_value_errors = 3. Two more copies, the cycle counter reset to 0 and the negedge sample flop without reset, changed no output, since the start through cycle 9 sets both before they act.
+
 ## Results
 
 | run | command | result |
 |---|---|---|
-| tb_mousa_ctrl, Icarus 13.0 | `cd tb && make` | 1062 codes right: a sweep of 256 inputs, 200 random inputs (fixed seed) and two sweeps with every coarse threshold 15 LSB off. 56 conversions blanked where expected. failures = 0 |
-| tb_mousa_ctrl_reset, Icarus 13.0 | `cd tb && make` | unknown_outputs = 0, reset_value_errors = 0 |
+| logic, Icarus 13.0 | `signoff sim signoff/mousa.toml logic` | 2016 codes right, 123 conversions blanked where expected. failures = 0, unknown_outputs = 0, cpu_s = 3.94 |
 | ctrl_smoke, ngspice 45 with d_cosim and Verilator 5.046, tt | `signoff sim benches/blocks.toml ctrl_smoke --corner tt` | figures below |
-
-The bench checks every output 0.5 ns after every clock edge against the timing table, requires each strobe edge to fall on the clock edge of the right direction, and counts 2 sample, 2 cclk and 12 fclk edges per conversion. It raises pd in each of the ten cycles, stops the clock after two rising edges (once high, once low), checks the idle outputs for 1 us and counts the blanked conversions after the wake-up. It changes listen in cycles 0, 3, 5, 8 and 9 with the clock slowed or sped up, and resets in mid-conversion at both rates.
-
-A copy of the controller with lsbp bit-reversed (run on a scratch copy, not kept in the project) gave failures = 9944 with 822 of 1062 codes wrong, and `make bench` exited non-zero. Copies with a glitch at r0, seven blanked conversions, no blanking after a listen change, pd_core one edge late, fclk not gated by pd, msbp and msbn swapped, or the coarse count left out of dout were each caught too.
 
 ctrl_smoke holds c = 000011 and f = 1. Delays are those of the bench's bridges (0.1 ns each way and 0.1 ns in d_cosim).
 
