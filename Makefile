@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all rtl layout test logic check signoff conv plots clean
+.PHONY: all rtl layout test logic check signoff conv sine plots clean
 
 all: rtl
 
@@ -22,6 +22,7 @@ test: rtl
 	tclsh tests/converter_test.tcl
 	tclsh tests/bench_test.tcl
 	tclsh tests/array_weights_test.tcl
+	tclsh tests/blocks_test.tcl
 	tclsh tests/spectrum_test.tcl
 	$(MAKE) -C tb
 
@@ -43,6 +44,11 @@ check: test signoff
 conv: rtl layout
 	signoff sim signoff/mousa.toml conv_typ --corner $(CORNER)
 	@cat build/signoff/mousa.sim.conv_typ/spec/conv_typ/$(CORNER)/conversions.txt
+
+# near-Nyquist tone on the transistors and on the model, outside CI (about an hour of CPU)
+sine: rtl layout
+	signoff sim benches/blocks.toml conv_sine --corner tt
+	@cat build/signoff/blocks.sim.conv_sine/spec/conv_sine/tt/sine.txt
 
 clean:
 	rm -rf build

@@ -1,9 +1,11 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib measure.tcl]
 source [file join $root benches lib converter.tcl]
+source [file join $root benches lib blocks.tcl]
+source [file join $root benches lib spectrum.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh benches/conv.tcl \[-reltol R\] \[-step S\] typ | corner \[LISTEN\] | wake  (LISTEN 0 or 1, else \$SIGNOFF_LISTEN)"
+    puts stderr "usage: tclsh benches/conv.tcl \[-reltol R\] \[-step S\] typ | corner \[LISTEN\] | wake | sine  (LISTEN 0 or 1, else \$SIGNOFF_LISTEN)"
     exit 2
 }
 
@@ -52,6 +54,12 @@ switch -- $job {
         set listen 0
         set wake 1
     }
+    sine {
+        if {[llength $argv] != 1} {
+            usage
+        }
+        set listen 0
+    }
     default {
         usage
     }
@@ -94,10 +102,36 @@ proc conversion_run {job thresholds} {
     }
     set errors [measure::endpoint_errors $inputs $codes]
 
+    # MODEL
+    # The model's blocks characterised at this corner, sample and rate; at typical it also
+    # converts the same inputs, noiseless, for the code-by-code comparison.
+    set start [converter::child_cpu]
+    set spice [converter::cpu_seconds]
+    lassign [blocks::characterise model] params report
+    set model_trips {}
+    foreach index $thresholds {
+        lappend model_trips [lindex [dict get $report trips] $index]
+    }
+    set model_codes {}
+    if {$job eq "typ"} {
+        dict set params coarse_noise 0.0
+        dict set params fine_noise 0.0
+        set levels [file join $converter::dir inputs.txt]
+        set handle [open $levels w]
+        puts $handle [join $inputs "\n"]
+        close $handle
+        set model_codes [blocks::run_model typ $params [list +levels=$levels]]
+        if {[llength $model_codes] != [llength $codes]} {
+            error "the model gave [llength $model_codes] codes for [llength $codes] inputs"
+        }
+    }
+    set converter::model_cpu [expr {[converter::child_cpu] - $start}]
+    set converter::model_spice [expr {[converter::cpu_seconds] - $spice}]
+
     set table [open [file join $converter::dir conversions.txt] w]
-    puts $table [format "%9s %6s %5s %6s" input_lsb coarse code error]
-    foreach input $inputs k $coarse code $codes error $errors {
-        puts $table [format "%9.3f %6d %5d %6d" $input $k $code $error]
+    puts $table [format "%9s %6s %5s %6s %6s" input_lsb coarse code error model]
+    foreach input $inputs k $coarse code $codes error $errors model $model_codes {
+        puts $table [format "%9.3f %6d %5d %6d %6s" $input $k $code $error $model]
     }
     close $table
 
@@ -120,18 +154,92 @@ proc conversion_run {job thresholds} {
         incr index
     }
     puts [format "unsplit_pairs = %d" [measure::unsplit_pairs $trips $inputs $coarse]]
+
+    # MODEL FIGURES
+    if {$job eq "typ"} {
+        set differences {}
+        foreach code $codes model $model_codes {
+            lappend differences [expr {$model - $code}]
+        }
+        puts [format "model_diff_lsb = %d" [measure::worst_abs $differences]]
+    }
+    set trip_differences {}
+    foreach trip $trips model $model_trips index $thresholds {
+        puts [format "model_trip%d_lsb = %.3f" $index $model]
+        puts [format "trip%d_lsb = %.3f" $index $trip]
+        lappend trip_differences [expr {$model - $trip}]
+    }
+    puts [format "model_trip_err_lsb = %.3f" [measure::worst_abs $trip_differences]]
+    puts [format "model_trips_extrapolated = %d" [dict get $report outside]]
+    puts "# fine comparator noise from .noise, an estimate: ngspice has no periodic noise analysis"
+    puts [format "fine_noise_mv = %.4f" [dict get $report fine_noise_mv]]
+}
+
+# NEAR-NYQUIST TONE
+# 64 codes of a tone in bin 31 (1.9375 MHz) at -1 dBFS on the transistors, the same tone
+# on the model with this run's block parameters, and each transistor code against the
+# ideal code of the input at its sampling instant.
+proc sine_run {} {
+    set samples 64
+    set bin 31
+    set amplitude [expr {0.8 * pow(10.0, -1.0 / 20.0)}]
+    set frequency [expr {$bin / ($samples * 10.0 * $converter::period)}]
+    set converter::tone [list $amplitude $frequency]
+    set levels {}
+    for {set index 0} {$index < $samples} {incr index} {
+        lappend levels 128.0
+    }
+    set result [converter::convert sine $levels]
+    set codes {}
+    set errors {}
+    set index 0
+    foreach row [dict get $result rows] {
+        set code [lindex $row 3]
+        lappend codes $code
+        set time [converter::sample_time [expr {$converter::blanking + $index}]]
+        set input [expr {$amplitude * sin(2.0 * acos(-1) * $frequency * $time)}]
+        set ideal [expr {min(255, max(0, int(floor($input / $converter::lsb + 128.0))))}]
+        lappend errors [expr {$code - $ideal}]
+        incr index
+    }
+    set transistors [spectrum::analyse $codes $bin]
+
+    lassign [blocks::characterise model] params report
+    set model_codes [blocks::run_model sine $params [list +samples=$samples +bin=$bin +amplitude=$amplitude]]
+    set model [spectrum::analyse $model_codes $bin]
+
+    set table [open [file join $converter::dir sine.txt] w]
+    puts $table [format "%6s %5s %5s %5s" sample code error model]
+    set index 0
+    foreach code $codes error $errors model_code $model_codes {
+        puts $table [format "%6d %5d %5d %5d" $index $code $error $model_code]
+        incr index
+    }
+    close $table
+    set sndr [dict get $transistors sndr_db]
+    set model_sndr [dict get $model sndr_db]
+    puts [format "sndr_db = %.3f" $sndr]
+    puts [format "sfdr_db = %.3f" [dict get $transistors sfdr_db]]
+    puts [format "model_sndr_db = %.3f" $model_sndr]
+    puts [format "model_sfdr_db = %.3f" [dict get $model sfdr_db]]
+    puts [format "sndr_difference_db = %.3f" [expr {$model_sndr - $sndr}]]
+    puts [format "ideal_error_lsb = %d" [measure::worst_abs $errors]]
+    puts [format "power_uw = %.3f" [dict get $result power_uw]]
 }
 
 if {[catch {
     converter::setup $root $listen $solver $wake
-    if {$wake} {
+    if {$job eq "sine"} {
+        sine_run
+    } elseif {$wake} {
         wake_run
     } else {
         conversion_run $job $thresholds
     }
-    puts [format "cpu_s = %.1f" [converter::cpu_seconds]]
+    puts [format "cpu_s = %.1f" [converter::child_cpu]]
     lassign [converter::cpu_split] flash conversion
     puts [format "flash_cpu_s = %.1f" $flash]
+    puts [format "model_cpu_s = %.1f" $converter::model_cpu]
     puts [format "conversion_cpu_s = %.1f" $conversion]
     puts [format "tight_runs = %d" $converter::retries]
 } message]} {

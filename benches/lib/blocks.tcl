@@ -34,11 +34,12 @@ proc blocks::figures {name log names} {
 # COARSE TRIPS
 # One flash run on the converter's own deck head, so the comparators draw the same
 # mismatch as in the trip search. After a warm-up decision at mid-scale, each threshold
-# gets one decision with the input at its nominal trip. The difference of the
-# preamplifier drains 0.8 ns after cclk rises is proportional to the overdrive there,
-# before the latch takes over, so the trip follows from the same curve of a lone
-# comparator. Decisions are 2.5 cycles apart, and 1.5 cycles of
-# tracking settle the 32 LSB steps between them.
+# gets one decision with the input at its nominal trip. The latch's differential
+# output, read as its common mode falls to 85% of the supply, grows with the overdrive
+# and carries the latch's own offset, so the trip follows from the same reading of a
+# lone comparator. The preamplifier drains alone missed the trip search by up to 1.6 LSB.
+# Decisions are 2.5 cycles apart, and 1.5 cycles of tracking settle the 32 LSB steps
+# between them.
 proc blocks::flash_run {name} {
     variable nominal_trips
     set period $converter::period
@@ -60,7 +61,7 @@ proc blocks::flash_run {name} {
     append text [converter::input_sources $levels $changes]
     set saves {v(topp) v(topn) v(xflash.holdp) v(xflash.holdn) v(xflash.t15) v(xflash.t25) v(xflash.t35) v(xflash.t45) v(xflash.t55) v(xflash.t65)}
     foreach index {0 1 2 3 4 5} {
-        lappend saves v(xflash.xc$index.dp) v(xflash.xc$index.dn)
+        lappend saves v(xflash.xc$index.op) v(xflash.xc$index.on)
     }
     append text ".save $saves\n"
     append text ".tran 1n [format %.4e $stop] 0 [format %.4e $step]\n"
@@ -70,7 +71,6 @@ proc blocks::flash_run {name} {
     for {set decision 0} {$decision < [llength $levels]} {incr decision} {
         set edge [expr {$first + $decision * $spacing + 0.5 * $period}]
         set at [format %.4e [expr {$edge + 1e-9}]]
-        set early [format %.4e [expr {$edge + 0.8e-9}]]
         append text "meas tran tp find v(topp) at=$at\nmeas tran tn find v(topn) at=$at\n"
         append text "let top$decision = tp - tn\nlet topcm$decision = (tp + tn) / 2\n"
         append text "echo \"top$decision = \$&top$decision\"\necho \"topcm$decision = \$&topcm$decision\"\n"
@@ -80,18 +80,20 @@ proc blocks::flash_run {name} {
             continue
         }
         lassign [lindex $taps $index] high low
-        append text "let drains = v(xflash.xc$index.dn) - v(xflash.xc$index.dp)\n"
-        append text "meas tran drains$index find drains at=$early\n"
         append text "meas tran hp find v(xflash.holdp) at=$at\n"
         append text "meas tran hn find v(xflash.holdn) at=$at\n"
         append text "meas tran th find v(xflash.$high) at=$at\n"
         append text "meas tran tl find v(xflash.$low) at=$at\n"
         append text "let cm$index = (hp + hn - th - tl) / 2\n"
         append text "let taps$index = th - tl\n"
-        append text "echo \"drains$index = \$&drains$index\"\n"
+        append text "let latch = v(xflash.xc$index.op) - v(xflash.xc$index.on)\n"
+        append text "let middle = (v(xflash.xc$index.op) + v(xflash.xc$index.on)) / 2\n"
+        append text "meas tran onset when middle=[expr {0.85 * $converter::vdd}] fall=1 from=[format %.4e $edge] to=[format %.4e [expr {$edge + 0.5 * $period}]]\n"
+        append text "meas tran latch$index find latch at=\$&onset\n"
+        append text "echo \"latch$index = \$&latch$index\"\n"
         append text "echo \"cm$index = \$&cm$index\"\n"
         append text "echo \"taps$index = \$&taps$index\"\n"
-        lappend names drains$index cm$index taps$index
+        lappend names latch$index cm$index taps$index
     }
     append text ".endc\n.end\n"
     set deck [converter::write_deck $name $text]
@@ -145,23 +147,25 @@ proc blocks::coarse_lone {name} {
     }
     set saves {}
     foreach side [dict keys $pairs] {
-        lappend saves v(xc_$side.op) v(xc_$side.on) v(xc_$side.dp) v(xc_$side.dn)
+        lappend saves v(xc_$side.op) v(xc_$side.on)
     }
     append text ".save $saves\n"
     append text ".tran 0.1n [format %.4e $stop] 0 2n\n"
     append text ".control\nrun\n"
     set names {}
     foreach side [dict keys $pairs] {
-        append text "let drains_$side = v(xc_$side.dn) - v(xc_$side.dp)\n"
         append text "let swing_$side = abs(v(xc_$side.op) - v(xc_$side.on))\n"
         for {set index 1} {$index < [llength $steps]} {incr index} {
             set edge [expr {(1.5 + $index) * $period}]
-            append text "meas tran l${side}$index find drains_$side at=[format %.4e [expr {$edge + 0.8e-9}]]\n"
             append text "meas tran d${side}$index when swing_$side=0.6 rise=1 from=[format %.4e $edge] to=[format %.4e [expr {$edge + 0.5 * $period}]]\n"
             append text "let d${side}$index = d${side}$index - [format %.4e $edge]\n"
-            append text "echo \"l${side}$index = \$&l${side}$index\"\n"
+            append text "let latch = v(xc_$side.op) - v(xc_$side.on)\n"
+            append text "let middle = (v(xc_$side.op) + v(xc_$side.on)) / 2\n"
+            append text "meas tran onset when middle=[expr {0.85 * $converter::vdd}] fall=1 from=[format %.4e $edge] to=[format %.4e [expr {$edge + 0.5 * $period}]]\n"
+            append text "meas tran k${side}$index find latch at=\$&onset\n"
+            append text "echo \"k${side}$index = \$&k${side}$index\"\n"
             append text "echo \"d${side}$index = \$&d${side}$index\"\n"
-            lappend names l${side}$index d${side}$index
+            lappend names d${side}$index k${side}$index
         }
     }
     append text ".endc\n.end\n"
@@ -172,7 +176,7 @@ proc blocks::coarse_lone {name} {
     foreach side [dict keys $pairs] {
         set points {}
         for {set index 1} {$index < [llength $steps]} {incr index} {
-            lappend points [list [lindex $steps $index] [dict get $values l${side}$index] [dict get $values d${side}$index]]
+            lappend points [list [lindex $steps $index] [dict get $values k${side}$index] [dict get $values d${side}$index]]
         }
         dict set curves $side $points
     }
@@ -213,7 +217,7 @@ foreach level 400 100 20
     let mid = (lo + hi) / 2
     alterparam x = $&mid
     reset
-    tran 50p 4.5n 0 0.2n
+    tran 50p 6n 0 0.2n
     let latch = v(xdut.op) - v(xdut.on)
     if latch[length(latch) - 1] > 0
       let hi = mid
@@ -233,7 +237,7 @@ foreach drive 1 10
   let x = (lo400 + hi400) / 2 + $drive * 1e-3
   alterparam x = $&x
   reset
-  tran 50p 6n 0 0.2n
+  tran 50p 14n 0 0.2n
   let swing = abs(v(xdut.op) - v(xdut.on))
   meas tran edge when v(clkc)=0.6 rise=1
   meas tran decided when swing=0.6 rise=1
@@ -547,7 +551,7 @@ proc blocks::characterise {name} {
     set weights [array_weights ${name}_array]
     set ramp [sampler_ramp ${name}_ramp]
 
-    # coarse trips from the drains of each flash comparator at its nominal trip
+    # coarse trips from the latch of each flash comparator at its nominal trip
     set params {}
     set trips {}
     set outside 0
@@ -557,7 +561,7 @@ proc blocks::characterise {name} {
             lappend curve [lrange $point 0 1]
         }
         lassign [invert $curve 0.0] zero
-        lassign [invert $curve [dict get $flash drains$index]] step beyond
+        lassign [invert $curve [dict get $flash latch$index]] step beyond
         incr outside $beyond
         set trip [expr {[lindex $nominal_trips $index] - $step + $zero}]
         lappend trips $trip
@@ -569,7 +573,7 @@ proc blocks::characterise {name} {
     set zero [lindex [invert [lmap point $curve {lrange $point 0 1}] 0.0] 0]
     set pairs {}
     foreach point $curve {
-        lassign $point step drains delay
+        lassign $point step latch delay
         lappend pairs [list [expr {($step - $zero) * $lsb}] $delay]
     }
     lassign [regeneration $pairs] t1 tau

@@ -3,6 +3,9 @@ namespace eval converter {
     variable nominal_trips {48 80 112 144 176 208}
     variable cpu 0.0
     variable flash_cpu 0.0
+    variable model_cpu 0.0
+    variable model_spice 0.0
+    variable tone {}
     variable converter_time 0.0
     variable retries 0
     variable stall {[Tt]imestep too small}
@@ -203,7 +206,14 @@ proc converter::deck {name levels reads} {
     }
     append text "Vrst rst_src 0 PWL(0 0 [format %.4e [expr {1.25 * $period}]] 0 [format %.4e [expr {1.25 * $period + 0.5e-9}]] {vdd})\n"
     append text "Vlisten listen_src 0 [expr {$mode ? {{vdd}} : 0}]\n"
-    append text [input_sources $levels $changes]
+    variable tone
+    if {[llength $tone]} {
+        lassign $tone amplitude frequency
+        append text "Vinp vinp_src 0 SIN(0.4 [format %.6f [expr {$amplitude / 2.0}]] [format %.6e $frequency])\n"
+        append text "Vinn vinn_src 0 SIN(0.4 [format %.6f [expr {-$amplitude / 2.0}]] [format %.6e $frequency])\n"
+    } else {
+        append text [input_sources $levels $changes]
+    }
     append text ".save v(sample) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(valid) i(Vdd) i(Vrp)\n"
     append text ".save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)\n"
     append text ".save v(xcore.topp) v(xcore.topn)\n"
@@ -389,17 +399,18 @@ proc converter::cpu_seconds {} {
 }
 
 # CPU of the flash runs, and of the whole-converter runs for each conversion's
-# worth of simulated time (ten cycles).
+# worth of simulated time (ten cycles), leaving out the model's block runs.
 proc converter::cpu_split {} {
     variable cpu
     variable flash_cpu
+    variable model_spice
     variable converter_time
     variable period
     set conversions [expr {$converter_time / (10 * $period)}]
     if {$conversions <= 0} {
         error "no whole-converter run to share the CPU time among"
     }
-    return [list $flash_cpu [expr {($cpu - $flash_cpu) / $conversions}]]
+    return [list $flash_cpu [expr {($cpu - $flash_cpu - $model_spice) / $conversions}]]
 }
 
 # TRIP SEARCH
