@@ -55,4 +55,4 @@ clean:
 
 # the committed PNGs and their data files come from these runs
 plots:
-	cd doc/plots && gnuplot conv_typ.gp
+	cd doc/plots && gnuplot conv_typ.gp && gnuplot model.gp

@@ -171,8 +171,9 @@ proc conversion_run {job thresholds} {
     }
     puts [format "model_trip_err_lsb = %.3f" [measure::worst_abs $trip_differences]]
     puts [format "model_trips_extrapolated = %d" [dict get $report outside]]
-    puts "# fine comparator noise from .noise, an estimate: ngspice has no periodic noise analysis"
+    puts "# comparator noise from .noise, an estimate: ngspice has no periodic noise analysis"
     puts [format "fine_noise_mv = %.4f" [dict get $report fine_noise_mv]]
+    puts [format "coarse_noise_mv = %.4f" [dict get $report coarse_noise_mv]]
 }
 
 # NEAR-NYQUIST TONE

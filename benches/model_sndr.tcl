@@ -30,13 +30,15 @@ if {[catch {
     puts [format "enob = %.3f" [dict get $result enob]]
     puts [format "sfdr_db = %.3f" [dict get $result sfdr_db]]
     puts [format "signal_dbfs = %.3f" [dict get $result signal_dbfs]]
-    puts "# fine comparator noise from .noise, an estimate: ngspice has no periodic noise analysis"
+    puts "# comparator noise from .noise, an estimate: ngspice has no periodic noise analysis"
     puts [format "fine_noise_mv = %.4f" [dict get $report fine_noise_mv]]
+    puts [format "coarse_noise_mv = %.4f" [dict get $report coarse_noise_mv]]
     foreach index {0 1 2 3 4 5} trip [dict get $report trips] {
         puts [format "model_trip%d_lsb = %.3f" $index $trip]
     }
     puts [format "trips_extrapolated = %d" [dict get $report outside]]
-    puts [format "cpu_s = %.1f" [expr {[converter::child_cpu]}]]
+    puts "# block runs, CPU s: [join [lmap label {flash coarse fine {fine noise} {coarse noise} array sampler} cost [dict get $report costs] {string cat $label " " $cost}] {, }]"
+    puts [format "cpu_s = %.1f" [converter::child_cpu]]
 } message]} {
     puts stderr "model_sndr: $message"
     exit 1

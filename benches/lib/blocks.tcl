@@ -111,7 +111,7 @@ proc blocks::flash_run {name} {
 proc blocks::coarse_lone {name} {
     variable lsb
     set period 25e-9
-    set steps {0 -3 -1.5 -0.5 0.5 1.5 3}
+    set steps {0 -3 -1 1 3}
     set pairs {outer {0.65 0.15} middle {0.55 0.25} inner {0.45 0.35}}
     set text "Vdd vdd 0 {vdd}\n"
     append text "Vck ck_src 0 PULSE(0 {vdd} [format %.4e [expr {1.5 * $period}]] 0.1n 0.1n [format %.4e [expr {0.5 * $period - 0.1e-9}]] [format %.4e $period])\n"
@@ -185,8 +185,8 @@ proc blocks::coarse_lone {name} {
 
 # FINE OFFSET AND DELAY
 # The lone comparator on its two array sides, one decision a run from the operating
-# point. Six bisection steps over ±16 mV at each common mode leave the offset within
-# 0.25 mV. The decision time is taken 1 mV and 10 mV above the offset at 0.4 V.
+# point. Five bisection steps over ±16 mV at each common mode leave the offset within
+# 0.5 mV. The decision time is taken 1 mV and 10 mV above the offset at 0.4 V.
 proc blocks::fine_lone {name} {
     set text {
 Vddb vddb 0 {vdd}
@@ -213,7 +213,7 @@ foreach level 400 100 20
   let lo = -0.016
   let hi = 0.016
   let k = 0
-  while k < 6
+  while k < 5
     let mid = (lo + hi) / 2
     alterparam x = $&mid
     reset
@@ -253,7 +253,7 @@ end
     set values [figures $name $log {offset400 offset100 offset20 delay1 delay10}]
     foreach level {400 100 20} {
         set offset [dict get $values offset$level]
-        if {abs($offset) > 0.0155} {
+        if {abs($offset) > 0.015} {
             error "$name: the fine offset at $level mV common mode lies outside the ±16 mV search"
         }
     }
@@ -411,10 +411,11 @@ proc blocks::sampler_ramp {name} {
     return [dict create track_delay_ns [expr {$track_delay * 1e9}] hold_delay_ns [expr {$hold_delay * 1e9}]]
 }
 
-# FINE NOISE
-# The fine_noise deck itself, with the corner's supply in place of its default.
-proc blocks::fine_noise {name} {
-    set path [file join $converter::project benches fine_noise.sp]
+# COMPARATOR NOISE
+# The noise deck of a comparator (fine_noise or coarse_noise) itself, with the corner's
+# supply in place of its default. Returns the .noise estimate in mV rms.
+proc blocks::noise {name bench} {
+    set path [file join $converter::project benches $bench.sp]
     if {[catch {open $path} handle]} {
         error "cannot read $path"
     }
@@ -427,7 +428,7 @@ proc blocks::fine_noise {name} {
         }
         lappend kept [regsub {^\.param vdd=\S+ } $line {.param }]
     }
-    set deck [lone_deck $name "MOUSA fine comparator noise" [join $kept "\n"]]
+    set deck [lone_deck $name "MOUSA $bench" [join $kept "\n"]]
     lassign [converter::run_deck $name $deck] output log
     return [dict get [figures $name $log {noise_mv}] noise_mv]
 }
@@ -544,12 +545,19 @@ proc blocks::regeneration {pairs} {
 proc blocks::characterise {name} {
     variable lsb
     variable nominal_trips
-    set flash [flash_run ${name}_flash]
-    set curves [coarse_lone ${name}_coarse]
-    set fine [fine_lone ${name}_fine]
-    set noise [fine_noise ${name}_noise]
-    set weights [array_weights ${name}_array]
-    set ramp [sampler_ramp ${name}_ramp]
+    set costs {}
+    foreach {result command} [list \
+        flash [list flash_run ${name}_flash] \
+        curves [list coarse_lone ${name}_coarse] \
+        fine [list fine_lone ${name}_fine] \
+        noise [list noise ${name}_noise fine_noise] \
+        coarse_noise [list noise ${name}_coarse_noise coarse_noise] \
+        weights [list array_weights ${name}_array] \
+        ramp [list sampler_ramp ${name}_ramp]] {
+        set before [converter::cpu_seconds]
+        set $result [{*}$command]
+        lappend costs [format %.1f [expr {[converter::cpu_seconds] - $before}]]
+    }
 
     # coarse trips from the latch of each flash comparator at its nominal trip
     set params {}
@@ -579,7 +587,7 @@ proc blocks::characterise {name} {
     lassign [regeneration $pairs] t1 tau
     dict set params coarse_t1 $t1
     dict set params coarse_tau $tau
-    dict set params coarse_noise 0.0
+    dict set params coarse_noise [expr {$coarse_noise * 1e-3}]
 
     # held value against input on the flash run's array loads
     set inputs {}
@@ -617,7 +625,7 @@ proc blocks::characterise {name} {
     dict set params fine_tau [expr {($t1 - [dict get $fine delay10]) / log(10.0)}]
     dict set params fine_noise [expr {$noise * 1e-3}]
 
-    set report [dict create trips $trips outside $outside fine_noise_mv $noise]
+    set report [dict create trips $trips outside $outside fine_noise_mv $noise coarse_noise_mv $coarse_noise costs $costs]
     foreach index {0 1 2 3 4 5} {
         dict set report hold_cm$index [dict get $flash cm$index]
     }

@@ -50,6 +50,21 @@ proc spectrum::read_codes {path} {
     return $codes
 }
 
+# ONE-SIDED POWER
+# Power of bins 0 to N/2 in codes squared, DC set to 0.
+proc spectrum::powers {codes} {
+    set count [llength $codes]
+    set half [expr {$count / 2}]
+    set transform [math::fourier::dft $codes]
+    set power {0.0}
+    for {set k 1} {$k <= $half} {incr k} {
+        lassign [lindex $transform $k] real imaginary
+        set image [expr {$k == $half ? 1.0 : 2.0}]
+        lappend power [expr {$image * ($real * $real + $imaginary * $imaginary) / double($count * $count)}]
+    }
+    return $power
+}
+
 # SPECTRUM OF A COHERENT TONE
 # The record holds a whole number of periods, so no window. Codes may be
 # real values. Powers are one-sided, P(k) = 2 |X(k)|^2 / N^2 for 0 < k < N/2,
@@ -73,14 +88,7 @@ proc spectrum::analyse {codes bin} {
         error "a flat record has no tone in bin $bin"
     }
 
-    # one-sided power, DC left out
-    set transform [math::fourier::dft $codes]
-    set power {0.0}
-    for {set k 1} {$k <= $half} {incr k} {
-        lassign [lindex $transform $k] real imaginary
-        set image [expr {$k == $half ? 1.0 : 2.0}]
-        lappend power [expr {$image * ($real * $real + $imaginary * $imaginary) / double($count * $count)}]
-    }
+    set power [powers $codes]
 
     # signal, noise and largest spur
     set signal [lindex $power $bin]
