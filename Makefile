@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all rtl layout test check signoff conv plots clean
+.PHONY: all rtl layout test check signoff conv plots clean flow
 
 all: rtl
 
@@ -38,6 +38,13 @@ check: test signoff
 conv: rtl layout
 	signoff sim signoff/mousa.toml conv_typ --corner $(CORNER)
 	@cat build/signoff/mousa.sim.conv_typ/spec/conv_typ/$(CORNER)/conversions.txt
+
+# the controller through the OpenROAD flow into build/flow, after the tests of its scripts
+flow:
+	tclsh flow/tests/reports_test.tcl
+	tclsh flow/tests/flow_test.tcl
+	openroad -no_init -exit flow/tests/strobes_test.tcl
+	tclsh flow/flow.tcl
 
 clean:
 	rm -rf build

@@ -1,0 +1,39 @@
+# DESIGN
+export DESIGN_NAME     = mousa_ctrl
+export DESIGN_NICKNAME = mousa_ctrl
+export PLATFORM        = ihp-sg13g2
+
+export MOUSA_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+export MOUSA_ROOT := $(abspath $(MOUSA_FLOW)/..)
+
+export VERILOG_FILES      = $(MOUSA_ROOT)/rtl/mousa_ctrl.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(MOUSA_FLOW)/mousa_ctrl.sdc
+
+# SDC_FILE is unset by the time POST_CTS_TCL runs, so the hook reads this one.
+export MOUSA_SDC = $(SDC_FILE)
+
+# CORNERS
+export CORNERS           = slow fast
+export SLOW_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN
+export CORE_UTILIZATION = 65
+export MAKE_TRACKS      = $(MOUSA_FLOW)/make_tracks.tcl
+
+# PLACEMENT AND CLOCK TREE
+export PLACE_DENSITY          = 0.75
+export CTS_CLUSTER_SIZE       = 8
+export CTS_BUF_DISTANCE       = 100
+export PRE_CTS_TCL            = $(MOUSA_FLOW)/pre_cts.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(MOUSA_FLOW)/post_cts.tcl
+
+# ROUTING
+export FASTROUTE_TCL = $(MOUSA_FLOW)/fastroute.tcl
+
+# No decap cells. fill_1 and fill_2 go in after routing, and layout.tcl checks the rules
+# again with them in place.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

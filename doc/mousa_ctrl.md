@@ -1,6 +1,6 @@
 # mousa_ctrl
 
-The controller runs one conversion in ten clock cycles. A cycle counter steps through sampling, the coarse flash and six fine comparisons, and every output is a flop except the three analog strobes, which are gated from flop enables and the clock. The output code is 32 times the number of coarse comparators that are high plus the six fine bits, so a bubble in the thermometer code costs nothing. pd and listen each pass through two synchronising flops. The same RTL (rtl/mousa_ctrl.sv) goes through Icarus, through Verilator into ngspice, and later through Yosys and OpenROAD.
+The controller runs one conversion in ten clock cycles. A cycle counter steps through sampling, the coarse flash and six fine comparisons, and every output is a flop except the three analog strobes, which are gated from flop enables and the clock. The output code is 32 times the number of coarse comparators that are high plus the six fine bits, so a bubble in the thermometer code costs nothing. pd and listen each pass through two synchronising flops. The same RTL (rtl/mousa_ctrl.sv) goes through Icarus, through Verilator into ngspice, and through Yosys and OpenROAD (Flow below).
 
 ## Ports
 
@@ -78,6 +78,46 @@ rtl/mousa_ctrl_cosim.v has one 11-bit input vector and one 36-bit output vector,
 
 The stock Verilator shim of ngspice 45 tests output bit i with (1 << i), an int, so bits 31 to 35 of a 36-bit output come out wrong (a test vector showed bits 32 to 35 repeating bits 0 to 3). rtl/Makefile copies the shim into build/cosim/src with 64-bit masks, and vlnggen compiles that copy because it searches ./src before its own folder. `make` in rtl/ builds build/cosim/mousa_ctrl_cosim.so (about 10 s) and works from a copy of rtl/ alone. A deck names the library as "$ROOT/build/cosim/mousa_ctrl_cosim.so", which signoff fills in. A bare ngspice run needs $ROOT replaced by hand in the .model line. Each deck holds one controller instance, since the shim keeps its output history in a static array.
 
+## Flow
+
+`tclsh flow/flow.tcl` takes the RTL through the stock OpenROAD flow for ihp-sg13g2 in $FLOW_HOME, with flow/config.mk and flow/mousa_ctrl.sdc, and writes into $SIGNOFF_DIR, or build/flow without it. `make flow` runs the tests of its scripts (flow/tests) first. After the flow, the script runs the router's rule check again on the final layout, with the filler cells in place. It then times 6_final.odb in three OpenROAD sessions, each with one Liberty alone. The slow session takes the extracted wires 11% heavier and the fast one 11% lighter, since the flow's extraction rules are nominal. The typical session gives the power. Any failure stops the script with an error and a non-zero exit.
+
+- Yosys with read_slang maps the RTL into 277 cells (4,501 um2), 49 of them flip-flops.
+- CORE_UTILIZATION 65 gives a die of 118.2 by 118.2 um. The platform's 17.5 um core margin holds its TopMetal1 and TopMetal2 ring. The core ends 78% full once the tree, the port buffers and the repairs are in.
+- The flow repairs both corners at once, CORNERS = slow fast with the 1.08 V 125 C and 1.32 V -40 C Liberty, with a HOLD_SLACK_MARGIN of 0.1 ns. Timing repair after the tree runs in POST_CTS_TCL, after the SDC is read again with the tree built (SKIP_CTS_REPAIR_TIMING = 1).
+- The clock tree is built with CTS_CLUSTER_SIZE 8 and CTS_BUF_DISTANCE 100, for the Liberty's fanout limit of 8.
+- Routing has tracks on the cell grid (0.48 um across, 0.42 um up) on Metal1 to Metal5 and a layer adjustment of 0.3. The filler cells are fill_1 and fill_2, without decap cells.
+- cclk and fclk are an enable ANDed with the inverted clock, and the enable changes just after the rising edge. In a first run the tree builder gave the gates' clock input a subtree of its own, delayed to match the registers. That input then closed after the enable had changed, 0.13 ns late for cclk and 0.14 ns for fclk at fast, so each strobe would glitch where its enable rises. flow/pre_cts.tcl tells the builder to leave that net alone. flow/strobes.tcl measures both margins of each gate: from the gate closing to the enable's change on the rising edge, and from the enable's last change to the gate opening on the falling edge. The smaller counts as slack.
+
+The SDC counts every port delay from the mean clock arrival at the registers (at_mean_arrival of /opt/signoff/sdc.tcl). Listen mode runs the same edges at 5 MHz, so the 40 MHz clock covers it.
+
+| constraint | value | reason |
+|---|---|---|
+| clk | 25 ns | 40 MHz at 4 MS/s |
+| uncertainty | 0.2 ns setup, 0.05 ns hold | clock jitter |
+| derate | 0.95 early, 1.05 late | cells and wires, clock and data |
+| drivers | sg13g2_buf_4 on clk, sg13g2_buf_1 on the other inputs | |
+| load | 2.5 fF on every output | one sg13g2_buf_1 input, 2.1 to 2.5 fF over the corners |
+| rst_n, pd, listen | 0 to 5 ns after the rising edge | registers on clk elsewhere on the chip |
+| c, f | 0.5 to 6.5 ns after the falling edge | the strobe within 1.5 ns, then a latched decision within 5 ns (fine_resolution at slow). The SR latches hold it to the rising edge |
+| msbp, msbn, lsbp, lsbn | due 5 ns before the falling edge | the array settles in 3.9 ns at slow (cdac_settle) before fclk rises |
+| sample, pd_core, listen_core, dout, valid | due 3 ns before the rising edge | |
+| cclk, fclk | within 1.5 ns of the clk edge, no hold check | clk itself through a gate, whose enables strobes.tcl checks |
+
+| figure | slow | fast |
+|---|---|---|
+| setup slack (ns) | 0.589 | 1.017 |
+| hold slack (ns) | 0.320 | 0.098 |
+| strobe gate margin (ns) | 0.429 | 0.175 |
+| slack (ns), the least of the three | 0.320 | 0.098 |
+| slew, capacitance and fanout violations | 0 | 0 |
+
+From the same run: 0 violations in detailed routing and 0 in the rule check of the final layout, 353 cells (5,127 um2 without fillers) on a die of 13,976 um2, and 138 nW of leakage at the fast Liberty. The power at the typical Liberty, 40 MHz and 4 MS/s is 161 uW, with 0.1 transitions a cycle on every net but the clock. The flip-flops take 109 uW of it and the clock tree 40 uW, so it hardly depends on the activity. OpenSTA gave a single sg13g2_dfrbpq_1 with its data held 2.05 uW at 40 MHz (51 fJ a cycle), where the flop's CLK pin tables hold 21 to 35 fJ for a rise and a fall. We have not traced the difference. The setup slack at slow is the 1.5 ns bound on cclk, and the hold slack at fast is the repair margin on rst_n. The run took 132 CPU seconds of tools and 2 min 9 s (142 s and 2 min 19 s in an identical run before it).
+
+Run: `signoff sim signoff/mousa.toml flow`, which writes into build/signoff/mousa.sim.flow/spec/flow/tt.
+
+The kit's minimal KLayout deck, run by hand on that run's GDS through the flow's own `drc` target (`make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/signoff/mousa.sim.flow/spec/flow/tt/orfs drc`), found only its 15 global density rules (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2), which the chip's fill answers. The flow's `lvs` target fails as installed and was not run.
+
 ## Results
 
 | run | command | result |
@@ -114,7 +154,7 @@ ctrl_smoke holds c = 000011 and f = 1. Delays are those of the bench's bridges (
 | pd_edges (pd high to pd_core high) | 2 | 2 |
 | sample_after_pd_v | 0 | 0 |
 
-Not run yet: synthesis through the flow and its timing. The controller drives the transistor converter at both rates in conv_typ, conv_corner and dac_steps (doc/mousa_core.md).
+The flow and its timing are in Flow above. The controller drives the transistor converter at both rates in conv_typ, conv_corner and dac_steps (doc/mousa_core.md).
 
 ## Design notes
 
