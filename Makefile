@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all rtl layout test logic check signoff conv sine plots clean
+.PHONY: all rtl layout test logic check signoff conv sine flow plots clean
 
 all: rtl
 
@@ -24,6 +24,9 @@ test: rtl
 	tclsh tests/array_weights_test.tcl
 	tclsh tests/blocks_test.tcl
 	tclsh tests/spectrum_test.tcl
+	tclsh flow/tests/reports_test.tcl
+	tclsh flow/tests/flow_test.tcl
+	openroad -no_init -exit flow/tests/strobes_test.tcl
 	$(MAKE) -C tb
 
 # the controller benches around the real-number model, as the signoff bench logic runs them
@@ -49,6 +52,10 @@ conv: rtl layout
 sine: rtl layout
 	signoff sim benches/blocks.toml conv_sine --corner tt
 	@cat build/signoff/blocks.sim.conv_sine/spec/conv_sine/tt/sine.txt
+
+# the controller through the OpenROAD flow into build/flow, as the flow bench runs it
+flow:
+	tclsh flow/flow.tcl
 
 clean:
 	rm -rf build
