@@ -1,5 +1,3 @@
-# Takes mousa_ctrl through the stock OpenROAD flow for ihp-sg13g2, times it at each Liberty
-# corner alone and prints its figures.
 set here [file dirname [file normalize [info script]]]
 source [file join $here reports.tcl]
 

@@ -1,4 +1,3 @@
-# Checks the routed controller's final layout and prints its size.
 foreach name {MOUSA_RESULTS MOUSA_REPORT} {
   if {![info exists ::env($name)] || $::env($name) eq ""} { error "layout.tcl: $name is not set" }
 }

@@ -1,4 +1,3 @@
-# Readers of the flow's logs and reports, kept apart from flow.tcl so that tests reach them.
 
 # Figures printed as "name = number", one a line, into a dict. Every name in required must
 # be there, and a name given twice or a value that is no number is an error.
