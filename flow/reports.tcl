@@ -1,4 +1,3 @@
-
 # Figures printed as "name = number", one a line, into a dict. Every name in required must
 # be there, and a name given twice or a value that is no number is an error.
 proc read_figures {text required source} {

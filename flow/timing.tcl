@@ -1,4 +1,3 @@
-# Times the routed controller at one Liberty corner alone and prints its figures.
 foreach name {MOUSA_FLOW MOUSA_LIBERTY MOUSA_RC_RULES MOUSA_RC_FACTOR MOUSA_RESULTS MOUSA_REPORT} {
   if {![info exists ::env($name)] || $::env($name) eq ""} { error "timing.tcl: $name is not set" }
 }
