@@ -212,8 +212,10 @@ proc sine_run {} {
     set table [open [file join $converter::dir sine.txt] w]
     puts $table [format "%6s %5s %5s %5s" sample code error model]
     set index 0
+    set differences {}
     foreach code $codes error $errors model_code $model_codes {
         puts $table [format "%6d %5d %5d %5d" $index $code $error $model_code]
+        lappend differences [expr {$model_code - $code}]
         incr index
     }
     close $table
@@ -225,6 +227,7 @@ proc sine_run {} {
     puts [format "model_sfdr_db = %.3f" [dict get $model sfdr_db]]
     puts [format "sndr_difference_db = %.3f" [expr {$model_sndr - $sndr}]]
     puts [format "ideal_error_lsb = %d" [measure::worst_abs $errors]]
+    puts [format "model_diff_lsb = %d" [measure::worst_abs $differences]]
     puts [format "power_uw = %.3f" [dict get $result power_uw]]
 }
 

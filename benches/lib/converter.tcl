@@ -47,9 +47,11 @@ proc converter::setup {root listen {solver {}} {wake 0}} {
 
     # SOLVER
     # Largest time step of the converter runs, and a reltol that overrides the
-    # configuration's. The flash runs idle through most of a 200 ns cycle in listen
-    # mode, where 10 ns steps gave the same decisions at half the cost.
-    variable step 1e-9
+    # configuration's. Both kinds of run idle through most of a 200 ns cycle in listen
+    # mode. There 10 ns steps gave the flash the same decisions at half the cost, and
+    # 5 ns gave the whole converter the same codes as 1 ns for a quarter less, where
+    # 10 ns stalled it.
+    variable step [expr {$listen ? 5e-9 : 1e-9}]
     variable flash_step [expr {$listen ? 1e-8 : 1e-9}]
     variable reltol ""
     dict for {name value} $solver {

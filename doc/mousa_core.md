@@ -26,6 +26,8 @@ conv_typ and conv_corner are command benches (benches/conv.tcl, benches/lib/conv
 - conv_typ then converts sixteen inputs on the whole converter: half an LSB either side of each of its six measured trips, 127.5 and 128.5, 8.5 and 247.5. conv_corner converts eight, half an LSB either side of the measured trips of the 48, 112, 144 and 208 LSB thresholds. unsplit_pairs counts the trips whose two inputs took the same coarse code in the whole converter, so it shows where the flash alone found a trip that the converter does not have.
 - The inputs follow the two conversions (4 MS/s) or the one conversion (500 kS/s) that valid stays low after reset, and each code is read only with valid high. A level between 20% and 80% of vdd on any bit fails the run.
 - error_lsb is the largest difference between a code and the line through the codes of the two end inputs, rounded to a code. reversals counts codes that fall as the input rises. power_uw is the mean power from vdd and vrefp over the conversions read. Each run also prints the gain of the endpoint line, the highest top-plate voltage, each trip's error, the hold-to-tap common mode at each decision of the last search run, each input's coarse code, tight_runs, and its CPU time: cpu_s in all, flash_cpu_s for the search, and conversion_cpu_s, the CPU of the whole-converter run for each ten cycles of simulated time.
+- Each conv_typ and conv_corner run then characterises the real-number model's blocks at its own corner, sample and rate (doc/model.md) and prints the model's six trips beside the trips of its search. model_trip_err_lsb, the largest difference, is held within 1 LSB by the rows model_trips_typ and model_trips_corners. conv_typ also converts its sixteen inputs on the model, noiseless, and prints model_diff_lsb, the largest difference between a model code and the transistor code of the same input (model_agreement). model_cpu_s is the CPU of that part, which conversion_cpu_s leaves out.
+- conv_sine (benches/blocks.toml, `make sine`) converts 64 codes of a 1.9375 MHz tone at -1 dBFS on the whole converter at tt, then the same tone on the model with the parameters of the same run. It prints both SNDR figures and their difference, and the largest difference between a code and the ideal code of the input at its sampling instant.
 - wake (benches/blocks.toml, slow corner) takes the controller through reset into power-down, stops the clock until 1.2 us, lets pd fall and restarts the clock. Four inputs follow the two blanked conversions and are converted again right after, once vbias has settled. wake_error_lsb is the largest difference between a code and its settled twin.
 
 power_down raises pd 1 ns after the r0 of the second conversion and stops the clock after two more rising edges, the least that the controller allows, then averages the vdd and vrefp current over the last 0.5 us of 3 us.
@@ -62,6 +64,8 @@ dac_steps converts the top and the bottom of the range once each and measures th
 We ran conv_typ at tt three times with only reltol changed (conv_typ_reltol_3e-5, conv_typ_reltol_1e-4 and conv_typ_reltol_3e-4 of benches/blocks.toml, on the schematic array with its wire loads before the array was drawn). All three found the same six trips (48.25, 80.25, 112.25, 143.75, 175.75 and 207.75 LSB) and gave the same sixteen codes. Power was 18.70, 18.65 and 18.71 uW. So 1e-4 is converged on the codes, and we keep it. At 3e-4 the whole-converter run stopped on a time step at 2.48 us and went through only on its retry with chgtol=1e-16, which took its CPU time from 1,376 s to 2,575 s, so 3e-4 saves nothing.
 
 conv_listen_step_1n and conv_listen_step_10n ran conv_corner at tt and 500 kS/s with the largest step at 1 ns and at 10 ns for every run. The six flash runs found the same trips (48.25, 112.25, 143.75 and 207.75 LSB) and took half the time at 10 ns. The whole-converter run at 10 ns stopped on a time step and had to be retried, so 10 ns is kept for the flash runs alone.
+
+conv_listen_step_5n then ran the same bench with 5 ns for every run, beside conv_listen_step_1n, both at tt on the extracted array. They found the same trips and gave the same eight codes, 4.351 against 4.352 uW, and the whole-converter run took 29.7 against 40.4 CPU s a conversion with no retry. The listen-mode converter runs now take 5 ns steps. The clean-clone run that followed gives the codes of every conv_corner run at 500 kS/s with 5 ns steps, beside those of the clean-clone run before it with 1 ns (Verification cost).
 
 conv_typ_step_2n5 ran conv_typ at tt on the extracted array with the largest step at 2.5 ns. It gave the same sixteen codes as conv_typ_reltol_1e-4 on the same array and saved 4% of the CPU, so we keep 1 ns.
 

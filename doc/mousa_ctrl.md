@@ -122,7 +122,7 @@ With dout left out of the reset, the reset test gave unknown_outputs = 16 and re
 
 ## Flow
 
-`tclsh flow/flow.tcl` takes the RTL through the stock OpenROAD flow for ihp-sg13g2 in $FLOW_HOME, with flow/config.mk and flow/mousa_ctrl.sdc, and writes into $SIGNOFF_DIR, or build/flow without it. `make flow` runs the tests of its scripts (flow/tests) first. After the flow, the script runs the router's rule check again on the final layout, with the filler cells in place. It then times 6_final.odb in three OpenROAD sessions, each with one Liberty alone. The slow session takes the extracted wires 11% heavier and the fast one 11% lighter, since the flow's extraction rules are nominal. The typical session gives the power. Any failure stops the script with an error and a non-zero exit.
+`tclsh flow/flow.tcl` takes the RTL through the stock OpenROAD flow for ihp-sg13g2 in $FLOW_HOME, with flow/config.mk and flow/mousa_ctrl.sdc, and writes into $SIGNOFF_DIR, or build/flow without it. `make test` runs the tests of its scripts (flow/tests), and `make flow` runs the flow alone. After the flow, the script runs the router's rule check again on the final layout, with the filler cells in place. It then times 6_final.odb in three OpenROAD sessions, each with one Liberty alone. The slow session takes the extracted wires 11% heavier and the fast one 11% lighter, since the flow's extraction rules are nominal. The typical session gives the power. Any failure stops the script with an error and a non-zero exit.
 
 - Yosys with read_slang maps the RTL into 277 cells (4,501 um2), 49 of them flip-flops.
 - CORE_UTILIZATION 65 gives a die of 118.2 by 118.2 um. The platform's 17.5 um core margin holds its TopMetal1 and TopMetal2 ring. The core ends 78% full once the tree, the port buffers and the repairs are in.
