@@ -61,15 +61,21 @@ not built yet is named as such, and the part stands in signoff/pending.
      - serious
      - The hold branch is a scaled copy of the array branch.
      - sampler_track: 2.24 and 2.19 ns at tt, skew 0.06 ns (0.12 ns slow).
-       The conv_sine run on transistors is not built yet.
+       conv_sine (make sine, tt, outside CI): 64 codes of a 1.9375 MHz
+       tone at -1 dBFS on the transistors, SNDR 50.2 dB against 49.0 dB on
+       the model with the same run's parameters, every model code within
+       1 LSB of the transistor code. The model takes each branch's tracking
+       delay.
    * - R5
      - With 60 model runs of 4 CPU minutes each, CI passed 340 CPU minutes.
      - serious
      - One transient per seed characterises every block, and each bench run
        is counted against a per-run CPU budget.
-     - conv_typ and conv_corner print cpu_s, flash_cpu_s and
+     - conv_typ and conv_corner print cpu_s, flash_cpu_s, model_cpu_s and
        conversion_cpu_s; the README gives them from the clean-clone run
-       (C1). The model is not built yet.
+       (C1). A model_sndr run characterises its blocks from one flash run,
+       lone comparators and an operating point of the array, 30 to 39 CPU
+       s in the clean-clone run (doc/model.md).
    * - R6
      - vbias recovers in 0.6 to 0.9 us per pF while valid rose after 500 ns,
        and pd rising late in a conversion reached the bias before the
@@ -96,13 +102,15 @@ not built yet is named as such, and the part stands in signoff/pending.
      - minor
      - The wrapper's vectors are listed most significant first and the
        bench reads them so.
-     - ctrl_smoke checks that lsbp4 goes first. The dac_steps bench on the
-       transistor array is not built yet.
+     - ctrl_smoke checks that lsbp4 goes first. dac_steps switches every
+       group of the extracted array through the controller (wrong_groups 0
+       at tt), and tests/faults/lsbp_reversed.patch fails it.
    * - R9
      - The SNDR tally was 46.4 dB, not 48.
      - minor
      - INL and settling residue together under 0.1 LSB rms.
-     - model_sndr, not built yet.
+     - model_sndr: 48.1 dB at the worst of 60 runs (fast, seed 1), 48.7
+       dB at the worst seed at tt, in the clean-clone run.
    * - R10
      - Inputs at the nominal thresholds miss the real trip points.
      - minor
@@ -139,8 +147,9 @@ not built yet is named as such, and the part stands in signoff/pending.
        the fine comparator gate, 63 cycles in 128 samples at 4 MS/s
        (1.97 MHz, -1 dBFS). Held SNDR 77.3 dB at tt, 63.7 dB slow, 94.7 dB
        fast against the -60 dBc budget; hold against array skew 0.36, 0.56
-       and 0.24 ns. Passing the held error to the model waits for the model
-       (signoff/pending).
+       and 0.24 ns. The model takes the held value against input as a
+       cubic from the flash run of its own corner and seed, and each
+       branch's tracking delay from two ramps (doc/model.md).
    * - C1
      - On a slower CI machine, conv_typ and one conv_corner run passed their
        40-minute time-outs, and the whole run needed 456 CPU minutes.
@@ -164,14 +173,20 @@ not built yet is named as such, and the part stands in signoff/pending.
      - serious
      - The model's circuit fault fails a model_sndr row of the project's
        own at one corner and one seed.
-     - Not built: the model is not built yet (signoff/pending).
+     - tests/faults/fine_pair_slipped.patch (the fine input pair 0.3 um
+       wide for 3 um) fails model_fine_noise_typ, the model's noise
+       estimate at tt: 0.776 mV against 0.6 mV, caught in the clean-clone
+       run.
    * - C4
      - The redundancy hides a wrong model trip from model_diff_lsb.
      - serious
      - conv_typ and conv_corner print the model's trips beside the measured
-       ones, held within 1 LSB by a goal.
-     - Not built: the model is not built yet. The measured trips are
-       printed (trip*_err_lsb).
+       ones, held within 1 LSB by rows of the project (model_trips_typ and
+       model_trips_corners, since a goal reads only row figures).
+     - model_trip_err_lsb: 0.136 LSB in conv_typ and at most 0.606 LSB
+       over the 13 conv_corner runs of the clean-clone run. The model's
+       first trip reading, from the preamplifier drains, missed by up to
+       1.56 LSB in three samples at tt (doc/model.md).
    * - C5
      - No run showed that the codes at reltol 1e-4 are converged.
      - serious

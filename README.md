@@ -18,64 +18,63 @@ The differential input (1.6 V peak-to-peak at 0.4 V common mode, 6.25 mV a code)
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (make check, then `signoff run` on both configurations whole), at the corner named and from the bench named. The converter benches simulate the extracted array (layout/cdac.tcl, signed off alone in signoff/mousa_cdac.toml) with the other blocks as schematics with estimated wire loads (cparasitic), and coarse_offset and fine_resolve simulate the comparators' schematics. The real-number model, the logic rows and the flow are not built (signoff/pending).
+Every figure below comes from one run of `.ci/run` on a clean clone (make check, then `signoff run` on both configurations whole), at the corner named and from the bench named. Both configurations ended in SIGNOFF PASS. The converter benches simulate the extracted array (layout/cdac.tcl, signed off alone in signoff/mousa_cdac.toml) with the other blocks as schematics with estimated wire loads (cparasitic). The model rows come from the real-number model (model/), whose parameters each run characterises at its own corner and seed (doc/model.md).
 
 | row | limit | figure | run |
 |---|---|---|---|
 | conversion_typ | 1 LSB | 0 LSB | conv_typ, tt, extracted array |
 | power_fast | 100 uW | 19.2 uW | conv_typ, tt |
-| conversion_corners | 2 LSB | 1 LSB, the worst of 12 runs | conv_corner, tt/slow/fast, listen 0 and 1, 2 samples |
+| conversion_corners | 2 LSB | 1 LSB, the worst of 13 runs | conv_corner, tt/slow/fast, listen 0 and 1, 2 samples |
 | conversion_corners_monotonic | 0 | 0 in every run | conv_corner |
 | power_listen | 15 uW | 4.35 uW | conv_corner, tt, listen 1 |
 | coarse_offset_sigma | 15 mV | 7.17 mV | coarse_offset, slow, 40 samples |
 | fine_resolution | 5 ns | 3.95 ns | fine_resolve, slow |
+| model_sndr, model_sndr_stretch | 45 dB, 47 dB | 48.1 dB, the worst of 60 runs (fast, seed 1) | model_sndr, tt/slow/fast, 20 seeds |
+| model_agreement | 1 LSB | 1 LSB | conv_typ, tt, model against transistors |
+| logic_bench, logic_reset | 0, 0 | 0 failures in 2016 codes, 0 unknown outputs | logic (Icarus) |
+| flow_slack_slow, flow_slack_fast, flow_violations | 0 ns, 0 ns, 0 | 0.320 ns, 0.098 ns, 0 | flow (OpenROAD) |
 | powerdown_current (stretch) | 150 nA | 641 nA, missed | power_down, fast |
 | array_linearity | 1 LSB | 0.27 to 0.40 LSB over 8 samples a corner | array_weights, tt/slow/fast, extracted (signoff/mousa_cdac.toml, with DRC and LVS) |
-| model_sndr, model_sndr_stretch, model_agreement | 45 dB, 47 dB, 1 LSB | not built | |
-| logic_bench, logic_reset | 0, 0 | not built as rows | |
-| flow_slack_slow, flow_slack_fast, flow_violations | 0 ns, 0 ns, 0 | not built | |
 
-The project's own rows of the same run: wrong_groups 0 (dac_steps, tt), and split_pairs_typ and split_pairs_corners 0 in every run, so every input pair crossed its threshold in the whole converter. The wake run, outside CI (benches/blocks.toml, slow, on the array's schematic before it was drawn), gave wake_error_lsb 0: four codes right after the two blanked conversions that follow pd equal their settled twins. The supply gate that brought powerdown_current to 125 nA on a copy of the converter is not adopted yet (doc/power_down.md).
+The project's own rows of the same run: wrong_groups 0 (dac_steps, tt), split_pairs_typ and split_pairs_corners 0 in every run, model_trips_typ 0.136 LSB and model_trips_corners 0.606 LSB (the model's coarse trips against the trip search of the same run), and model_fine_noise_typ 0.544 mV (the fine comparator noise estimate at tt against its 0.6 mV budget). Every planted fault was caught: stale_last_bit (logic), lsbp_reversed (d_cosim wrapper), fine_tail_phase and fine_pair_slipped (circuits), and strapped_unit (array layout, by LVS). doc/datasheet.md gives every row with its corner and source, the key parameters and the plots.
 
 ## Verification cost
 
-The trip search runs on the flash alone and the controller blanks two conversions after a wake-up at 4 MS/s, so a conv_corner run simulates 10.5 whole-converter conversions where it simulated 35.5. Side by side with the landed benches on one machine, one run each at tt, the converter benches take 41 to 45% of their former CPU, short of the third aimed at (doc/mousa_core.md, signoff/pending).
-
-CPU of the clean-clone run of `.ci/run` on an 8-core machine, each figure the CPU of the simulator runs as the bench prints it (cpu_s):
+Each bench prints its CPU time (cpu_s). The table gives them from the clean-clone run of `.ci/run` on an 8-core machine, eight runs at a time.
 
 | bench | runs | CPU s a run | CPU s in all |
 |---|---|---|---|
-| conv_corner, 4 MS/s | 6 | 751 to 844, and 2,249 for one run retried after a time-step stall | 6,190 |
-| conv_corner, 500 kS/s | 7 | 974 to 1,053 | 7,101 |
-| conv_typ | 1 | 1,282 | 1,282 |
-| coarse_offset | 40 | 17 to 24 | 822 |
-| dac_steps | 1 | 173 | 173 |
-| power_down | 1 | 134 | 134 |
-| fine_resolve | 1 | 20 | 20 |
-| faults (lsbp_reversed on dac_steps, fine_tail_phase on fine_resolve) | 2 | 180 and 15 | 195 |
-| array_weights (signoff/mousa_cdac.toml) | 24 | 22 to 27 | 588 |
-| builds, make test, DRC, LVS, extraction and signoff itself | | | about 200 |
-| whole `.ci/run` | | | 16,704 |
+| conv_corner, 4 MS/s | 6 | 389 to 422, and 1,101 for one run retried after a time-step stall | 3,115 |
+| conv_corner, 500 kS/s | 7 | 397 to 431, and 889 for one run retried | 3,336 |
+| conv_typ, with the model on its sixteen inputs | 1 | 639 | 639 |
+| model_sndr | 61 | 27.5 to 36.0 | 1,965 |
+| coarse_offset | 40 | 9.0 to 11.1 | 401 |
+| dac_steps, power_down, fine_resolve | 3 | 82, 64, 11 | 157 |
+| logic and flow | 2 | 3, 111 | 114 |
+| faults (stale_last_bit, fine_tail_phase, fine_pair_slipped, lsbp_reversed) | 4 | 3, 8, 28, 77 | 116 |
+| array_weights (signoff/mousa_cdac.toml) | 24 | 8.2 to 9.4 | 212 |
+| builds, make test, DRC, LVS, extraction and signoff itself | | | about 100 |
+| whole `.ci/run` | | | 10,160 (169 CPU minutes) |
 
-One 4 MS/s conversion of the whole converter cost 54 to 61 CPU s on this machine (conversion_cpu_s), against the 20 CPU s of the machine that the plan's budget counts in. `.ci/run` took 50 minutes of wall time and 278 CPU minutes, which scale to about 99 CPU minutes on that machine against the budget of 110. On 2 cores of this machine the run would take about 140 minutes, over CI's 120, and about 50 minutes on 2 cores of the faster machine.
+Every conv_typ and conv_corner run includes the model's block runs of its corner and seed (model_cpu_s, 28 to 39 s). A 4 MS/s conversion of the whole converter cost 26.0 to 28.3 CPU s in this run (conversion_cpu_s), and one at 500 kS/s 29.3 to 31.5 s now that the listen-mode converter runs take 5 ns steps (doc/mousa_core.md). `.ci/run` took 27.7 minutes of wall time and 169 CPU minutes. Scaled to the 20 s a conversion of the machine that the CPU budget of the architecture counts in, that is about 121 CPU minutes against its 150, and on 2 cores of this machine about 90 minutes. The same machine kind ran conversions at 54 to 61 s in an earlier clean-clone run, and there the whole run would need about 170 minutes on 2 cores, over CI's 120 (signoff/pending).
 
 ## Use
 
-The main job converts the sixteen inputs of conv_typ at the typical corner and prints each input with its coarse code, output code and endpoint error:
+The main job converts the sixteen inputs of conv_typ at the typical corner on the transistors and on the model, and prints each input with its coarse code, output code, endpoint error and model code:
 
     make conv
 
-The tests build the controller library and the array's GDS, run our own measurement tests and the controller benches, and then `signoff run` on each configuration in signoff/ (the converter, then the drawn array):
+The tests build the controller library and the array's GDS, run our own measurement tests, the tests of the flow's scripts and the controller benches, and then `signoff run` on each configuration in signoff/ (the converter, the model, the controller's bench and flow, then the drawn array):
 
     make check
 
-`make conv CORNER=slow` runs the same job at another corner. `signoff sim benches/blocks.toml BENCH --corner tt` runs the block benches (sampler_track, sampler_sine, cdac_settle, fine_noise, fine_offset, bias_wake, ladder_taps, ctrl_smoke), the wake run (wake, at slow) and the convergence runs of the converter, which CI does not run. `signoff sim benches/crossings.toml BENCH --corner CORNER` runs them at the six crossed corners (doc/corners.md).
+`make conv CORNER=slow` runs the same job at another corner. `make sine` converts a near-Nyquist tone on the transistors and on the model (about half an hour of one core), `make logic` runs the controller benches and `make flow` the OpenROAD flow alone, and `make plots` redraws the committed PNGs from their data files. `signoff sim benches/blocks.toml BENCH --corner tt` runs the block benches (sampler_track, sampler_sine, cdac_settle, fine_noise, coarse_noise, fine_offset, bias_wake, ladder_taps, ctrl_smoke), the wake run (wake, at slow), conv_sine and the convergence runs of the converter, which CI does not run. `signoff sim benches/crossings.toml BENCH --corner CORNER` runs them at the six crossed corners (doc/corners.md).
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches at the corners of signoff/mousa.limits.toml and signoff/mousa_cdac.limits.toml, copies of the locked limits, holds each figure to the specification, and for the drawn array also checks DRC and LVS and simulates the extracted netlist. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row, cell and fault not met or not built yet, with its reason.
+The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches at the corners of signoff/mousa.limits.toml and signoff/mousa_cdac.limits.toml, copies of the locked limits, holds each figure to the specification, and for the drawn array also checks DRC and LVS and simulates the extracted netlist. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that everything that failed stands in signoff/pending. That file lists what is not met yet and gates no row of the specification: the missed design budgets, each with its figure, and the stretch row powerdown_current is printed as missed by signoff itself.
 
-Other tools used from the machine: ngspice 45 with the kit's OSDI models, Verilator (through `ngspice vlnggen`), Icarus Verilog, Magic, Tcl 8.6 and the IHP SG13G2 kit under $PDK_ROOT. `.ci/run` installs make, Tcl and g++ from Debian and fails at once if a tool is missing.
+Other tools used from the machine: ngspice 45 with the kit's OSDI models, Verilator (through `ngspice vlnggen`), Icarus Verilog, Magic, OpenROAD-flow-scripts with OpenROAD and Yosys ($FLOW_HOME), tcllib, Tcl 8.6 and the IHP SG13G2 kit under $PDK_ROOT. `.ci/run` installs make, Tcl and g++ from Debian and fails at once if a tool is missing. `make plots` also needs gnuplot (Debian's gnuplot-nox), which CI does not use.
 
 ## Files
 
@@ -83,9 +82,11 @@ Other tools used from the machine: ngspice 45 with the kit's OSDI models, Verila
 |---|---|
 | circuits | one SPICE subcircuit a block, and mousa_core.sp, the analog top level |
 | rtl | mousa_ctrl.sv, its d_cosim wrapper and the Makefile that builds it |
+| model | mousa_model.sv, the real-number model around the controller RTL, and tb_model.sv, its driver |
 | layout | cdac.tcl, the Magic script that draws the array and its drivers (`make layout` writes build/cdac.gds) |
-| benches | ngspice decks, the converter bench driver (conv.tcl) and its measurement library |
-| tb | Icarus benches of the controller |
+| flow | the controller's OpenROAD configuration, SDC and flow script, with tests of its scripts |
+| benches | ngspice decks, the converter bench driver (conv.tcl), the model bench (model_sndr.tcl), the block characterisation (lib/blocks.tcl) and the measurement libraries |
+| tb | Icarus benches of the controller around the model, and their runner |
 | signoff | the configurations, the copies of the locked limits, and pending |
 | tests | cases for our own measurements, their tests, and planted faults |
-| doc | datasheet, block notes, design review, redundancy table, crossed corners, power-down attempts |
+| doc | datasheet, block notes, model note, design review, redundancy table, crossed corners, power-down attempts, plots with their generators |

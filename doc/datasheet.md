@@ -31,7 +31,7 @@ Every figure below names the bench, the corner and the run that made it. Unless 
 | item | 4 MS/s | 500 kS/s |
 |---|---|---|
 | clock | 40 MHz | 5 MHz |
-| conversion | 10 cycles, 2.5 us | 10 cycles, 20 us |
+| conversion | 10 cycles, 250 ns | 10 cycles, 2 us |
 | tracking | 2.5 cycles, 62.5 ns | 2.5 cycles, 500 ns |
 | sampling instant | rising edge r2 of the conversion | same |
 | latency, sampling instant to dout | 7 cycles | 7 cycles |
@@ -56,33 +56,53 @@ Minimum and maximum are over the tt, slow (ss, 1.08 V, -40 C) and fast (ff, 1.32
 | input common mode | 0.393 | 0.4 | 0.407 | V | coarse error budget (doc/redundancy.md) |
 | supply | 1.08 | 1.2 | 1.32 | V | |
 | temperature | -40 | | 85 | C | |
-| code error after an endpoint fit, held inputs | | @CONV_TYP@ | @CONV_CORNER_MAX@ | LSB | conv_typ, conv_corner |
-| endpoint gain | | @GAIN@ | | code/LSB | conv_typ |
-| SNDR at 1.99 MHz, -1 dBFS, model, 20 seeds a corner | @SNDR_MIN@ | @SNDR_TT@ | @SNDR_MAX@ | dB | model_sndr |
-| ENOB, model | @ENOB_MIN@ | @ENOB_TT@ | @ENOB_MAX@ | bit | model_sndr |
-| SFDR at 1.99 MHz, model | @SFDR_MIN@ | @SFDR_TT@ | @SFDR_MAX@ | dB | model_sndr |
-| power at 4 MS/s, vdd and vrefp | @P4_MIN@ | @P4_TT@ | @P4_MAX@ | uW | conv_typ, conv_corner |
-| power at 500 kS/s, vdd and vrefp | @P05_MIN@ | @P05_TT@ | @P05_MAX@ | uW | conv_corner |
-| current in power-down, clock stopped | | @PD_TT@ | @PD_FAST@ | nA | power_down |
+| code error after an endpoint fit, held inputs | | 0 | 1 | LSB | conv_typ, conv_corner |
+| endpoint gain | | 1.025 | | code/LSB | conv_typ |
+| SNDR at 1.99 MHz, -1 dBFS, model, 20 seeds a corner | 48.1 | 48.8 | 49.0 | dB | model_sndr |
+| ENOB, model | 7.70 | 7.81 | 7.86 | bit | model_sndr |
+| SFDR at 1.99 MHz, model | 66.8 | 68.8 | 72.0 | dB | model_sndr |
+| power at 4 MS/s, vdd and vrefp | 14.4 | 19.2 | 28.4 | uW | conv_typ, conv_corner |
+| power at 500 kS/s, vdd and vrefp | 2.92 | 4.35 | 7.63 | uW | conv_corner |
+| current in power-down, clock stopped | | 12.5 | 641 | nA | power_down (tt on the schematic array, doc/mousa_core.md) |
 | wake-up of vbias from power-down | 0.12 | 0.19 | 0.34 | us | bias_wake (benches/blocks.toml) |
-| controller power at 40 MHz, typical Liberty, activity 0.1 | | @CTRL_POWER@ | | uW | flow |
-| controller leakage, fast Liberty | | | @CTRL_LEAK@ | nW | flow |
-| controller area (die, placed and routed) | | @CTRL_AREA@ | | um2 | flow |
+| controller power at 40 MHz, typical Liberty, activity 0.1 | | 161 | | uW | flow |
+| controller leakage, fast Liberty | | | 138 | nW | flow |
+| controller area (die, placed and routed) | | 13,976 | | um2 | flow |
 | array with drivers (drawn) | | 11,875 | | um2 | layout/cdac.tcl |
 
-The power rows count the analog supply and the references alone, as the specification sets them. The controller runs from the same vdd, and its power from the flow, mostly its 49 flip-flops and clock tree, is listed beside them. The power-down current leaves the controller out.
+The model's tone is -1 dBFS at the input and reads -0.8 dBFS in the codes, through the endpoint gain of 1.025 that the array's attenuation gives. The power rows count the analog supply and the references alone, as the specification sets them. The controller runs from the same vdd, and its power from the flow, mostly its 49 flip-flops and clock tree, is listed beside them. The power-down current leaves the controller out.
 
 ## Rows of the specification
 
 | row | limit | figure | corner | from | run |
 |---|---|---|---|---|---|
-@ROWS@
+| conversion_typ: sixteen held inputs, endpoint fit | 1 LSB | 0 LSB | tt, 4 MS/s | transistors, extracted array | conv_typ |
+| conversion_corners: eight inputs across the coarse thresholds | 2 LSB | 1 LSB, the worst of 13 runs | tt, slow, fast, both rates, 2 samples | transistors, extracted array | conv_corner |
+| conversion_corners_monotonic | 0 | 0 in every run | as above | transistors, extracted array | conv_corner |
+| coarse_offset_sigma, untrimmed | 15 mV | 7.17 mV | slow, 40 samples | schematic | coarse_offset |
+| fine_resolution, 1 mV at 0.4 V | 5 ns | 3.95 ns | slow | schematic | fine_resolve |
+| power_fast, 4 MS/s | 100 uW | 19.2 uW | tt | transistors, extracted array | conv_typ |
+| power_listen, 500 kS/s | 15 uW | 4.35 uW | tt | transistors, extracted array | conv_corner, listen 1 |
+| model_sndr, near Nyquist, 4 MS/s | 45 dB | 48.12 dB, the worst of 60 runs (fast, seed 1) | tt, slow, fast, 20 seeds | model | model_sndr |
+| model_agreement, sixteen inputs | 1 LSB | 1 LSB | tt | model against transistors | conv_typ |
+| array_linearity, drawn array alone | 1 LSB | 0.27 to 0.40 LSB | tt, slow, fast, 8 samples | extracted array | array_weights (signoff/mousa_cdac.toml) |
+| logic_bench | 0 | 0 failures in 2016 codes | RTL, no corner | controller RTL in the model | logic |
+| logic_reset | 0 | 0 unknown outputs | RTL, no corner | controller RTL | logic |
+| flow_slack_slow, 5% derate | 0 ns | 0.320 ns | slow Liberty (1.08 V, 125 C) | routed layout | flow |
+| flow_slack_fast, 5% derate | 0 ns | 0.098 ns | fast Liberty (1.32 V, -40 C) | routed layout | flow |
+| flow_violations | 0 | 0 | | routed layout | flow |
+| model_sndr_stretch (stretch) | 47 dB | 48.12 dB | tt, slow, fast, 20 seeds | model | model_sndr |
+| powerdown_current (stretch), clock stopped | 150 nA | 641 nA, missed | fast | transistors, extracted array | power_down |
+
+The project adds rows of its own in signoff/mousa.toml, all met in the same run: split_pairs_typ and split_pairs_corners 0 (every input pair crossed its trip in the whole converter), wrong_groups 0 (dac_steps, tt), model_trips_typ 0.136 LSB and model_trips_corners 0.606 LSB (the model's coarse trips against the trip search of the same run, at most 1 LSB), and model_fine_noise_typ 0.544 mV (the fine comparator noise estimate that the model uses at tt, at most 0.6 mV). The four planted faults were caught: stale_last_bit by logic_bench (2000 failures), fine_tail_phase by fine_resolution, fine_pair_slipped by model_fine_noise_typ (0.776 mV) and lsbp_reversed by wrong_groups (4 groups), and strapped_unit of the array by LVS.
+
+Design budgets that are missed, none of them a row of the specification, stand in signoff/pending with their figures: the fine comparator's noise at fast (0.81 mV rms against 0.6 mV) and its power at fast, the coarse comparators' power and noise, the hold-to-tap common mode at the inner thresholds, and the CPU time of the converter benches.
 
 ## Plots
 
 ![conv_typ transfer at tt](plots/conv_typ_tt.png)
 
-The conv_typ transfer at tt (doc/plots/conv_typ.gp, data copied from the run's conversions.txt). The sixteen inputs sit half an LSB either side of each measured coarse trip point, at 127.5 and 128.5 LSB, and near both ends. The model column of the data holds the model's codes of the same inputs.
+The conv_typ transfer at tt (doc/plots/conv_typ.gp, data copied from the run's conversions.txt). The sixteen inputs sit half an LSB either side of each measured coarse trip point, at 127.5 and 128.5 LSB, and near both ends. The open circles are the model's codes of the same inputs, characterised in the same run. Two of them, at 47.75 and 48.75 LSB, lie one code above the transistors' (model_agreement, 1 LSB).
 
 ![model spectrum](plots/model_spectrum.png)
 

@@ -24,16 +24,16 @@ The parameter file holds one `name value` pair a line. The model stops on a miss
 
 A whole-converter trip search costs far more than a model run may, so each parameter comes from the cheapest simulation that gives it. Every deck goes through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with the extracted array.
 
-| deck | gives | CPU s (model_sndr, fast, sample 1) |
+| deck | gives | CPU s at tt / slow / fast, sample 1 |
 |---|---|---|
-| flash run: the converter's deck head (pin cells, samplers, ladder, six comparators, array loads), a warm-up decision at mid-scale, then one decision at each nominal threshold, 2.5 cycles apart | each comparator's latch reading at its threshold, hold-to-tap common mode, tap pairs, top plates at seven inputs | 19.9 |
-| three lone coarse comparators (outer, middle and inner tap pairs) on 1 pF holds, four offsets of ±1 and ±3 LSB | the latch reading against overdrive, decision time | 4.7 |
-| lone fine comparator on its two array sides, five bisection steps at 400, 100 and 20 mV common mode, then 1 mV and 10 mV above the offset | fine offsets, decision time | 4.9 |
-| fine_noise and coarse_noise decks (.noise) | comparator noise estimates | 0.9, 1.1 |
-| array at its operating point with a small signal on vrefp | unit capacitances with this seed's mismatch, attenuation of each side | 1.7 |
-| two samplers with their loads, a rest input and two ramps of either sign | tracking delay of each branch | 0.9 |
+| flash run: the converter's deck head (pin cells, samplers, ladder, six comparators, array loads), a warm-up decision at mid-scale, then one decision at each nominal threshold, 2.5 cycles apart | each comparator's latch reading at its threshold, hold-to-tap common mode, tap pairs, top plates at seven inputs | 18.8 / 21.4 / 17.7 |
+| three lone coarse comparators (outer, middle and inner tap pairs) on 1 pF holds, four offsets of ±1 and ±3 LSB | the latch reading against overdrive, decision time | 3.7 / 3.9 / 3.4 |
+| lone fine comparator on its two array sides, five bisection steps at 400, 100 and 20 mV common mode, then 1 mV and 10 mV above the offset | fine offsets, decision time | 3.8 / 4.2 / 3.8 |
+| fine_noise and coarse_noise decks (.noise) | comparator noise estimates | 0.9 + 0.8 / 0.9 + 0.9 / 0.8 + 0.8 |
+| array at its operating point with a small signal on vrefp | unit capacitances with this seed's mismatch, attenuation of each side | 0.9 / 1.4 / 1.2 |
+| two samplers with their loads, a rest input and two ramps of either sign | tracking delay of each branch | 0.6 / 0.6 / 0.6 |
 
-The CPU column was read from one model_sndr run at fast with three other runs sharing the machine. Two decks changed after that run: the lone coarse comparator went from six offsets to four and the fine bisection from six steps to five, both to keep the run under 40 CPU s.
+The CPU column is from the model_sndr runs of the clean-clone run, with eight runs sharing the machine. A whole run, the tone on the model included, took 30.3 to 39.1 CPU s over the 61 runs.
 
 - The flash run draws its mismatch exactly as the trip search of conv_typ and conv_corner, because it uses the same deck head, so its comparators are the same sample. A lone comparator draws other numbers, so it gives only the shape of the latch reading against overdrive. Its own zero is taken out, and the flash comparator's reading is placed on that curve to give its trip.
 - The latch reading is the differential output of the latch at the moment its common mode has fallen to 85% of the supply. It carries the latch's own offset. Our first choice, the difference of the preamplifier drains 0.8 ns after the clock, left the latch out and missed the trip search by up to 1.56 LSB in three samples at tt; the latch reading missed it by 0.71 LSB at most in the same samples (the trip search resolves ±0.25 LSB).
@@ -48,3 +48,14 @@ The CPU column was read from one model_sndr run at fast with three other runs sh
 - model_sndr: 4096 codes of a tone in bin 2039 (1.991 MHz) at −1 dBFS, 20 seeds at each corner. The spectrum is benches/lib/spectrum.tcl (tcllib's DFT, tests in tests/spectrum_test.tcl).
 - model_fine_noise_typ (own row): the fine comparator's noise estimate used by the model at tt, held to its 0.6 mV budget. The circuit fault tests/faults/fine_pair_slipped.patch draws the input pair 0.3 um wide for 3 um and moves it from 0.54 to 0.78 mV, so one model run catches it. The fault moves the model and the transistors alike, so model_agreement could not catch it.
 - conv_sine (make sine, outside CI): 64 codes of a 1.9375 MHz tone on the transistors at tt against the same tone on the model.
+
+## Failures met
+
+| failure | cause | fix |
+|---|---|---|
+| every seed gave the same SNDR, that of an ideal quantiser | Icarus compared the parameter names of a `case` on strings as vectors of the wrong width, printed VVP ERROR and went on with ideal parameters | the names are matched with an if chain, and a model run fails on any ERROR or FATAL line in its log |
+| the held levels of model_agreement came one conversion late | the driver changed vin on the falling edge of sample, the same time step in which the model reads it | the driver changes the level as cclk rises, half a cycle clear of the sampling edge |
+| model trips up to 1.56 LSB from the trip search | the preamplifier drains leave out the latch's own offset | the latch reading at its common-mode fall (0.71 LSB at most in the same samples) |
+| the first decision of the flash run read 0.2 LSB off | it comes out of the operating point, not out of a previous decision | a warm-up decision at mid-scale ahead of the six |
+| a lone coarse curve fell between two offsets at one seed | the latch was read 1 ns after the clock, where the inner comparators had only started to regenerate | the reading is timed by the latch's own common mode |
+| the fine decision time had no crossing at slow | the 6 ns transient ended before a 1 mV decision at slow | 14 ns, still within the 12.5 ns half cycle after the clock edge at 2 ns |

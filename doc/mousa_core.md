@@ -65,7 +65,7 @@ We ran conv_typ at tt three times with only reltol changed (conv_typ_reltol_3e-5
 
 conv_listen_step_1n and conv_listen_step_10n ran conv_corner at tt and 500 kS/s with the largest step at 1 ns and at 10 ns for every run. The six flash runs found the same trips (48.25, 112.25, 143.75 and 207.75 LSB) and took half the time at 10 ns. The whole-converter run at 10 ns stopped on a time step and had to be retried, so 10 ns is kept for the flash runs alone.
 
-conv_listen_step_5n then ran the same bench with 5 ns for every run, beside conv_listen_step_1n, both at tt on the extracted array. They found the same trips and gave the same eight codes, 4.351 against 4.352 uW, and the whole-converter run took 29.7 against 40.4 CPU s a conversion with no retry. The listen-mode converter runs now take 5 ns steps. The clean-clone run that followed gives the codes of every conv_corner run at 500 kS/s with 5 ns steps, beside those of the clean-clone run before it with 1 ns (Verification cost).
+conv_listen_step_5n then ran the same bench with 5 ns for every run, beside conv_listen_step_1n, both at tt on the extracted array. They found the same trips and gave the same eight codes, 4.351 against 4.352 uW, and the whole-converter run took 29.7 against 40.4 CPU s a conversion with no retry. The listen-mode converter runs now take 5 ns steps. In the clean-clone run that followed, all seven conv_corner runs at 500 kS/s (tt nominal, and two samples at each of tt, slow and fast) gave the same codes and trips with 5 ns as the clean-clone run before it with 1 ns, at 29.3 to 31.5 CPU s a conversion against 41.3 to 47.3. One of them, tt sample 1, stopped on a time step and went through on its retry with chgtol=1e-16, as a 4 MS/s run at 1 ns also did in both clean-clone runs.
 
 conv_typ_step_2n5 ran conv_typ at tt on the extracted array with the largest step at 2.5 ns. It gave the same sixteen codes as conv_typ_reltol_1e-4 on the same array and saved 4% of the CPU, so we keep 1 ns.
 
