@@ -24,6 +24,7 @@ test: rtl
 	tclsh tests/array_weights_test.tcl
 	tclsh tests/blocks_test.tcl
 	tclsh tests/spectrum_test.tcl
+	tclsh tests/model_test.tcl
 	tclsh flow/tests/reports_test.tcl
 	tclsh flow/tests/flow_test.tcl
 	openroad -no_init -exit flow/tests/strobes_test.tcl
