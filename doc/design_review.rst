@@ -62,7 +62,7 @@ not built yet is named as such, and the part stands in signoff/pending.
      - The hold branch is a scaled copy of the array branch.
      - sampler_track: 2.24 and 2.19 ns at tt, skew 0.06 ns (0.12 ns slow).
        conv_sine (make sine, tt, outside CI): 64 codes of a 1.9375 MHz
-       tone at -1 dBFS on the transistors, SNDR 50.2 dB against 49.0 dB on
+       tone at -1 dBFS on the transistors, SNDR 50.2 dB against 48.8 dB on
        the model with the same run's parameters, every model code within
        1 LSB of the transistor code. The model takes each branch's tracking
        delay.

@@ -112,7 +112,14 @@ The model spectrum of the worst corner and seed, and the SNDR of every seed at e
 
 ## Near-Nyquist tone on the transistors
 
-@SINE@
+`make sine` (conv_sine of benches/blocks.toml, tt, outside CI) converts 64 codes of a 1.9375 MHz tone at -1 dBFS (bin 31 of 64 at 4 MS/s) on the whole converter with the extracted array, then the same tone on the model with the parameters characterised in the same run.
+
+| figure | transistors | model |
+|---|---|---|
+| SNDR (dB) | 50.2 | 48.8 |
+| SFDR (dB) | 60.3 | 57.0 |
+
+The model reads 1.5 dB lower. It adds the comparators' noise estimates, which a transient run on the transistors does not have, and 64 codes give a coarse estimate of either figure. Every model code lies within 1 LSB of the transistor code of the same sample (model_diff_lsb 1). Against the ideal code of the input at its clock edge the transistor codes differ by up to 5 LSB, which holds the endpoint gain of 1.025 (up to 2.9 LSB at the peaks) and the sampling instant, about 2 ns before the clock edge once the tracking delay is counted (up to 2.8 LSB where the tone is steepest). The run took 1,686 CPU s, 19.4 uW.
 
 ## Array layout
 
