@@ -43,7 +43,7 @@ proc blocks::figures {name log names} {
 proc blocks::flash_run {name} {
     variable nominal_trips
     set period $converter::period
-    set step 5e-9
+    set step [expr {$converter::mode ? 10e-9 : 5e-9}]
     set spacing [expr {2.5 * $period}]
     set levels [concat 128 $nominal_trips]
     set first [expr {2 * $period}]
