@@ -1,17 +1,16 @@
 .subckt mousa_core vdd vss vrefp vrefn vinp vinn pd_core listen_core sample cclk fclk msbp0 msbp1 msbp2 msbp3 msbp4 msbp5 msbn0 msbn1 msbn2 msbn3 msbn4 msbn5 lsbp0 lsbp1 lsbp2 lsbp3 lsbp4 lsbn0 lsbn1 lsbn2 lsbn3 lsbn4 c0 c1 c2 c3 c4 c5 f
 
 * SAMPLERS, LADDER AND FLASH
-Xflash vdd vss vdd_gated vrefp vrefn vinp vinn pd_core listen_core sample cclk topp topn c0 c1 c2 c3 c4 c5 mousa_flash
+Xflash vdd vss vrefp vrefn vinp vinn pd_core listen_core sample cclk topp topn c0 c1 c2 c3 c4 c5 mousa_flash
 
 * ARRAY
-* input buffers on the gated rail, drivers on the references
-Xdac topp topn msbp0 msbp1 msbp2 msbp3 msbp4 msbp5 msbn0 msbn1 msbn2 msbn3 msbn4 msbn5 lsbp0 lsbp1 lsbp2 lsbp3 lsbp4 lsbn0 lsbn1 lsbn2 lsbn3 lsbn4 vrefp vrefn vdd_gated vss cdac
+Xdac topp topn msbp0 msbp1 msbp2 msbp3 msbp4 msbp5 msbn0 msbn1 msbn2 msbn3 msbn4 msbn5 lsbp0 lsbp1 lsbp2 lsbp3 lsbp4 lsbn0 lsbn1 lsbn2 lsbn3 lsbn4 vrefp vrefn vdd vss cdac
 
 * BIAS
 Xbias pd_core vbias vdd vss bias
 
 * FINE COMPARATOR
-Xf topp topn fclk vbias f vdd_gated vss comp_fine
+Xf topp topn fclk vbias f vdd vss comp_fine
 
 * WIRE LOADS
 XWfc fclk vss cparasitic c=5f
@@ -19,29 +18,23 @@ XWvb vbias vss cparasitic c=5f
 .ends mousa_core
 
 * The flash path on its own, so that the trip search can run without the array and the fine loop.
-.subckt mousa_flash vdd vss vdd_gated vrefp vrefn vinp vinn pd_core listen_core sample cclk topp topn c0 c1 c2 c3 c4 c5
-
-* SUPPLY GATE
-* The gate is the first instance here, so that the flash runs and the converter runs draw
-* the same mismatch numbers: agauss draws in netlist order. It feeds the array's input
-* buffers and the fine comparator through the port vdd_gated too.
-Xgate vdd vss pd_core vdd_gated supply_gate
+.subckt mousa_flash vdd vss vrefp vrefn vinp vinn pd_core listen_core sample cclk topp topn c0 c1 c2 c3 c4 c5
 
 * SAMPLERS
-Xsp vinp topp holdp sample vdd_gated vss sampler
-Xsn vinn topn holdn sample vdd_gated vss sampler
+Xsp vinp topp holdp sample vdd vss sampler
+Xsn vinn topn holdn sample vdd vss sampler
 
 * LADDER
 Xlad vrefp vrefn listen_core pd_core t15 t25 t35 t45 t55 t65 vdd vss ladder
 
 * FLASH
 * comparator j trips at 48 + 32j LSB: the tap pair is (t15, t65) for j = 0 up to (t65, t15)
-Xc0 holdp holdn t15 t65 cclk c0 vdd_gated vss comp_coarse
-Xc1 holdp holdn t25 t55 cclk c1 vdd_gated vss comp_coarse
-Xc2 holdp holdn t35 t45 cclk c2 vdd_gated vss comp_coarse
-Xc3 holdp holdn t45 t35 cclk c3 vdd_gated vss comp_coarse
-Xc4 holdp holdn t55 t25 cclk c4 vdd_gated vss comp_coarse
-Xc5 holdp holdn t65 t15 cclk c5 vdd_gated vss comp_coarse
+Xc0 holdp holdn t15 t65 cclk c0 vdd vss comp_coarse
+Xc1 holdp holdn t25 t55 cclk c1 vdd vss comp_coarse
+Xc2 holdp holdn t35 t45 cclk c2 vdd vss comp_coarse
+Xc3 holdp holdn t45 t35 cclk c3 vdd vss comp_coarse
+Xc4 holdp holdn t55 t25 cclk c4 vdd vss comp_coarse
+Xc5 holdp holdn t65 t15 cclk c5 vdd vss comp_coarse
 
 * WIRE LOADS
 * hold lines run past six comparators, about 60 um each

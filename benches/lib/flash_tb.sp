@@ -6,7 +6,7 @@ Vpd pd_src 0 0
 Vlisten listen_src 0 0
 
 * FLASH
-Xflash vdd 0 vdd_gated vrefp vrefn vinp vinn pd_core listen_core sample cclk topp topn
+Xflash vdd 0 vrefp vrefn vinp vinn pd_core listen_core sample cclk topp topn
 + c0 c1 c2 c3 c4 c5 mousa_flash
 
 * LOADS
