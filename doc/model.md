@@ -26,7 +26,7 @@ A whole-converter trip search costs far more than a model run may, so each param
 
 | deck | gives | CPU s at tt / slow / fast, sample 1 |
 |---|---|---|
-| flash run: the converter's deck head (pin cells, samplers, ladder, six comparators, array loads), a warm-up decision at mid-scale, then one decision at each nominal threshold, 2.5 cycles apart | each comparator's latch reading at its threshold, hold-to-tap common mode, tap pairs, top plates at seven inputs | 18.8 / 21.4 / 17.7 |
+| flash run: the converter's deck head (pin cells, samplers, ladder, six comparators, array loads), a warm-up decision at mid-scale, then one decision at each nominal threshold, 2.5 cycles apart, largest step 5 ns (10 ns in listen mode) | each comparator's latch reading at its threshold, hold-to-tap common mode, tap pairs, top plates at seven inputs | 18.8 / 21.4 / 17.7 |
 | three lone coarse comparators (outer, middle and inner tap pairs) on 1 pF holds, four offsets of ±1 and ±3 LSB | the latch reading against overdrive, decision time | 3.7 / 3.9 / 3.4 |
 | lone fine comparator on its two array sides, five bisection steps at 400, 100 and 20 mV common mode, then 1 mV and 10 mV above the offset | fine offsets, decision time | 3.8 / 4.2 / 3.8 |
 | fine_noise and coarse_noise decks (.noise) | comparator noise estimates | 0.9 + 0.8 / 0.9 + 0.9 / 0.8 + 0.8 |

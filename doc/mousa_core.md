@@ -97,4 +97,4 @@ power_down gave 12.5 nA at tt and 646 nA at fast on the array's schematic, and 6
 | bias | 7 |
 | vrefp | 12 |
 
-The comparators and the array's buffers take three quarters of it. A supply gate on them and the samplers reached 125 nA at fast on a copy of the converter, but the converter run on it stalled on its decoupling, so it is not adopted yet (doc/power_down.md).
+The comparators and the array's buffers take three quarters of it. A supply gate in front of them and the samplers gave 118 nA at fast and passed every row in a clean-clone run, but its converter runs stalled so often that CI took 246 CPU minutes against 169 without it, so it is not adopted (doc/power_down.md, four attempts).

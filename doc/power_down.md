@@ -2,7 +2,7 @@
 
 The stretch row powerdown_current holds the vdd and vrefp current with pd high and the clock stopped under 150 nA at the fast corner (ff, 1.32 V, 85 C). The converter in the project gives 641 nA there (power_down, fast, in the clean-clone run; 646 nA before the array was drawn), nearly all of it leakage of blocks that stay powered in power-down (doc/mousa_core.md, section Power-down current). The row is printed as missed and gates nothing.
 
-We tried a supply gate: a PMOS header from vdd, opened by pd_core, feeding a rail vdd_gated for the blocks that leak most, with a small NMOS that holds the rail at vss in power-down and a decoupling capacitor to carry the comparators' current at a clock edge. The comparators and the array keep their sizes and topology. Attempts 1 and 2 were run on a copy of the converter with the gate wired in, attempt 3 on the project itself with the gate as its own block. The gate is not in the project, because a listen-mode flash run at the fast corner stops on a time step with it (attempt 3). The figures below come from the project's benches.
+We tried a supply gate: a PMOS header from vdd, opened by pd_core, feeding a rail vdd_gated for the blocks that leak most, with a small NMOS that holds the rail at vss in power-down and a decoupling capacitor to carry the comparators' current at a clock edge. The comparators and the array keep their sizes and topology. Attempts 1 and 2 were run on a copy of the converter with the gate wired in, attempts 3 and 4 on the project itself with the gate as its own block. The gate met the row in attempt 4 and passed every row of a clean-clone run, but with it the converter runs stopped on time steps so often that the run took 246 CPU minutes against 169, more than CI can give on 2 cores. So the gate is not in the project, and the branch history keeps it (commits "Supply gate as its own block, wired into the converter for the third power-down attempt" and "Supply gate in the converter (fourth power-down attempt)", both reverted). The figures below come from the project's benches.
 
 ## Attempt 1
 
@@ -62,6 +62,16 @@ conv_corner at fast in listen mode did not go through. Its first flash search ru
 
 So the decoupling no longer stalls the converter runs, but an ideal 30 ohm in the comparators' supply is enough to stop this flash run at its 10 ns largest step, whatever the decoupling. The 10 ns step is the listen-mode flash runs' own setting in benches/lib/converter.tcl (doc/mousa_core.md, Convergence of the converter runs), which halved their CPU against 1 ns.
 
+## Attempt 4
+
+The gate of attempt 3 is wired in again, the listen-mode flash runs take a largest step of 5 ns instead of 10 ns, as the listen-mode converter runs already do, and the model's flash run takes 5 ns in both modes.
+
+- power_down: 118.2 nA at fast (single run). Met.
+- conv_corner, nominal, both rates at tt, slow and fast (`signoff sim signoff/mousa.toml conv_corner --corner C --at listen=0,1`): every 4 MS/s run went through with no retry. At 500 kS/s the tt run stopped on a time step in one flash run of six, at the same cclk edge and node as in attempt 3, and its retry with chgtol=1e-16 stopped there too.
+- With a retry that also goes back to a largest step of 1 ns, the step that 5 ns was checked against, every run went through. Over nine 500 kS/s runs (nominal and two samples at each corner), 21 of 63 flash and converter runs needed it, 0 to 5 in a bench run, and the bench runs took 374 to 584 CPU s, 906 s where a converter run was retried and 1,180 s at tt nominal, against 397 to 431 s without the gate. Every run held error_lsb within 1 LSB with no reversal, every pair split, and model_trip_err_lsb at most 0.59 LSB.
+- A clean-clone run of `.ci/run` with the gate and that retry ended in SIGNOFF PASS on both configurations, with powerdown_current 118.2 nA at fast (met), conversion_corners 1 LSB, power_fast 19.1 uW, power_listen 4.36 uW, model_trips_corners 0.735 LSB and model_sndr 48.1 dB. Eight of the fourteen converter runs needed the retry at least once, four of them in the whole-converter run, and conv_corner took 10,365 CPU s against 6,451 in the clean-clone run before it. The whole run took 246 CPU minutes and 48 minutes of wall time on 8 cores, where the run without the gate took 169 and 28. On 2 cores it would need over two hours.
+- Not adopted: the stretch row gates nothing, and CI's cost binds the benches. The retry at 1 ns is not kept either, since without the gate the runs go through at their own steps.
+
 ## Next
 
-The flash runs in listen mode at a largest step of 5 ns, as the listen-mode converter runs already take, then conv_corner at every corner and both modes with the gate of attempt 3 wired in again, which would be the fourth attempt. The deck of the stopped search run went through at 5 ns with the gate, but the trips and the CPU of a whole search at 5 ns have not been compared with 10 ns. Until it is made, powerdown_current stays at 641 nA, missed.
+The stalls come with any series resistance in the comparators' supply at a cclk edge (attempt 3), not with the decoupling. A gate whose rail is held by a larger decoupling right at the comparators, or a solver setting that gets through the edge at 5 ns, checked on the codes of every conv_corner run as the 5 ns converter step was, would let the gate in without the retries. Until then powerdown_current stays at 641 nA, missed, with 118 nA as the best figure of a gated converter.
