@@ -123,23 +123,12 @@ proc blocks::coarse_lone {name} {
     set stop [expr {(1.0 + [llength $steps]) * $period + 0.1 * $period}]
     dict for {side pair} $pairs {
         lassign $pair high low
-        set differential [expr {$high - $low}]
-        set pwl_p {}
-        set pwl_n {}
-        foreach step $steps start $changes {
-            set input [expr {$differential + $step * $lsb}]
-            if {[llength $pwl_p]} {
-                lappend pwl_p [format %.4e $start] [lindex $pwl_p end]
-                lappend pwl_n [format %.4e $start] [lindex $pwl_n end]
-                set start [expr {$start + 1e-9}]
-            } else {
-                set start 0.0
-            }
-            lappend pwl_p [format %.4e $start] [format %.6f [expr {0.4 + $input / 2.0}]]
-            lappend pwl_n [format %.4e $start] [format %.6f [expr {0.4 - $input / 2.0}]]
+        set levels {}
+        foreach step $steps {
+            lappend levels [expr {128.0 + ($high - $low) / $lsb + $step}]
         }
-        append text "Vip_$side ip_$side 0 PWL($pwl_p)\nVin_$side in_$side 0 PWL($pwl_n)\n"
-        append text "Rip_$side ip_$side hp_$side 100\nRin_$side in_$side hn_$side 100\n"
+        append text [converter::input_sources $levels $changes _$side]
+        append text "Rip_$side vinp_src_$side hp_$side 100\nRin_$side vinn_src_$side hn_$side 100\n"
         append text "XChp_$side 0 hp_$side cap_cmim w=25.8u l=25.8u\nXChn_$side 0 hn_$side cap_cmim w=25.8u l=25.8u\n"
         append text "Vth_$side th_$side 0 $high\nVtl_$side tl_$side 0 $low\n"
         append text "Xc_$side hp_$side hn_$side th_$side tl_$side ck out_$side vdd 0 comp_coarse\n"

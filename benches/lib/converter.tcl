@@ -75,8 +75,9 @@ proc converter::differential {input} {
 }
 
 # The two sides of the input as PWL points. Level i holds from changes(i), with a
-# 1 ns edge, and level 0 from the start.
-proc converter::input_sources {levels changes} {
+# 1 ns edge, and level 0 from the start. A deck with several inputs names each
+# pair of sources and nodes with its own suffix.
+proc converter::input_sources {levels changes {suffix ""}} {
     set edge 1e-9
     set pwl_p {}
     set pwl_n {}
@@ -92,7 +93,7 @@ proc converter::input_sources {levels changes} {
         lappend pwl_p [format %.4e $start] [format %.6f [expr {0.4 + $half}]]
         lappend pwl_n [format %.4e $start] [format %.6f [expr {0.4 - $half}]]
     }
-    return "Vinp vinp_src 0 PWL($pwl_p)\nVinn vinn_src 0 PWL($pwl_n)\n"
+    return "Vinp$suffix vinp_src$suffix 0 PWL($pwl_p)\nVinn$suffix vinn_src$suffix 0 PWL($pwl_n)\n"
 }
 
 # The includes of every deck and the text of its testbench files. The pin cells of
