@@ -44,19 +44,19 @@ Each bench prints its CPU time (cpu_s). The table gives them from the clean-clon
 
 | bench | runs | CPU s a run | CPU s in all |
 |---|---|---|---|
-| conv_corner, 4 MS/s | 6 | 392 to 473, and 1,127 for one run retried after a time-step stall | 3,286 |
-| conv_corner, 500 kS/s | 7 | 394 to 481, and 924 for one run retried | 3,470 |
-| conv_typ, with the model on its sixteen inputs | 1 | 680 | 680 |
-| model_sndr | 61 | 28.8 to 36.8 | 1,981 |
-| coarse_offset | 40 | 9.1 to 10.0 | 377 |
-| dac_steps, power_down, fine_resolve | 3 | 85, 64, 9 | 158 |
-| logic and flow | 2 | 3, 118 | 121 |
-| faults (stale_last_bit, fine_tail_phase, fine_pair_slipped, lsbp_reversed) | 4 | 3, 8, 29, 89 | 129 |
-| array_weights (signoff/mousa_cdac.toml) | 24 | 9.9 to 12.1 | 265 |
-| builds, make test, DRC, LVS, extraction and signoff itself | | | about 120 |
-| whole `.ci/run` | | | 10,583 (176 CPU minutes) |
+| conv_corner, 4 MS/s | 6 | 408 to 451, and 1,166 for one run retried after a time-step stall | 3,304 |
+| conv_corner, 500 kS/s | 7 | 399 to 465, and 926 for one run retried | 3,492 |
+| conv_typ, with the model on its sixteen inputs | 1 | 673 | 673 |
+| model_sndr | 61 | 29.7 to 39.6 | 2,073 |
+| coarse_offset | 40 | 9.2 to 14.9 | 429 |
+| dac_steps, power_down, fine_resolve | 3 | 93, 68, 10 | 171 |
+| logic and flow | 2 | 4, 125 | 129 |
+| faults (stale_last_bit, fine_tail_phase, fine_pair_slipped, lsbp_reversed) | 4 | 3, 9, 32, 81 | 125 |
+| array_weights (signoff/mousa_cdac.toml) | 24 | 9.7 to 12.1 | 254 |
+| builds, make test, DRC, LVS, extraction and signoff itself | | | about 110 |
+| whole `.ci/run` | | | 10,761 (179 CPU minutes) |
 
-Every conv_typ and conv_corner run includes the model's block runs of its corner and seed (model_cpu_s, 27 to 40 s). A 4 MS/s conversion of the whole converter cost 26.0 to 31.7 CPU s in this run (conversion_cpu_s), and one at 500 kS/s 28.8 to 34.5 s now that the listen-mode converter runs take 5 ns steps (doc/mousa_core.md). `.ci/run` took 25.6 minutes of wall time and 176 CPU minutes. Scaled to the 20 s a conversion of the machine that the CPU budget of the architecture counts in, that is about 124 CPU minutes against its 150, and on 2 cores of this machine about 95 minutes. The same machine kind ran conversions at 54 to 61 s in an earlier clean-clone run, and there the whole run would need about 175 minutes on 2 cores, over CI's 120 (signoff/pending).
+Every conv_typ and conv_corner run includes the model's block runs of its corner and seed (model_cpu_s, 27 to 42 s). A 4 MS/s conversion of the whole converter cost 27.7 to 30.8 CPU s in this run (conversion_cpu_s), and one at 500 kS/s 29.2 to 34.8 s now that the listen-mode converter runs take 5 ns steps (doc/mousa_core.md). `.ci/run` took 25.7 minutes of wall time and 179 CPU minutes. Scaled to the 20 s a conversion of the machine that the CPU budget of the architecture counts in, that is about 121 CPU minutes against its 150, and on 2 cores of this machine about 95 minutes. The same machine kind ran conversions at 54 to 61 s in an earlier clean-clone run, and there the whole run would need about 175 minutes on 2 cores, over CI's 120 (signoff/pending).
 
 ## Use
 

@@ -26,14 +26,14 @@ A whole-converter trip search costs far more than a model run may, so each param
 
 | deck | gives | CPU s at tt / slow / fast, sample 1 |
 |---|---|---|
-| flash run: the converter's deck head (pin cells, samplers, ladder, six comparators, array loads), a warm-up decision at mid-scale, then one decision at each nominal threshold, 2.5 cycles apart, largest step 5 ns (10 ns in listen mode) | each comparator's latch reading at its threshold, hold-to-tap common mode, tap pairs, top plates at seven inputs | 18.1 / 21.8 / 17.5 |
-| three lone coarse comparators (outer, middle and inner tap pairs) on 1 pF holds, four offsets of ±1 and ±3 LSB | the latch reading against overdrive, decision time | 3.6 / 3.5 / 3.6 |
-| lone fine comparator on its two array sides, five bisection steps at 400, 100 and 20 mV common mode, then 1 mV and 10 mV above the offset | fine offsets, decision time | 3.9 / 3.7 / 3.6 |
-| fine_noise and coarse_noise decks (.noise) | comparator noise estimates | 0.9 + 0.8 / 0.8 + 0.8 / 0.8 + 0.7 |
-| array at its operating point with a small signal on vrefp | unit capacitances with this seed's mismatch, attenuation of each side | 1.0 / 1.2 / 1.2 |
-| two samplers with their loads, a rest input and two ramps of either sign | tracking delay of each branch | 0.6 / 0.6 / 0.7 |
+| flash run: the converter's deck head (pin cells, samplers, ladder, six comparators, array loads), a warm-up decision at mid-scale, then one decision at each nominal threshold, 2.5 cycles apart, largest step 5 ns (10 ns in listen mode) | each comparator's latch reading at its threshold, hold-to-tap common mode, tap pairs, top plates at seven inputs | 19.0 / 19.2 / 17.6 |
+| three lone coarse comparators (outer, middle and inner tap pairs) on 1 pF holds, four offsets of ±1 and ±3 LSB | the latch reading against overdrive, decision time | 3.8 / 3.6 / 3.5 |
+| lone fine comparator on its two array sides, five bisection steps at 400, 100 and 20 mV common mode, then 1 mV and 10 mV above the offset | fine offsets, decision time | 4.0 / 3.9 / 3.7 |
+| fine_noise and coarse_noise decks (.noise) | comparator noise estimates | 0.9 + 0.9 / 0.9 + 0.9 / 0.8 + 0.8 |
+| array at its operating point with a small signal on vrefp | unit capacitances with this seed's mismatch, attenuation of each side | 1.1 / 1.3 / 1.3 |
+| two samplers with their loads, a rest input and two ramps of either sign | tracking delay of each branch | 0.7 / 0.6 / 0.6 |
 
-The CPU column is from the model_sndr runs of the clean-clone run, with eight runs sharing the machine. A whole run, the tone on the model included, took 28.8 to 36.8 CPU s over the 61 runs. With the supply gate of the fourth power-down attempt the flash run took longer, and a clean-clone run with the gate gave 34.1 to 42.6 s (doc/power_down.md).
+The CPU column is from the model_sndr runs of the clean-clone run, with eight runs sharing the machine. A whole run, the tone on the model included, took 29.7 to 39.6 CPU s over the 61 runs. With the supply gate of the fourth power-down attempt the flash run took longer, and a clean-clone run with the gate gave 34.1 to 42.6 s (doc/power_down.md).
 
 - The flash run draws its mismatch exactly as the trip search of conv_typ and conv_corner, because it uses the same deck head, so its comparators are the same sample. A lone comparator draws other numbers, so it gives only the shape of the latch reading against overdrive. Its own zero is taken out, and the flash comparator's reading is placed on that curve to give its trip.
 - The latch reading is the differential output of the latch at the moment its common mode has fallen to 85% of the supply. It carries the latch's own offset. Our first choice, the difference of the preamplifier drains 0.8 ns after the clock, left the latch out and missed the trip search by up to 1.56 LSB in three samples at tt; the latch reading missed it by 0.71 LSB at most in the same samples (the trip search resolves ±0.25 LSB).
