@@ -9,13 +9,19 @@ rtl:
 	$(MAKE) -C rtl
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-# the array and its drivers, build/cdac.gds
-# the script stops before writing on a failed centroid check, which fails the test
+# build/CELL.gds from layout/CELL.tcl, for every drawn block
+# a script stops before writing on a failed check of its own, which fails the target
 layout:
-	rm -f build/cdac.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac.tcl </dev/null
-	test -f build/cdac.gds
+	@mkdir -p build
+	@for cell in $(LAYOUTS); do \
+	    rm -f build/$$cell.gds; \
+	    echo "magic layout/$$cell.tcl"; \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null >build/$$cell.magic.log 2>&1 \
+	        || { tail -20 build/$$cell.magic.log; exit 1; }; \
+	    test -f build/$$cell.gds || { tail -20 build/$$cell.magic.log; exit 1; }; \
+	done
 
 test: rtl
 	tclsh tests/measure_test.tcl

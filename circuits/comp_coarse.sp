@@ -29,10 +29,6 @@ XMk4 ckn refp ckn vdd sg13_lv_pmos w=0.62u l=0.8u ng=1
 * DRAIN RESET
 XMr1 dp ckn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMr2 dn ckn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XCs s vss cparasitic c=1f
-XCdp dp vss cparasitic c=0.5f
-XCdn dn vss cparasitic c=0.5f
-XCck ckn vss cparasitic c=1f
 
 * LATCH
 XM11 xp dp vss vss sg13_lv_nmos w=1u l=0.5u ng=1           ; offset divided by the preamp gain

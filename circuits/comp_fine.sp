@@ -10,14 +10,12 @@ XMb nb vbias vdd vdd sg13_lv_pmos w=20u l=1u ng=4          ; about 20x the 2u/2u
 XMt s ckn nb vdd sg13_lv_pmos w=1u l=0.13u ng=1            ; tail switch
 XM1 dp inp s vdd sg13_lv_pmos w=3u l=0.3u ng=1             ; near weak inversion for gain, 11.5 fF on the top plate
 XM2 dn inn s vdd sg13_lv_pmos w=3u l=0.3u ng=1
-XCs s vss cparasitic c=1f
 
 * DRAIN RESET
 XMr1 dp ckn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMr2 dn ckn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XCip dp vss cap_cmim w=3.5u l=3.5u                         ; about 18 fF, sets the noise
 XCin dn vss cap_cmim w=3.5u l=3.5u
-XCck ckn vss cparasitic c=1f
 
 * LATCH
 XM11 xp dp vss vss sg13_lv_nmos w=1u l=0.5u ng=1           ; offset divided by the preamp gain

@@ -28,18 +28,8 @@ Xsn vinn topn holdn sample vdd vss sampler
 Xlad vrefp vrefn listen_core pd_core t15 t25 t35 t45 t55 t65 vdd vss ladder
 
 * FLASH
-* comparator j trips at 48 + 32j LSB: the tap pair is (t15, t65) for j = 0 up to (t65, t15)
-Xc0 holdp holdn t15 t65 cclk c0 vdd vss comp_coarse
-Xc1 holdp holdn t25 t55 cclk c1 vdd vss comp_coarse
-Xc2 holdp holdn t35 t45 cclk c2 vdd vss comp_coarse
-Xc3 holdp holdn t45 t35 cclk c3 vdd vss comp_coarse
-Xc4 holdp holdn t55 t25 cclk c4 vdd vss comp_coarse
-Xc5 holdp holdn t65 t15 cclk c5 vdd vss comp_coarse
+Xbank holdp holdn t15 t25 t35 t45 t55 t65 cclk c0 c1 c2 c3 c4 c5 vdd vss comp_bank
 
 * WIRE LOADS
-* hold lines run past six comparators, about 60 um each
-XWhp holdp vss cparasitic c=12f
-XWhn holdn vss cparasitic c=12f
-XWcc cclk vss cparasitic c=15f
 XWsa sample vss cparasitic c=10f
 .ends mousa_flash

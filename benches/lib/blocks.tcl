@@ -31,6 +31,18 @@ proc blocks::figures {name log names} {
     return $values
 }
 
+# A comparator's latch node inside the bank. The extracted bank is flat, with the
+# schematic's xc5/op written as xc5_op.
+proc blocks::bank_node {index net} {
+    set handle [open $converter::netlist]
+    set text [read $handle]
+    close $handle
+    if {[regexp -nocase {\mxc0_op\M} $text]} {
+        return v(xflash.xbank.xc${index}_$net)
+    }
+    return v(xflash.xbank.xc$index.$net)
+}
+
 # COARSE TRIPS
 # One flash run on the converter's own deck head, so the comparators draw the same
 # mismatch as in the trip search. After a warm-up decision at mid-scale, each threshold
@@ -61,7 +73,7 @@ proc blocks::flash_run {name} {
     append text [converter::input_sources $levels $changes]
     set saves {v(topp) v(topn) v(xflash.holdp) v(xflash.holdn) v(xflash.t15) v(xflash.t25) v(xflash.t35) v(xflash.t45) v(xflash.t55) v(xflash.t65)}
     foreach index {0 1 2 3 4 5} {
-        lappend saves v(xflash.xc$index.op) v(xflash.xc$index.on)
+        lappend saves [bank_node $index op] [bank_node $index on]
     }
     append text ".save $saves\n"
     append text ".tran 1n [format %.4e $stop] 0 [format %.4e $step]\n"
@@ -86,8 +98,10 @@ proc blocks::flash_run {name} {
         append text "meas tran tl find v(xflash.$low) at=$at\n"
         append text "let cm$index = (hp + hn - th - tl) / 2\n"
         append text "let taps$index = th - tl\n"
-        append text "let latch = v(xflash.xc$index.op) - v(xflash.xc$index.on)\n"
-        append text "let middle = (v(xflash.xc$index.op) + v(xflash.xc$index.on)) / 2\n"
+        set op [bank_node $index op]
+        set on [bank_node $index on]
+        append text "let latch = $op - $on\n"
+        append text "let middle = ($op + $on) / 2\n"
         append text "meas tran onset when middle=[expr {0.85 * $converter::vdd}] fall=1 from=[format %.4e $edge] to=[format %.4e [expr {$edge + 0.5 * $period}]]\n"
         append text "meas tran latch$index find latch at=\$&onset\n"
         append text "echo \"latch$index = \$&latch$index\"\n"

@@ -29,7 +29,7 @@ layout/cdac.tcl draws the whole cell in Magic from the kit's generators: `make l
 
 ![cdac layout](plots/cdac_layout.png)
 
-doc/plots/cdac_layout.py makes the picture from build/cdac.gds with KLayout and the kit's layer colours.
+doc/plots/layout_plot.py makes the picture from build/cdac.gds (`$PYTHON_EXE doc/plots/layout_plot.py cdac`) with KLayout and the kit's layer colours.
 
 ### Floorplan
 
