@@ -55,26 +55,35 @@ set num_threads=1
 save v(vdd) v(xdut.xc5.op) v(xdut.xc5.on)
 
 * TRIP FROM THE LATCH
-* The latch's differential output, read as its common mode falls to 85% of the supply,
-* grows with the overdrive through zero at the trip. A decision at the nominal
-* threshold gives its sign and size, a second one near the trip that this reading
-* and a typical slope of 3 mV/mV predict, and the line through the two gives the trip.
-let xs = vector(2)
-let readings = vector(2)
+* Each run makes one decision from the operating point and reads the latch's
+* differential output as its common mode falls, at 85% of the supply while the latch
+* is still nearly linear in the overdrive and at 50%, where the SR latch is set and
+* the reading's zero lies within about 0.5 mV of the trip. The first run, at the
+* nominal threshold, aims the second near the trip through a typical slope of 3 mV/mV
+* at 85%, the second aims the third through a typical 16 mV/mV at 50%, and the line
+* through the last two 50% readings gives the trip.
+let xs = vector(3)
+let early = vector(3)
+let late = vector(3)
 let k = 0
-while k < 2
+while k < 3
   let xnow = xs[k]
   alterparam x = $&xnow
   reset
   tran 0.1n 4.5n
   let middle = (v(xdut.xc5.op) + v(xdut.xc5.on)) / 2
   let latch = v(xdut.xc5.op) - v(xdut.xc5.on)
-  let level = 0.85 * v(vdd)[0]
-  meas tran onset when middle=$&level fall=1
-  meas tran reading find latch at=$&onset
-  let readings[k] = reading
+  let level85 = 0.85 * v(vdd)[0]
+  let level50 = 0.5 * v(vdd)[0]
+  meas tran onset when middle=$&level85 fall=1
+  meas tran settled when middle=$&level50 fall=1
+  meas tran reading85 find latch at=$&onset
+  meas tran reading50 find latch at=$&settled
+  let early[k] = reading85
+  let late[k] = reading50
+  destroy all
   if k eq 0
-    let xs[1] = -reading / 3
+    let xs[1] = -early[0] / 3
     if xs[1] > 0.06
       let xs[1] = 0.06
     end
@@ -82,12 +91,33 @@ while k < 2
       let xs[1] = -0.06
     end
   end
-  destroy all
+  if k eq 1
+    let step = -late[1] / 16
+    if step > 0.003
+      let step = 0.003
+    end
+    if step < -0.003
+      let step = -0.003
+    end
+    if abs(step) < 0.0005
+      let step = 0.0005
+    end
+    let xs[2] = xs[1] + step
+  end
   let k = k + 1
 end
-let trip = xs[0] - readings[0] * (xs[1] - xs[0]) / (readings[1] - readings[0])
-let offset = trip * 1000
-echo "offset_mv = $&offset"
+
+* A trip far from the last two decisions comes from saturated readings and is no trip.
+let slope = (late[2] - late[1]) / (xs[2] - xs[1])
+let trip = xs[1] - late[1] / slope
+if slope < 1 or abs(trip - xs[2]) > 0.005
+  echo "offset_mv = failed"
+else
+  let offset = trip * 1000
+  echo "offset_mv = $&offset"
+end
+let gain = slope
+echo "latch_gain = $&gain"
 shell tclsh $ROOT/benches/lib/cpu.tcl
 .endc
 .end

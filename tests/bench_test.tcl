@@ -7,14 +7,14 @@ file mkdir $work
 
 # Runs one bench of the project at tt with one comparator swapped for a stub, and
 # returns what signoff sim printed.
-proc stub_run {bench cell stub} {
+proc stub_run {bench cell stub {others bias}} {
     global root stubs work
     set name stub_[file rootname $stub]
     set config [file join $work $name.toml]
     set handle [open $config w]
     puts $handle "include = \"signoff/mousa.limits.toml\""
     puts $handle "\[library\]"
-    puts $handle "cells = \[\"$cell\", \"bias\"\]"
+    puts $handle "cells = \[[join [lmap name [concat $cell $others] {string cat \" $name \"}] {, }]\]"
     puts $handle "schematic = \"circuits/{cell}.sp\""
     puts $handle "\[\[cell\]\]"
     puts $handle "name = \"$cell\""
@@ -76,17 +76,39 @@ test fine-offset-dead {a comparator that never switches leaves no figure} -body 
     list [figure $output offset_cm400_mv] [figure $output offset_cm100_mv] [figure $output offset_cm20_mv]
 } -result {none none none}
 
-# COARSE OFFSET
+# LONE COARSE COMPARATOR
 test offset-positive {a trip 3.3 mV above the taps reads +3.3 mV} -body {
-    near [figure [stub_run coarse_offset comp_coarse comp_coarse_pos.sp] offset_mv] 3.3 0.1
+    near [figure [stub_run coarse_lone comp_coarse comp_coarse_pos.sp] offset_mv] 3.3 0.1
 } -result 1
 
 test offset-negative {a trip 2.2 mV below the taps reads -2.2 mV} -body {
-    near [figure [stub_run coarse_offset comp_coarse comp_coarse_neg.sp] offset_mv] -2.2 0.1
+    near [figure [stub_run coarse_lone comp_coarse comp_coarse_neg.sp] offset_mv] -2.2 0.1
 } -result 1
 
 test offset-dead {a comparator that never switches leaves no figure} -body {
-    figure [stub_run coarse_offset comp_coarse comp_coarse_dead.sp] offset_mv
+    figure [stub_run coarse_lone comp_coarse comp_coarse_dead.sp] offset_mv
+} -result none
+
+# BANK OFFSET
+# comparator 5 of the bank, read from its latch outputs
+test bank-positive {a trip 3.3 mV above the taps reads +3.3 mV} -body {
+    near [figure [stub_run bank_offset comp_coarse comp_coarse_latch_pos.sp comp_bank] offset_mv] 3.3 0.05
+} -result 1
+
+test bank-negative {a trip 2.2 mV below the taps reads -2.2 mV} -body {
+    near [figure [stub_run bank_offset comp_coarse comp_coarse_latch_neg.sp comp_bank] offset_mv] -2.2 0.05
+} -result 1
+
+test bank-far {a trip past the search leaves no figure} -body {
+    figure [stub_run bank_offset comp_coarse comp_coarse_latch_far.sp comp_bank] offset_mv
+} -result none
+
+test bank-swapped {latch outputs of the wrong polarity leave no figure} -body {
+    figure [stub_run bank_offset comp_coarse comp_coarse_latch_swapped.sp comp_bank] offset_mv
+} -result none
+
+test bank-dead {latch outputs that never fall leave no figure} -body {
+    figure [stub_run bank_offset comp_coarse comp_coarse_latch_dead.sp comp_bank] offset_mv
 } -result none
 
 source [file join $root tests summary.tcl]

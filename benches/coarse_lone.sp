@@ -1,4 +1,4 @@
-coarse comparator trip point at the +208 LSB tap pair
+lone coarse comparator at the +208 LSB tap pair: trip, delay, energy and kick
 .param vdd=1.2
 .param x=0 od=0
 

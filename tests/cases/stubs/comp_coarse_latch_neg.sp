@@ -1,0 +1,8 @@
+.subckt comp_coarse inp inn refp refn clk out vdd vss
+* Deliberate test stub: latch outputs that fall together from vdd as the clock rises,
+* apart by five times the overdrive past a trip 2.2 mV below the tap difference.
+Bmid mid vss V = v(vdd) - 0.6 * v(clk)
+Bop op vss V = v(mid) + 2.5 * (v(inp) - v(inn) - v(refp) + v(refn) - (-2.2m))
+Bon on vss V = v(mid) - 2.5 * (v(inp) - v(inn) - v(refp) + v(refn) - (-2.2m))
+Rout out vss 1k
+.ends comp_coarse

@@ -1,0 +1,8 @@
+.subckt comp_coarse inp inn refp refn clk out vdd vss
+* Deliberate test stub: latch outputs of the wrong polarity, on above op for a positive
+* overdrive past a trip 3.3 mV above the tap difference.
+Bmid mid vss V = v(vdd) - 0.6 * v(clk)
+Bop op vss V = v(mid) - 2.5 * (v(inp) - v(inn) - v(refp) + v(refn) - (3.3m))
+Bon on vss V = v(mid) + 2.5 * (v(inp) - v(inn) - v(refp) + v(refn) - (3.3m))
+Rout out vss 1k
+.ends comp_coarse

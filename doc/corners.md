@@ -15,7 +15,7 @@ The passives of fast_cold_high and slow_hot_high are our choice. We took fast pa
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, as it stood before the array was drawn (benches/crossings.toml now takes the extracted array), with no mismatch samples, from `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0` with BENCH and CORNER as given, each into its own run folder. The budgets are those of the architecture (Architecture, Budgets), except the 0.4 V fine decision, which is the specification's fine_resolution row. Rows of benches/crossings.toml hold each budget at every crossing. All 36 runs were made twice, before and after the rows were added, with the same figures, and every row printed met in the second pass.
+Every figure is from the schematic with estimated wire loads, as it stood before the array and the comparators were drawn (benches/crossings.toml now takes the extracted array), and the coarse rows from the lone comparator's deck, then named coarse_offset and now coarse_lone, with no mismatch samples, from `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0` with BENCH and CORNER as given, each into its own run folder. The budgets are those of the architecture (Architecture, Budgets), except the 0.4 V fine decision, which is the specification's fine_resolution row. Rows of benches/crossings.toml hold each budget at every crossing. All 36 runs were made twice, before and after the rows were added, with the same figures, and every row printed met in the second pass.
 
 | figure | bench | budget | slow_cold_low | fast_hot_low | fast_cold_high | slow_hot_high | slow_nmos_fast_pmos | fast_nmos_slow_pmos |
 |---|---|---|---|---|---|---|---|---|
@@ -25,8 +25,8 @@ Every figure is from the schematic with estimated wire loads, as it stood before
 | droop over 2 us (LSB) | sampler_track | 0.25 at fast | 0.00001 | 0.156 | 0.0004 | 0.002 | 0.0004 | 0.006 |
 | six-group settling to 0.1 LSB (ns) | cdac_settle | 10 or less | 3.38 | 1.73 | 1.62 | 3.56 | 2.06 | 2.90 |
 | array attenuation (%) | cdac_settle | 3 or less | 2.97 | 2.69 | 2.96 | 2.69 | 2.82 | 2.81 |
-| coarse offset, nominal (mV) | coarse_offset | within 31.9 (5.1 LSB) | 0.26 | 0.32 | 0.67 | 0.38 | 0.44 | 0.38 |
-| coarse decision, 1 LSB (ns) | coarse_offset | 5 or less | 1.89 | 1.51 | 0.91 | 1.46 | 1.37 | 1.39 |
+| coarse offset, nominal (mV) | coarse_lone | within 31.9 (5.1 LSB) | 0.26 | 0.32 | 0.67 | 0.38 | 0.44 | 0.38 |
+| coarse decision, 1 LSB (ns) | coarse_lone | 5 or less | 1.89 | 1.51 | 0.91 | 1.46 | 1.37 | 1.39 |
 | fine decision, 1 mV at 0.4 V (ns) | fine_resolve | 5 or less | 2.92 | 1.86 | 1.13 | 1.89 | 1.77 | 1.78 |
 | fine decision, 1 mV at 0.1 V (ns) | fine_resolve | 5 or less | 2.27 | 1.63 | 1.03 | 1.74 | 1.61 | 1.58 |
 | fine decision, 1 mV at 0.02 V (ns) | fine_resolve | 5 or less | 2.26 | 1.62 | 1.02 | 1.73 | 1.60 | 1.56 |
@@ -44,7 +44,7 @@ Other figures of the same runs, which have no budget at these corners:
 | fine comparator tail current (uA) | bias_wake | 13.9 | 14.2 | 21.7 | 17.4 | 16.8 | 16.0 |
 | fine comparator power, 4 MS/s (uW) | fine_resolve | 3.04 | 4.15 | 5.61 | 5.68 | 4.53 | 4.39 |
 | ladder power, 4 MS/s (uW) | ladder_taps | 8.86 | 7.16 | 8.88 | 7.15 | 7.79 | 7.78 |
-| coarse kick at the off input (fC) | coarse_offset | 0.10 | -0.54 | -1.39 | -0.99 | -0.74 | -0.58 |
+| coarse kick at the off input (fC) | coarse_lone | 0.10 | -0.54 | -1.39 | -0.99 | -0.74 | -0.58 |
 
 ## Failures
 
@@ -80,6 +80,6 @@ CPU seconds of one signoff sim run (user and system, ngspice and signoff togethe
 | bias_wake | 2.6 to 3.2 | 18 |
 | ladder_taps | 5.8 to 6.7 | 39 |
 | fine_resolve | 21.9 to 25.1 | 145 |
-| coarse_offset | 22.7 to 25.5 | 148 |
+| coarse_lone | 22.7 to 25.5 | 148 |
 | sampler_track | 103 to 137 | 784 |
 | cdac_settle | 193 to 210 | 1,222 |
