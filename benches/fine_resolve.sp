@@ -2,11 +2,17 @@ fine comparator resolution at 1 mV
 .param vdd=1.2
 .param od=1m
 
-* SUPPLIES AND BIAS
+* SUPPLIES
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
-Vpd pd 0 0
-Xbias pd vbias vddb 0 bias
+
+* BIAS
+* The bias block's reference branch and decoupling, sized as in circuits/bias.sp, as a
+* fixture of kit devices: the drawn comparator is signed off alone, and the bias block
+* has no layout yet.
+XMd vbias vbias vddb vddb sg13_lv_pmos w=2u l=2u ng=1
+XRb vbias 0 0 rhigh w=0.5u l=240u b=0
+XCd vddb vbias cap_cmim w=16.3u l=16.3u
 
 * CLOCK
 Vck ckg 0 pulse(0 {vdd} 5n 0.5n 0.5n 12n 25n)
