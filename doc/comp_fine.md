@@ -62,6 +62,51 @@ ngspice has no periodic noise analysis, so noise_mv is an estimate from .noise. 
 
 As a check against kT/C: each drain holds about 24 fF, so kT/C is 0.41 mV at 27 C. The pair's noise integrated over the window is about (4 gamma gm/I V_D) = 14 times kT/C for gm/I near 15 and a 0.35 V swing, so about 1.5 mV differential at the drains. The preamplifier gain at the end of the window is gm/I V_D, about 5, which refers this to about 0.3 mV at the input. The .noise estimate of 0.54 mV is within a factor of two of this, which fits a gm/I below 15 at 0.4 V common mode.
 
+## Layout
+
+layout/comp_fine.tcl draws the cell in Magic from the kit's device generators and standard-cell GDS, and `make layout` writes build/comp_fine.gds. The cell is mirrored about a vertical axis, with the dp side on the left and the dn side on the right.
+
+![comp_fine layout](plots/comp_fine_layout.png)
+
+The figure comes from `$PYTHON_EXE doc/plots/layout_plot.py comp_fine 440 720` after `make layout`.
+
+| part | where |
+|---|---|
+| input pair | top row in the well, fingers A B and B A of 1.5 um (A on inp), the two halves mirror images, one dummy finger at each end with every terminal on vdd |
+| tail switch, bias device | on the axis below the pair, the bias device's four 5 um fingers across the middle of the well |
+| drain capacitors | cap_cmim over the bias device, one each side, top plates on TopMetal1 down to a Metal4 riser at 3.9 um from the axis |
+| latch | cross-coupled NMOS on the xp diffusion of the latch input, cross-coupled PMOS above them, reset and precharge devices outside, one copy each side |
+| standard cells | one row at the bottom, upside down so that its vss rail faces the latch: the clock inverters on the axis, the SR latch inverters and NOR2 gates mirrored, the output inverter at the left end |
+| taps | a vdd tap across the well and up both sides of it; the substrate through the standard cells' vss rail |
+| cell | 13.8 by 22.7 um, 312.9 um2 (signoff figure comp_fine.area_um2) |
+
+- Each drain of the pair has two end diffusions, so dp and dn see the same junction area. The gates share one centroid.
+- inp joins the outer gates on Metal2 above the row, and inn the inner gates on Metal1 at the gate pads with a Metal2 pad above them. Both ports are labelled on that Metal2 at the top edge of the cell, so the array reaches them without crossing the comparator.
+- The inn pad is drawn 1.9 um long so that the two inputs carry the same wiring. With a short pad inn was 0.13 fF lighter than inp.
+- Routing is Metal2 locally, Metal3 across the axis (op, on, ck, ckn) and Metal4 for the long runs (dp, dn, the clocks to the tail and the latch). Every port is labelled on metal in the top cell.
+- LVS merges the parallel fingers and drops the dummies, so the schematic keeps its single devices.
+
+### Results
+
+Wiring from the extracted netlist (`signoff extract signoff/mousa_fine.toml`, Magic, parasitics "c"), the sum of every capacitor on the net. The resolve time and CPU are from one run each at slow on this machine.
+
+| figure | value | run |
+|---|---|---|
+| area | 312.9 um2 | signoff run signoff/mousa_fine.toml |
+| inp wiring | 0.957 fF | extracted netlist |
+| inn wiring | 0.902 fF | extracted netlist |
+| of which inp to inn | 0.281 fF | extracted netlist |
+| dp and dn wiring | 5.60 and 5.20 fF | extracted netlist |
+| resolve_ns, 1 mV at 0.4 V, slow, extracted | 4.55 | `signoff sim signoff/mousa_fine.toml fine_resolve --corner slow` |
+| resolve_ns, same, schematic without wire loads | 3.93 | the same with `--schematic` |
+| cpu_s, fine_resolve at slow, extracted | 28.4 | the extracted resolve_ns run above |
+| cpu_s, fine_resolve at slow, schematic | 24.0 | the schematic resolve_ns run above, made just before it |
+
+- Each input is under the 1.8 fF a side that the top-plate budget leaves, and the two differ by 0.055 fF. A differential step sees the coupling between them twice, which gives about 1.24 fF a side. The attenuation of the array with the extracted comparator has not been run.
+- The extracted comparator resolves 0.62 ns slower than the schematic, since dp and dn each carry about 5 fF of wiring on top of the 18 fF capacitors. Most of it is the Metal4 riser from the pair down to the latch and the Metal2 that joins the drains under the pair. Energy per decision rose from 134 to 156 fJ at slow.
+- dp carries 0.4 fF more than dn (its strap crosses the whole row and the well tap). Against about 24 fF a drain this is a mismatch near 1.7%, which would move the offset by roughly 1 mV. The offset of the extracted comparator has not been run.
+- signoff run gives zero DRC errors and an LVS match. The row fine_resolution_drawn is measured at 4.55 ns but fails with "bias has no layout yet; met on the schematic", because the resolve deck instantiates the bias block, which is listed with its schematic and an empty layout.
+
 ## Failures met
 
 | failure | cause | fix |
@@ -69,6 +114,10 @@ As a check against kT/C: each drain holds about 24 fF, so kT/C is 0.41 mV at 27 
 | +1 mV and -1 mV gave the same decision (tt) | the NAND SR latch loaded the two latch outputs unequally, and the preamplifier gain was low | equal inverters into a NOR SR latch, and a wider input pair (3u / 0.3u) nearer weak inversion |
 | noise of 1.0 mV (tt) | about 6 fF on each drain gave a 0.6 ns integration window | 18 fF cap_cmim on each drain |
 | resolve_ns of 4.86 ns at slow, too close to the limit | the larger drain capacitors with 10x the bias current | bias device 20u / 1u, about 20x |
+| inp and inn shorted at the first extraction | the generator joins the gate pads of a two-finger device on Metal1 | the pair cell drawn with separate gate pads |
+| dp shorted to on, and dn to op | the generator draws each gate pad as wide as its device, so the pads of the latch input and the cross-coupled NMOS touched on their shared xp diffusion | the two devices moved apart to two xp contact columns, joined by diffusion and Metal1 |
+| DRC: Metal2 and Metal3 minimum area, Metal1 notches | lone via pads in the via stacks, and via pads just short of the generator's gate pads | 0.39 um pads on the metals inside a stack, and the vias moved clear of the gate pads or onto them |
+| inp 0.890 fF against inn 0.758 fF | inp's strap spans the row, inn's bar only the middle | the inn Metal2 pad drawn 1.9 um long (0.957 and 0.902 fF) |
 
 ## Open
 
@@ -76,3 +125,6 @@ As a check against kT/C: each drain holds about 24 fF, so kT/C is 0.41 mV at 27 
 - Power is 6.4 uW at the fast corner, against the 5 uW share taken at tt.
 - The offset with mismatch was run at the slow corner only.
 - The kick onto the top plates was not measured. It is mostly common mode and returns in the reset phase.
+- The drawn row needs the bias block drawn, or a decision on how the resolve deck may take it as a fixture, before signoff can pass it.
+- The margin of the drawn comparator at slow is 0.45 ns. A latch nearer the pair would cut the drain wiring.
+- The attenuation of the array with the extracted comparator and the offset of the extracted comparator were not run.
