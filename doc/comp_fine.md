@@ -76,7 +76,7 @@ The figure comes from `$PYTHON_EXE doc/plots/layout_plot.py comp_fine 440 720` a
 | tail switch, bias device | on the axis below the pair, the bias device's four 5 um fingers across the middle of the well |
 | drain capacitors | cap_cmim over the bias device, one each side, top plates on TopMetal1 down to a Metal4 riser at 3.9 um from the axis |
 | latch | cross-coupled NMOS on the xp diffusion of the latch input, cross-coupled PMOS above them, reset and precharge devices outside, one copy each side |
-| standard cells | one row at the bottom, upside down so that its vss rail faces the latch: the clock inverters on the axis, the SR latch inverters and NOR2 gates mirrored, the output inverter at the left end |
+| standard cells | one row at the bottom, upside down so that its vss rail faces the latch, with the clock inverters on the axis, the SR latch inverters and NOR2 gates mirrored and the output inverter at the left end |
 | taps | a vdd tap across the well and up both sides of it; the substrate through the standard cells' vss rail |
 | cell | 13.8 by 22.7 um, 312.9 um2 (signoff figure comp_fine.area_um2) |
 
@@ -103,7 +103,7 @@ Wiring from the extracted netlist (`signoff extract signoff/mousa_fine.toml`, Ma
 | cpu_s, fine_resolve at slow, schematic | 24.0 | the schematic resolve_ns run above, made just before it |
 
 - Each input is under the 1.8 fF a side that the top-plate budget leaves, and the two differ by 0.055 fF. A differential step sees the coupling between them twice, which gives about 1.24 fF a side. The attenuation of the array with the extracted comparator has not been run.
-- The extracted comparator resolves 0.62 ns slower than the schematic, since dp and dn each carry about 5 fF of wiring on top of the 18 fF capacitors. Most of it is the Metal4 riser from the pair down to the latch and the Metal2 that joins the drains under the pair. Energy per decision rose from 134 to 156 fJ at slow.
+- The extracted comparator resolves 0.62 ns slower than the schematic, since dp and dn each carry about 5 fF of wiring on top of the 18 fF capacitors. dp's largest terms are 2.6 fF to vss and 1.1 fF to vdd, along its 14 um Metal4 riser from the pair down to the latch and its Metal2 under the pair. Energy per decision rose from 134 to 156 fJ at slow.
 - dp carries 0.4 fF more than dn (its strap crosses the whole row and the well tap). Against about 24 fF a drain this is a mismatch near 1.7%, which would move the offset by roughly 1 mV. The offset of the extracted comparator has not been run.
 - signoff run gives zero DRC errors and an LVS match. The row fine_resolution_drawn is measured at 4.55 ns but fails with "bias has no layout yet; met on the schematic", because the resolve deck instantiates the bias block, which is listed with its schematic and an empty layout.
 
