@@ -4,13 +4,7 @@ source [file join $root benches lib measure.tcl]
 # The deck prints each group's differential step: negative for a P group,
 # positive for an N group. A log given as the argument is read in its place.
 if {[catch {
-    if {$argc > 0} {
-        set log [lindex $argv 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set log [file join $env(SIGNOFF_DIR) run.log]
-    } else {
-        error "SIGNOFF_DIR is not set: run this through signoff"
-    }
+    set log [measure::run_log $argv]
     set msb {m0 m1 m2 m3 m4 m5}
     set fine {l4 l3 l2 l1 l0}
     set steps {}

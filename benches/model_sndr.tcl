@@ -33,7 +33,6 @@ if {[catch {
     puts "# comparator noise from .noise, an estimate: ngspice has no periodic noise analysis"
     puts [format "fine_noise_mv = %.4f" [dict get $report fine_noise_mv]]
     puts [format "coarse_noise_mv = %.4f" [dict get $report coarse_noise_mv]]
-    puts [format "atten_pct = %.3f" [dict get $report atten_pct]]
     foreach index {0 1 2 3 4 5} trip [dict get $report trips] {
         puts [format "model_trip%d_lsb = %.3f" $index $trip]
     }

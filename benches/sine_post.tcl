@@ -7,12 +7,9 @@ set count 128
 set frequency [expr {$bin * 4e6 / $count}]
 
 if {[catch {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR is not set: run this through signoff"
-    }
     set top {}
     set hold {}
-    foreach fields [measure::log_lines [file join $env(SIGNOFF_DIR) run.log] held 3] {
+    foreach fields [measure::log_lines [measure::run_log {}] held 3] {
         lappend top [lindex $fields 1]
         lappend hold [lindex $fields 2]
     }

@@ -5,7 +5,6 @@ source [file join $root benches lib measure.tcl]
 source [file join $root benches lib blocks.tcl]
 set cases [file join $root tests cases]
 namespace eval converter {
-    variable vrefp 0.8
     variable netlist {}
 }
 
@@ -118,32 +117,6 @@ test units-missing {a missing netlist fails} -body {
 test units-other {a netlist without the array fails} -body {
     blocks::array_units [file join $cases coarse_good.log]
 } -returnCodes error -match glob -result {*no cdac*}
-
-# ATTENUATION
-proc ideal_weights {scale_p scale_n} {
-    set weights {}
-    foreach side {p n} scale [list $scale_p $scale_n] {
-        dict set weights $side [lmap units {16 16 16 16 16 16 16 8 4 2 1} {expr {0.8 * $units / 128.0 * $scale}}]
-    }
-    return $weights
-}
-
-test atten-known {3% lost on both sides} -body {
-    near [blocks::attenuation [ideal_weights 0.97 0.97]] 0.03 1e-9
-} -result 1
-
-test atten-worse {the worse side, in both orders} -body {
-    list [near [blocks::attenuation [ideal_weights 0.98 0.97]] 0.03 1e-9] \
-        [near [blocks::attenuation [ideal_weights 0.97 0.98]] 0.03 1e-9]
-} -result {1 1}
-
-test atten-gain {a side that gains fails} -body {
-    blocks::attenuation [ideal_weights 1.01 0.97]
-} -returnCodes error -match glob -result {*side p*}
-
-test atten-missing {a missing side fails} -body {
-    blocks::attenuation [dict create p [lindex [ideal_weights 0.97 0.97] 1]]
-} -returnCodes error -match glob -result {*"n"*}
 
 # BANK NODES
 test bank-flat {the flat extracted bank names xc5/op xc5_op} -body {

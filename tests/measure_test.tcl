@@ -37,6 +37,10 @@ test endpoint-garbled {a garbled code fails} -body {
     measure::endpoint_errors {0 1 2} {0 x 2}
 } -returnCodes error -match glob -result {*not a number*}
 
+test endpoint-nan {a code of nan, which Tcl reads as a double, fails} -body {
+    measure::endpoint_errors {0 1 2} {0 nan 2}
+} -returnCodes error -match glob -result {*'nan' is not a number*}
+
 test endpoint-short {unequal lists fail} -body {
     measure::endpoint_errors {0 1 2} {0 1}
 } -returnCodes error -match glob -result {*inputs against*}

@@ -365,21 +365,6 @@ proc blocks::array_weights {name} {
     return $weights
 }
 
-# Share of a step lost to the top plate's own capacitance (switches, comparator input,
-# wiring), the worse side. The dummy on vrefn is taken as one mean unit.
-proc blocks::attenuation {weights} {
-    set worst 0.0
-    foreach side {p n} {
-        set sum [tcl::mathop::+ {*}[dict get $weights $side]]
-        set loss [expr {1.0 - $sum / $converter::vrefp * 128.0 / 127.0}]
-        if {$loss <= 0.0 || $loss >= 0.5} {
-            error "side $side of the array loses $loss of each step"
-        }
-        set worst [expr {max($worst, $loss)}]
-    }
-    return $worst
-}
-
 # TRACKING DELAY
 # The two samplers with the array and flash loads take three samples 100 ns apart: the
 # input at rest, then ramps of either sign through zero at the sampling instant, at the
@@ -644,7 +629,6 @@ proc blocks::characterise {name} {
     dict set params fine_noise [expr {$noise * 1e-3}]
 
     set report [dict create trips $trips outside $outside fine_noise_mv $noise coarse_noise_mv $coarse_noise costs $costs]
-    dict set report atten_pct [expr {100.0 * [attenuation $weights]}]
     foreach index {0 1 2 3 4 5} {
         dict set report hold_cm$index [dict get $flash cm$index]
     }

@@ -6,7 +6,8 @@ proc measure::numbers {what values} {
         error "$what: no values"
     }
     foreach value $values {
-        if {![string is double -strict $value]} {
+        # Tcl reads nan and inf as doubles
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
             error "$what: '$value' is not a number"
         }
     }
@@ -323,6 +324,18 @@ proc measure::read_conversions {file supply} {
 # NAMED FIGURES
 # Reads "name = number" lines, as ngspice echoes them, for each name asked.
 # A name printed twice keeps its last value.
+# The run's log: the one named as the post's argument, else the bench's own.
+proc measure::run_log {argv} {
+    global env
+    if {[llength $argv] > 0} {
+        return [lindex $argv 0]
+    }
+    if {![info exists env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set: run this through signoff"
+    }
+    return [file join $env(SIGNOFF_DIR) run.log]
+}
+
 proc measure::named_figures {file names} {
     if {![file readable $file]} {
         error "no simulation log $file"
