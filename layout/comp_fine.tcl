@@ -8,13 +8,13 @@ set y_cells 3.78       ;# standard cells upside down: vdd rail at y 0, vss rail 
 set y_nmos 5.1         ;# latch NMOS row
 set y_pmos 7.6         ;# latch PMOS row
 set y_tap 8.9          ;# vdd well tap across the cell
-set y_bias 12.2        ;# bias device
-set y_tail 16.2        ;# tail switch
-set y_pair 19.9        ;# input pair
-set x_riser 3.9        ;# dp and dn on Metal4, clear of the bias device
+set y_tail 10.5        ;# tail switch, its clock via clear of the tap
+set x_riser 3.1        ;# dp and dn on Metal4 from the pair down to the latch
 set x_rail 6.9         ;# half length of the rails
-set y_cap 11.5         ;# drain capacitors over the bias device
-set x_cap 3.9
+set x_tap_out 4.2      ;# outer edge of the well taps beside the pair
+set x_well 4.7
+set y_bias_top -1.0    ;# bias device below the standard cells' vdd rail
+set cap_gap 0.5        ;# drain capacitor plate to the top plate's Metal5 pad
 set out build/comp_fine.gds
 
 # HELPERS
@@ -102,7 +102,7 @@ gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gd
 
 device fine_pair pmos $pair_w $pair_l 2 1 0
 device fine_dummy pmos $pair_w $pair_l 1 1
-device fine_bias pmos 5 1 4 1
+device fine_bias pmos 5 1 4 0
 device fine_tail pmos 1 0.13 1 0
 device fine_latch_n nmos 1 0.2 1 1
 device fine_latch_in nmos 1 0.5 1 1
@@ -122,6 +122,11 @@ tech unlock *
 # two end diffusions and the gates sit on one common centroid. The halves are 1.7
 # apart, which leaves the two middle contact columns at contact spacing; diffusion
 # and Metal1 fill the gap between them.
+# Below the pair, from the top: dn on Metal2, dp on Metal3, s on Metal1, then the tail.
+set y_s [expr {$y_tail + 0.85}]
+set y_dp [expr {$y_s + 0.55}]
+set y_dn [expr {$y_dp + 0.6}]
+set y_pair [expr {$y_dn + 0.5 - [dict get $geometry fine_pair bottom]}]
 set half [expr {($pair_l + 0.38) + 0.17}]
 place fine_pair [expr {-$half}] $y_pair
 place fine_pair $half $y_pair
@@ -134,18 +139,19 @@ set x_inn [expr {$half - 0.5 * ($pair_l + 0.38)}]
 set x_s $half
 set x_dp [column fine_pair $half 2]
 
-# dummies, every terminal on vdd
-set x_dummy [expr {$x_dp + 0.15 + 0.21 + 0.49}]
+# dummies, every terminal on vdd, Metal1 out to the tap.
+# They sit 0.4 further out than contact spacing: dp's outer columns face them, and
+# at contact spacing they added 0.24 fF to dp's wiring.
+set x_dummy [expr {$x_dp + 0.15 + 0.21 + 0.49 + 0.4}]
 foreach side {-1 1} {
     set x [expr {$side * $x_dummy}]
     place fine_dummy $x $y_pair
-    rect m1 [expr {$x - 0.42}] $pair_bottom [expr {$x + 0.42}] [expr {$y_gate + 0.08}]
-    rect m1 [expr {min($x, $side * 3.55)}] [expr {$y_pair - 0.2}] [expr {max($x, $side * 3.55)}] [expr {$y_pair + 0.2}]
+    rect m1 [expr {min($x - $side * 0.42, $side * ($x_tap_out - 0.25))}] $pair_bottom [expr {max($x - $side * 0.42, $side * ($x_tap_out - 0.25))}] [expr {$y_gate + 0.08}]
 }
 
 # inn: the inner gates joined on Metal1, Metal2 pad for the port.
 # The pad is drawn 1.9 long so that inn carries inp's wiring within 0.1 fF
-# (0.957 and 0.902 fF extracted); a shorter pad leaves inn 0.13 fF light.
+# (0.960 and 0.913 fF extracted); a shorter pad leaves inn 0.13 fF light.
 rect m1 [expr {-$x_inn - 0.08}] [expr {$y_gate - 0.08}] [expr {$x_inn + 0.08}] [expr {$y_gate + 0.08}]
 set y_inn [expr {$y_gate + 0.2}]
 vwire m1 0 $y_gate $y_inn 0.08
@@ -163,70 +169,73 @@ port_label inp m2 -0.15 [expr {$y_inp - 0.1}] 0.15 [expr {$y_inp + 0.1}]
 port_label inn m2 -0.15 [expr {$y_inn - 0.15}] 0.15 [expr {$y_inn + 0.15}]
 
 # drains and sources down into the channel above the tail
-set y_dp [expr {$pair_bottom - 0.6}]
-set y_s [expr {$y_dp - 0.6}]
-set y_dn [expr {$y_s - 0.6}]
+# dp on Metal3 and dn on Metal2: dp's strap is the longer, and Metal3 carries less per um
 foreach side {-1 1} {
     vwire m1 [expr {$side * $x_dp}] $pair_bottom $y_dp 0.08
-    via via1 [expr {$side * $x_dp}] $y_dp
+    stack [expr {$side * $x_dp}] $y_dp 1 3
     vwire m1 [expr {$side * $x_s}] $pair_bottom $y_s 0.08
-    via via1 [expr {$side * $x_s}] $y_s
 }
+hwire m1 [expr {-$x_s}] $x_s $y_s 0.1
 rect m1 -0.25 $y_dn 0.25 $pair_bottom
-via via1 0.17 $y_dn
-hwire m2 [expr {-$x_riser}] $x_dp $y_dp
-hwire m2 [expr {-$x_s}] $x_s $y_s
-hwire m2 0.17 $x_riser $y_dn
-stack [expr {-$x_riser}] $y_dp 2 4
+via via1 0 $y_dn
+hwire m3 [expr {-$x_riser}] $x_dp $y_dp
+hwire m2 0 $x_riser $y_dn
+stack [expr {-$x_riser}] $y_dp 3 4
 stack $x_riser $y_dn 2 4
-# dn's riser reaches as high as dp's, so the two drains carry equal Metal4
 vwire m4 [expr {-$x_riser}] $y_dp 4.6
-vwire m4 $x_riser $y_dp 4.6
+# dn's riser runs on past its strap, so that dn carries dp's wiring within 0.1 fF;
+# dp's strap crosses the axis to the far column and dn's does not
+set dn_reach 3.6
+vwire m4 $x_riser [expr {$y_dn + $dn_reach}] 4.6
 
 # TAIL SWITCH
 place fine_tail 0 $y_tail
 lassign [span fine_tail $y_tail] tail_bottom tail_top
 set x_tail [column fine_tail 0 1]
-# s down on the left contact
-via via1 [expr {-$x_tail}] [expr {$tail_top - 0.2}]
-vwire m2 -0.6 $y_s [expr {$tail_top - 0.2}]
-hwire m2 -0.6 [expr {-$x_tail}] [expr {$tail_top - 0.2}]
-# nb on the right contact
-via via1 $x_tail [expr {$tail_bottom + 0.2}]
-hwire m2 0.6 $x_tail [expr {$tail_bottom + 0.2}]
+# s up from the left contact to the bar
+vwire m1 [expr {-$x_tail}] $tail_top $y_s 0.08
+# nb on the right contact, from the Metal5 riser on the axis
+set y_nb_tail [expr {$tail_bottom + 0.2}]
+via via1 $x_tail $y_nb_tail
+hwire m2 0 $x_tail $y_nb_tail
+stack 0 $y_nb_tail 2 5
 # ckn on the gate, from below
 set y_ckn_tail [expr {[pad fine_tail $y_tail] - 0.3}]
 vwire m1 0 $y_ckn_tail [expr {[pad fine_tail $y_tail] - 0.15}]
 stack 0 $y_ckn_tail 1 4
 
 # BIAS DEVICE
+# below the standard cells, gates at the bottom, its well joined to the cells' well
+set y_bias [expr {$y_bias_top - [dict get $geometry fine_bias top]}]
 place fine_bias 0 $y_bias
 lassign [span fine_bias $y_bias] bias_bottom bias_top
 set y_vbias [pad fine_bias $y_bias]
 rect m1 [expr {[column fine_bias 0 0] - 0.08}] [expr {$y_vbias - 0.08}] [expr {[column fine_bias 0 4] + 0.08}] [expr {$y_vbias + 0.08}]
-# nb: columns 0, 2 and 4, joined on Metal2 and up to the tail
+rect nwell -3.4 [expr {$bias_bottom - 0.3}] 3.4 0
+# nb: columns 0, 2 and 4, joined on Metal2 and up the axis on Metal5 to the tail
 set y_nb [expr {$bias_top - 0.3}]
 foreach k {0 2 4} {via via1 [column fine_bias 0 $k] $y_nb}
 hwire m2 [column fine_bias 0 0] [column fine_bias 0 4] $y_nb
-vwire m2 0.6 $y_nb [expr {$tail_bottom + 0.2}]
-# vdd: columns 1 and 3 down to the tap
-foreach k {1 3} {vwire m1 [column fine_bias 0 $k] $bias_bottom $y_tap 0.08}
+stack 0 $y_nb 2 5
+vwire m5 0 $y_nb $y_nb_tail
+# vdd: columns 1 and 3 up to the cells' rail
+foreach k {1 3} {vwire m1 [column fine_bias 0 $k] $bias_top 0 0.08}
 # vbias port on Metal2 at the left end of the gate strap
-# the via sits above the strap, clear of the drain columns
+# the via sits below the strap, clear of the drain columns
 set x_vbias [expr {[column fine_bias 0 0] + 0.2}]
-set y_vbias_port [expr {$y_vbias + 0.1}]
+set y_vbias_port [expr {$y_vbias - 0.1}]
 via via1 $x_vbias $y_vbias_port
-hwire m2 [expr {-$x_riser - 0.8}] $x_vbias $y_vbias_port
-port_label vbias m2 [expr {-$x_riser - 0.95}] [expr {$y_vbias_port - 0.15}] [expr {-$x_riser - 0.65}] [expr {$y_vbias_port + 0.15}]
+hwire m2 [expr {$x_vbias - 1.2}] $x_vbias $y_vbias_port
+port_label vbias m2 [expr {$x_vbias - 1.35}] [expr {$y_vbias_port - 0.15}] [expr {$x_vbias - 1.05}] [expr {$y_vbias_port + 0.15}]
 
 # WELL AND TAPS
-rect nwell -4.3 6.4 4.3 [expr {$y_gate + 0.6}]
+rect nwell -$x_well 6.4 $x_well [expr {$y_gate + 0.6}]
 rect m1 -$x_rail [expr {$y_tap - 0.25}] $x_rail [expr {$y_tap + 0.25}]
-rect nsubdiff -3.8 [expr {$y_tap - 0.25}] 3.8 [expr {$y_tap + 0.25}]
-rect nsubdiffcont -3.7 [expr {$y_tap - 0.15}] 3.7 [expr {$y_tap + 0.15}]
+rect nsubdiff -$x_tap_out [expr {$y_tap - 0.25}] $x_tap_out [expr {$y_tap + 0.25}]
+rect nsubdiffcont [expr {0.1 - $x_tap_out}] [expr {$y_tap - 0.15}] [expr {$x_tap_out - 0.1}] [expr {$y_tap + 0.15}]
 foreach side {-1 1} {
-    set x0 [expr {$side * 3.3}]
-    set x1 [expr {$side * 3.8}]
+    set x0 [expr {$side * ($x_tap_out - 0.5)}]
+    set x1 [expr {$side * $x_tap_out}]
     rect nsubdiff [expr {min($x0, $x1)}] [expr {$y_tap - 0.25}] [expr {max($x0, $x1)}] [expr {$y_pair + 0.5}]
     rect nsubdiffcont [expr {min($x0, $x1) + 0.1}] [expr {$y_tap + 0.3}] [expr {max($x0, $x1) - 0.1}] [expr {$y_pair + 0.4}]
     rect m1 [expr {min($x0, $x1)}] [expr {$y_tap - 0.25}] [expr {max($x0, $x1)}] [expr {$y_pair + 0.5}]
@@ -318,18 +327,21 @@ hwire m3 [expr {-$x_reset}] $x_reset $y_track_ckn
 hwire m3 [expr {-$x_precharge}] $x_precharge $y_track_ck
 
 # DRAIN CAPACITORS
-# Bottom plates on vss, top plates up to TopMetal1 and down to the riser beside the tail
+# Over the standard cells, bottom plates on vss, top plates up to TopMetal1 and down
+# onto the foot of the riser. The Metal5 pad of the top plate keeps cap_gap from the
+# bottom plate, more than the minimum, to hold down dp's and dn's sidewall to vss.
+set y_cap_pad 4.6
+set y_cap [expr {$y_cap_pad - 0.82 - $cap_gap - 2.35}]
 foreach side {-1 1} {
-    set x [expr {$side * $x_cap}]
+    set x [expr {$side * $x_riser}]
     place fine_cap $x $y_cap
-    set y_top_via [expr {$y_cap + 2.35 + 0.3 + 0.82}]
-    rect metal6 [expr {$x - 0.82}] $y_cap [expr {$x + 0.82}] [expr {$y_top_via + 0.82}]
-    rect m5 [expr {$x - 0.82}] [expr {$y_top_via - 0.82}] [expr {$x + 0.82}] [expr {$y_top_via + 0.82}]
-    via via5 $x $y_top_via 0.31
-    via via4 $x $y_top_via
-    set x_vss [expr {$side * 5.5}]
-    via via4 $x_vss [expr {$y_cap - 1.5}]
-    vwire m4 $x_vss [expr {$y_cap - 1.5}] $y_cells
+    rect metal6 [expr {$x - 0.82}] $y_cap [expr {$x + 0.82}] [expr {$y_cap_pad + 0.82}]
+    rect m5 [expr {$x - 0.82}] [expr {$y_cap_pad - 0.82}] [expr {$x + 0.82}] [expr {$y_cap_pad + 0.82}]
+    via via5 $x $y_cap_pad 0.31
+    via via4 $x $y_cap_pad
+    set x_vss [expr {$side * ($x_riser + 1.6)}]
+    via via4 $x_vss [expr {$y_cap + 1.5}]
+    vwire m4 $x_vss [expr {$y_cap + 1.5}] $y_cells
     stack $x_vss $y_cells 1 4
 }
 

@@ -68,44 +68,52 @@ layout/comp_fine.tcl draws the cell in Magic from the kit's device generators an
 
 ![comp_fine layout](plots/comp_fine_layout.png)
 
-The figure comes from `$PYTHON_EXE doc/plots/layout_plot.py comp_fine 440 720` after `make layout`.
+The figure comes from `$PYTHON_EXE doc/plots/layout_plot.py comp_fine 400 660` after `make layout`.
 
 | part | where |
 |---|---|
 | input pair | top row in the well, fingers A B and B A of 1.5 um (A on inp), the two halves mirror images, one dummy finger at each end with every terminal on vdd |
-| tail switch, bias device | on the axis below the pair, the bias device's four 5 um fingers across the middle of the well |
-| drain capacitors | cap_cmim over the bias device, one each side, top plates on TopMetal1 down to a Metal4 riser at 3.9 um from the axis |
-| latch | cross-coupled NMOS on the xp diffusion of the latch input, cross-coupled PMOS above them, reset and precharge devices outside, one copy each side |
-| standard cells | one row at the bottom, upside down so that its vss rail faces the latch, with the clock inverters on the axis, the SR latch inverters and NOR2 gates mirrored and the output inverter at the left end |
-| taps | a vdd tap across the well and up both sides of it; the substrate through the standard cells' vss rail |
-| cell | 13.8 by 22.7 um, 312.9 um2 (signoff figure comp_fine.area_um2) |
+| tail switch | on the axis just below the pair, between the pair and the latch |
+| bias device | on the axis at the bottom of the cell, below the standard cells' vdd rail, its four 5 um fingers with the gates at the bottom; nb runs up the axis on Metal5 to the tail |
+| drain capacitors | cap_cmim over the standard cells, one each side, top plates on TopMetal1 down onto the foot of the dp and dn risers at 3.1 um from the axis |
+| latch | directly below the tail; cross-coupled NMOS on the xp diffusion of the latch input, cross-coupled PMOS above them, reset and precharge devices outside, one copy each side |
+| standard cells | one row below the latch, upside down so that its vss rail faces the latch, with the clock inverters on the axis, the SR latch inverters and NOR2 gates mirrored and the output inverter at the left end |
+| taps | a vdd tap across the well and up both sides of the pair; the bias device's well joined to the standard cells' well and tapped by their rail; the substrate through the standard cells' vss rail |
+| cell | 13.8 by 22.65 um, 312.6 um2 (signoff figure comp_fine.area_um2) |
 
 - Each drain of the pair has two end diffusions, so dp and dn see the same junction area. The gates share one centroid.
 - inp joins the outer gates on Metal2 above the row, and inn the inner gates on Metal1 at the gate pads with a Metal2 pad above them. Both ports are labelled on that Metal2 at the top edge of the cell, so the array reaches them without crossing the comparator.
 - The inn pad is drawn 1.9 um long so that the two inputs carry the same wiring. With a short pad inn was 0.13 fF lighter than inp.
-- Routing is Metal2 locally, Metal3 across the axis (op, on, ck, ckn) and Metal4 for the long runs (dp, dn, the clocks to the tail and the latch). Every port is labelled on metal in the top cell.
+- Below the pair, dn leaves the joined inner columns on Metal2 to the right, and dp joins the two outer columns on Metal3 to the left. s joins the middle columns on Metal1 and drops straight onto the tail switch. Each drain then runs 7 um down a Metal4 riser to the latch input gate, the reset drain and the top plate of its capacitor.
+- dp's strap crosses the axis to the far column and dn's does not, and dp's outer columns face the dummies. dn's riser therefore runs on 3.6 um above its strap, which brings dn within 0.1 fF of dp.
+- The dummies sit 0.4 um further out than contact spacing. At contact spacing they added 0.24 fF to dp alone.
+- Routing is Metal1 and Metal2 locally, Metal3 across the axis (op, on, ck, ckn) and for dp's strap, Metal4 for the drain risers and the clocks, and Metal5 for nb. Every port is labelled on metal in the top cell.
 - LVS merges the parallel fingers and drops the dummies, so the schematic keeps its single devices.
 
 ### Results
 
-Wiring from the extracted netlist (`signoff extract signoff/mousa_fine.toml`, Magic, parasitics "c"), the sum of every capacitor on the net. The resolve time and CPU are from one run each at slow on this machine.
+Wiring from the extracted netlist (`signoff extract signoff/mousa_fine.toml`, Magic, parasitics "c"), the sum of every capacitor on the net. The resolve time and CPU are from one run each at slow on this machine, with vbias from the fixture of the bias block's reference branch in the resolve deck.
 
 | figure | value | run |
 |---|---|---|
-| area | 312.9 um2 | signoff run signoff/mousa_fine.toml |
-| inp wiring | 0.957 fF | extracted netlist |
-| inn wiring | 0.902 fF | extracted netlist |
+| area | 312.6 um2 | `signoff run signoff/mousa_fine.toml` |
+| inp wiring | 0.960 fF | extracted netlist |
+| inn wiring | 0.913 fF | extracted netlist |
 | of which inp to inn | 0.281 fF | extracted netlist |
-| dp and dn wiring | 5.60 and 5.20 fF | extracted netlist |
-| resolve_ns, 1 mV at 0.4 V, slow, extracted | 4.55 | `signoff sim signoff/mousa_fine.toml fine_resolve --corner slow` |
+| dp and dn wiring | 4.44 and 4.37 fF | extracted netlist |
+| resolve_ns, 1 mV at 0.4 V, slow, extracted | 4.42 | `signoff sim signoff/mousa_fine.toml fine_resolve --corner slow` |
 | resolve_ns, same, schematic without wire loads | 3.93 | the same with `--schematic` |
-| cpu_s, fine_resolve at slow, extracted | 28.4 | the extracted resolve_ns run above |
-| cpu_s, fine_resolve at slow, schematic | 24.0 | the schematic resolve_ns run above, made just before it |
+| cpu_s, fine_resolve at slow, extracted | 18.1 | the extracted resolve_ns run above |
+| cpu_s, fine_resolve at slow, schematic | 20.9 | the schematic resolve_ns run above |
 
-- Each input is under the 1.8 fF a side that the top-plate budget leaves, and the two differ by 0.055 fF. A differential step sees the coupling between them twice, which gives about 1.24 fF a side. The attenuation of the array with the extracted comparator has not been run.
-- The extracted comparator resolves 0.62 ns slower than the schematic, since dp and dn each carry about 5 fF of wiring on top of the 18 fF capacitors. dp's largest terms are 2.6 fF to vss and 1.1 fF to vdd, along its 14 um Metal4 riser from the pair down to the latch and its Metal2 under the pair. Energy per decision rose from 134 to 156 fJ at slow.
-- dp carries 0.4 fF more than dn (its strap crosses the whole row and the well tap). Against about 24 fF a drain this is a mismatch near 1.7%, which would move the offset by roughly 1 mV. The offset of the extracted comparator has not been run.
-- signoff run gives zero DRC errors and an LVS match. The row fine_resolution_drawn is measured at 4.55 ns but fails with "bias has no layout yet; met on the schematic", because the resolve deck instantiates the bias block, which is listed with its schematic and an empty layout.
+- Each input is under the 1.8 fF a side that the top-plate budget leaves, and the two differ by 0.047 fF. The attenuation of the array with the extracted comparator has not been run.
+- dp and dn differ by 0.07 fF, against 0.40 fF before, so the drain wiring adds little systematic offset. The offset of the extracted comparator has not been run.
+- The extracted comparator resolves 0.49 ns slower than the schematic, and meets the 5 ns row with 0.58 ns to spare. Energy per decision is 157 fJ at slow against 134 fJ on the schematic.
+- Of each drain's wiring, 0.76 fF is Magic's extraction of the cap_cmim cell alone (its top plate to the bottom plate and the substrate), which no placement changes. dp's largest other terms are 1.1 fF to vss along the riser and straps, 0.78 fF to vdd (the well under the straps and the dummies), 0.42 fF to s (the middle columns and the s bar under dp's strap), 0.41 fF to dn and 0.37 fF to ckn (the reset gate beside the reset drain).
+- `signoff run signoff/mousa_fine.toml` gives zero DRC errors, an LVS match and the row fine_resolution_drawn met at 4.42 ns; it ends in SIGNOFF PASS.
+- The fault patches fine_tail_phase and fine_pair_slipped both apply to this script. With each, `make layout` and `signoff extract signoff/mousa_fine.toml` match, and the extracted netlist carries the slip (the tail gate on ck; pair fingers of 0.15 um). With fine_tail_phase, fine_resolve at slow gives no figure.
+
+The first drawing had the bias device and the drain capacitors between the pair and the latch. dp and dn then carried 5.60 and 5.20 fF, mostly along a 14 um Metal4 riser, and the extracted comparator resolved in 4.55 ns at slow (same deck and machine, 19.9 s of CPU). We moved the bias device to the bottom of the cell and the capacitors over the standard cells, which brought the pair down onto the tail and the latch.
 
 ## Failures met
 
@@ -118,6 +126,9 @@ Wiring from the extracted netlist (`signoff extract signoff/mousa_fine.toml`, Ma
 | dp shorted to on, and dn to op | the generator draws each gate pad as wide as its device, so the pads of the latch input and the cross-coupled NMOS touched on their shared xp diffusion | the two devices moved apart to two xp contact columns, joined by diffusion and Metal1 |
 | DRC: Metal2 and Metal3 minimum area, Metal1 notches | lone via pads in the via stacks, and via pads just short of the generator's gate pads | 0.39 um pads on the metals inside a stack, and the vias moved clear of the gate pads or onto them |
 | inp 0.890 fF against inn 0.758 fF | inp's strap spans the row, inn's bar only the middle | the inn Metal2 pad drawn 1.9 um long (0.957 and 0.902 fF) |
+| dp 5.60 and dn 5.20 fF, resolve_ns 4.55 at slow extracted | bias device and drain capacitors between the pair and the latch, a 14 um riser | bias device below the standard cells, capacitors over them, pair just above the tail and latch (4.44 and 4.37 fF, 4.42 ns) |
+| dp 0.6 fF above dn after the move | dp's strap crosses the axis, its outer columns face the dummies, and dp and dn ran side by side on Metal2 | dummies 0.4 um further out, dp's strap on Metal3, dn's riser run on 3.6 um past its strap |
+| DRC: Act.b, pSD.e and Cnt.g1 at the dummies | the dummies moved out onto the well taps beside the pair | taps and well moved out by 0.4 um |
 
 ## Open
 
@@ -125,6 +136,5 @@ Wiring from the extracted netlist (`signoff extract signoff/mousa_fine.toml`, Ma
 - Power is 6.4 uW at the fast corner, against the 5 uW share taken at tt.
 - The offset with mismatch was run at the slow corner only.
 - The kick onto the top plates was not measured. It is mostly common mode and returns in the reset phase.
-- The drawn row needs the bias block drawn, or a decision on how the resolve deck may take it as a fixture, before signoff can pass it.
-- The margin of the drawn comparator at slow is 0.45 ns. A latch nearer the pair would cut the drain wiring.
+- The margin of the drawn comparator at slow is 0.58 ns. dp and dn still carry about 4.4 fF each, against about 2 fF wanted. The rest of the riser (7 um) goes if the latch is turned over, NMOS row up against the pair's well and PMOS row on the standard cells' vdd side, with a vss tap row between the two wells; that has not been drawn.
 - The attenuation of the array with the extracted comparator and the offset of the extracted comparator were not run.
