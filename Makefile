@@ -28,6 +28,7 @@ test: rtl
 	tclsh tests/converter_test.tcl
 	tclsh tests/bench_test.tcl
 	tclsh tests/array_weights_test.tcl
+	tclsh tests/dac_steps_test.tcl
 	tclsh tests/blocks_test.tcl
 	tclsh tests/spectrum_test.tcl
 	tclsh tests/model_test.tcl

@@ -56,12 +56,13 @@ save v(vdd) v(xdut.xc5.op) v(xdut.xc5.on)
 
 * TRIP FROM THE LATCH
 * Each run makes one decision from the operating point and reads the latch's
-* differential output as its common mode falls, at 85% of the supply while the latch
-* is still nearly linear in the overdrive and at 50%, where the SR latch is set and
-* the reading's zero lies within about 0.5 mV of the trip. The first run, at the
-* nominal threshold, aims the second near the trip through a typical slope of 3 mV/mV
-* at 85%, the second aims the third through a typical 16 mV/mV at 50%, and the line
-* through the last two 50% readings gives the trip.
+* differential output as its common mode falls: at 85% of the supply, early and nearly
+* linear in the overdrive, and at 50%, where the SR latch is set and the reading's zero
+* lies within about 1 mV of the trip. Past about 15 mV of overdrive the common mode
+* never falls to 50%. The first run, at the nominal threshold, aims the second within a
+* few mV of the trip through a typical slope of 4 mV/mV at 85%, the second aims the
+* third through a typical 24 mV/mV at 50%, and the line through the last two 50%
+* readings gives the trip.
 let xs = vector(3)
 let early = vector(3)
 let late = vector(3)
@@ -70,20 +71,22 @@ while k < 3
   let xnow = xs[k]
   alterparam x = $&xnow
   reset
-  tran 0.1n 4.5n
+  tran 0.1n 5n
   let middle = (v(xdut.xc5.op) + v(xdut.xc5.on)) / 2
   let latch = v(xdut.xc5.op) - v(xdut.xc5.on)
   let level85 = 0.85 * v(vdd)[0]
-  let level50 = 0.5 * v(vdd)[0]
   meas tran onset when middle=$&level85 fall=1
-  meas tran settled when middle=$&level50 fall=1
   meas tran reading85 find latch at=$&onset
-  meas tran reading50 find latch at=$&settled
   let early[k] = reading85
-  let late[k] = reading50
+  if k > 0
+    let level50 = 0.5 * v(vdd)[0]
+    meas tran settled when middle=$&level50 fall=1
+    meas tran reading50 find latch at=$&settled
+    let late[k] = reading50
+  end
   destroy all
   if k eq 0
-    let xs[1] = -early[0] / 3
+    let xs[1] = -early[0] / 4
     if xs[1] > 0.06
       let xs[1] = 0.06
     end
@@ -92,12 +95,12 @@ while k < 3
     end
   end
   if k eq 1
-    let step = -late[1] / 16
-    if step > 0.003
-      let step = 0.003
+    let step = -late[1] / 24
+    if step > 0.004
+      let step = 0.004
     end
-    if step < -0.003
-      let step = -0.003
+    if step < -0.004
+      let step = -0.004
     end
     if abs(step) < 0.0005
       let step = 0.0005
@@ -107,10 +110,11 @@ while k < 3
   let k = k + 1
 end
 
-* A trip far from the last two decisions comes from saturated readings and is no trip.
+* A trip far from the last two decisions, or a reading that falls with the overdrive,
+* is no trip.
 let slope = (late[2] - late[1]) / (xs[2] - xs[1])
 let trip = xs[1] - late[1] / slope
-if slope < 1 or abs(trip - xs[2]) > 0.005
+if slope < 1 or abs(trip - xs[2]) > 0.008
   echo "offset_mv = failed"
 else
   let offset = trip * 1000
