@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it and
 worked concrete cases through it. A second reading of the plan against the
-specification added S1 to S3, and a review of the first converter added C1
-to C9 and the crossed corners. Each row gives the failing case, its
+specification added S1 to S3, a review of the first converter added C1
+to C9 and the crossed corners, and a review of the plan for the drawn
+comparators and the controller's power added D1 to D5. Each row gives the failing case, its
 severity, the fix, and the run that covers it. A run that belongs to a part
 not built yet is named as such, and the part stands in signoff/pending.
 
@@ -234,3 +235,59 @@ not built yet is named as such, and the part stands in signoff/pending.
        with the block budgets as rows there.
      - doc/corners.md: every block within its budget at every crossing, no
        circuit changed. conv_corner at slow_cold_low, 4 MS/s.
+   * - D1
+     - Clock gates enabled by the cycle counter alone never clock the switch
+       states or the blanking count while pd and the start hold the counter
+       at 9. pd in cycles 3 to 7 after a coarse word of 000000 leaves msbn
+       set, so 96 N units go down when pd falls and valid rises before vbias
+       has woken.
+     - serious
+     - Every gate is also enabled in reset, in power-down and while
+       starting (pd_sync or not active).
+     - Part of the controller's clock gating, not built yet. The controller
+       is not gated today, so the case cannot arise; the logic bench case of
+       pd in cycles 3 to 7 comes with the gates (signoff/pending,
+       ip_power).
+   * - D2
+     - Forty samples of a bisection on the drawn bank cost five times the
+       lone comparator's, and twice over if the bank's own configuration ran
+       them too.
+     - serious
+     - The 40 samples run once, in coarse_offset_sigma on the drawn bank,
+       with the trip read from the latch's imbalance in three decisions.
+       The bank's own configuration holds the nominal offset at three
+       corners.
+     - coarse_offset at slow on the extracted bank: 7.76 mV sigma over 40
+       samples, 14 to 19 CPU s a sample against 45 to 53 s for an
+       eight-step bisection. bank_offset_bisect on samples 1 to 8 gives the
+       same trips within 0.7 mV (doc/comp_bank.md).
+   * - D3
+     - fine_tail_phase and fine_pair_slipped patched circuits/comp_fine.sp
+       only, so once the extracted layout is simulated neither moves its
+       row.
+     - serious
+     - Each patch makes its slip alike in the schematic and in
+       layout/comp_fine.tcl, so LVS still matches and the extracted netlist
+       carries it.
+     - The fault runs of signoff/mousa.toml: fine_tail_phase fails
+       fine_resolution and fine_pair_slipped fails model_fine_noise_typ,
+       both on the extracted comparator.
+   * - D4
+     - The fine comparator's input gate is already 11.5 fF, so a 12 fF rule
+       on its input fails once its wiring is drawn, and it does not guard
+       the 3% attenuation.
+     - minor
+     - The rule goes. top_plate_atten holds the six-group step through the
+       controller, with the extracted array, fine comparator and samplers,
+       within 3% at fast.
+     - dac_steps at fast: 2.84% on the worse side. The extracted inputs
+       carry 0.96 and 0.91 fF of wiring (doc/comp_fine.md).
+   * - D5
+     - The controller's line in the power budget was low: a count of the
+       gated design gives about 75 uW at 40 MHz and 9.4 uW at 5 MHz.
+     - minor
+     - The controller is held to 70 and 9 uW by rows of its own, and the
+       datasheet adds it to the analog figure at each rate.
+     - Part of the controller's clock gating, not built yet
+       (signoff/pending, ip_power). Today's ungated controller draws
+       161 uW at 40 MHz (flow, activity 0.1).

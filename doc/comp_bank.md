@@ -103,15 +103,39 @@ The row bank_offset_nominal holds the input-referred offset of comparator 5 at t
 
 | corner | extracted bank (mV) | schematic (mV) |
 |---|---|---|
-| tt | -7.81 | |
-| slow | -5.17 | 3.59 |
-| fast | -11.10 | 6.82 |
+| tt | -6.67 | 4.94 |
+| slow | -4.63 | 3.43 |
+| fast | -8.88 | 6.49 |
 
-The extracted figures come from `signoff run signoff/mousa_bank.toml`, the schematic ones from `signoff sim signoff/mousa_bank.toml bank_offset --corner CORNER --schematic`. The schematic was not run at tt.
+The extracted figures come from `signoff run signoff/mousa_bank.toml`, the schematic ones from `signoff sim signoff/mousa_bank.toml bank_offset --corner CORNER --schematic`, both with the three-decision deck below. The drawing moves the offset by 10 to 15 mV. The figures of the failures below were taken with the first deck, which read the latch at 85% alone and gave -7.81, -5.17 and -11.10 mV for this drawing.
+
+### Offset with mismatch
+
+The locked row coarse_offset_sigma runs benches/bank_offset.sp on the extracted bank inside the converter's configuration (signoff/mousa.toml), over 40 mismatch samples at slow. A bisection of eight decisions costs 45 to 53 CPU s a sample on the bank, so the deck reads the trip from the latch in three decisions instead.
+
+- Each decision starts from the operating point. The latch's differential output is read as its common mode falls to 85% of the supply, where it is nearly linear in the overdrive, and to 50%, where the SR latch is set.
+- The first decision, at the nominal threshold, aims the second at the 85% reading's zero through a typical slope of 4 mV/mV. The second aims the third through a typical 24 mV/mV at 50%, and the line through the last two 50% readings gives the trip.
+- Beyond about 15 mV of overdrive the common mode never falls to 50%, and a trip more than 8 mV from the last decision, or a reading that falls with the overdrive, prints no figure, so the row fails rather than reads low.
+- The 85% reading alone missed the trip by up to 3 mV on the extracted bank, because the latch's regeneration after it still moves the decision.
+
+We checked the reading against bench bank_offset_bisect (benches/blocks.toml, eight steps over ±64 mV, resolution ±0.25 mV) on the same first eight samples at slow.
+
+| sample | bisection (mV) | latch reading (mV) |
+|---|---|---|
+| 1 | -8.75 | -9.09 |
+| 2 | -15.25 | -14.98 |
+| 3 | -6.75 | -6.60 |
+| 4 | 1.75 | 2.29 |
+| 5 | -9.25 | -9.40 |
+| 6 | -20.25 | -20.12 |
+| 7 | 4.75 | 4.66 |
+| 8 | 9.25 | 8.56 |
+
+Every sample agrees within 0.7 mV. Over the 40 samples the extracted bank gives a sigma of 7.76 mV about a mean of -5.0 mV, which is the bank's own offset at slow. The runs took 14 to 19 CPU s a sample, 683 s for the 40, eight at a time on one machine (`signoff sim signoff/mousa.toml coarse_offset --corner slow` and `signoff sim benches/blocks.toml bank_offset_bisect --corner slow --samples 8`).
 
 ### CPU
 
-One bank_offset run each at slow, one after the other on the same machine (8-core Xeon at 2.0 GHz), cpu_s as the bench prints it:
+One bank_offset run each at slow, one after the other on the same machine (8-core Xeon at 2.0 GHz), cpu_s as the bench prints it, with the two-decision deck of the first drawing:
 
 | netlist | cpu_s |
 |---|---|
@@ -130,7 +154,6 @@ The extracted bank costs about a third more than the schematic in this bench.
 
 ## Open
 
-- The hold and tap lines carry 43 fF and 33 fF of wiring. The hold-to-tap common mode with floating holds, the decision time at 1 LSB and the power of the drawn bank were not run.
-- The offset stays sensitive to the clock lines' load (the last two notes above). It was run without mismatch only, and the sigma of the drawn comparator was not run.
-- benches/bank_offset.sp sets `.param vdd=1.2` after the corner's own, so every corner of this bench runs at 1.2 V. The figures above are at that supply.
-- The converter benches do not simulate the drawn bank yet.
+- The hold and tap lines carry 43 fF and 33 fF of wiring. The decision time at 1 LSB and the power of the drawn bank were not run.
+- The bank's offset without mismatch reaches -8.9 mV at fast against the ±15 mV row, and follows the clock lines' load (the last two notes above). Turning the latch over so that ck and ckn reach it without crossing the op and on channel was not tried.
+- The sigma with mismatch was run at slow only, as the row sets it.

@@ -38,20 +38,20 @@ The kick is measured as the charge that the bench's sources return, from the clo
 
 ## Results
 
-All figures are from the schematic with estimated wire loads. Bench coarse_offset holds the comparator at refp 0.65 V and refn 0.15 V (50 ohm and 2 pF cap_cmim each), feeds 1 pF cap_cmim holds through 100 ohm, and finds the trip point by an 11-step binary search to 0.06 mV. The delay is from clk at vdd/2 to out at vdd/2, for 1 LSB beyond the found trip point, on the slower polarity. The energy is taken from the comparator's vdd over one 25 ns cycle whose decision flips the SR latch, which is the worst case. The power adds the reset-phase leakage for one decision every 250 ns.
+The figures of this table are from the lone schematic comparator with the estimated wire loads that it carried before the bank was drawn (1 fF on the tail node and ckn, 0.5 fF on each drain). The drawing replaced those loads, and the drawn bank's figures are in doc/comp_bank.md. The deck, now benches/coarse_lone.sp (benches/blocks.toml), holds the comparator at refp 0.65 V and refn 0.15 V (50 ohm and 2 pF cap_cmim each), feeds 1 pF cap_cmim holds through 100 ohm, and finds the trip point by an 11-step binary search to 0.06 mV. The delay is from clk at vdd/2 to out at vdd/2, for 1 LSB beyond the found trip point, on the slower polarity. The energy is taken from the comparator's vdd over one 25 ns cycle whose decision flips the SR latch, which is the worst case. The power adds the reset-phase leakage for one decision every 250 ns.
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| offset sigma (mV) | | 7.22 (mean 0.47) | | coarse_offset, 40 mismatch samples |
-| nominal offset (mV) | 0.38 | 0.26 | 0.56 | coarse_offset, nominal |
-| coarse_delay_ns, 1 LSB | 1.38 | 1.90 | 1.13 | coarse_offset, nominal |
-| energy per decision (fJ) | 147 | 109 | 213 | coarse_offset, nominal |
-| power at 4 MS/s (uW) | 0.61 | 0.45 | 0.93 | coarse_offset, nominal |
-| kick at inn, to the decision (fC) | 0.06 | 0.46 | -0.13 | coarse_offset, nominal |
-| kick at refn, to the decision (fC) | -0.09 | 0.38 | -0.29 | coarse_offset, nominal |
-| kick at inp, to the decision (fC) | -0.65 | 0.08 | -1.50 | coarse_offset, nominal |
+| offset sigma (mV) | | 7.22 (mean 0.47) | | coarse_lone, 40 mismatch samples |
+| nominal offset (mV) | 0.38 | 0.26 | 0.56 | coarse_lone, nominal |
+| coarse_delay_ns, 1 LSB | 1.38 | 1.90 | 1.13 | coarse_lone, nominal |
+| energy per decision (fJ) | 147 | 109 | 213 | coarse_lone, nominal |
+| power at 4 MS/s (uW) | 0.61 | 0.45 | 0.93 | coarse_lone, nominal |
+| kick at inn, to the decision (fC) | 0.06 | 0.46 | -0.13 | coarse_lone, nominal |
+| kick at refn, to the decision (fC) | -0.09 | 0.38 | -0.29 | coarse_lone, nominal |
+| kick at inp, to the decision (fC) | -0.65 | 0.08 | -1.50 | coarse_lone, nominal |
 
-The offset sigma of 7.2 mV meets the 8 mV design target and the specification's 15 mV limit at the slow corner. Six comparators take 3.6 uW at tt when every decision flips its latch, against 3 uW in the budget. A decision that leaves the latch as it was costs 112 fJ at tt (scratch run), so the six come to 2.8 uW when no output changes. The true figure lies between the two and depends on the input.
+On the lone schematic comparator the offset sigma of 7.2 mV meets the 8 mV design target and the specification's 15 mV limit at the slow corner. Six comparators take 3.6 uW at tt when every decision flips its latch, against 3 uW in the budget. A decision that leaves the latch as it was costs 112 fJ at tt (scratch run), so the six come to 2.8 uW when no output changes. The true figure lies between the two and depends on the input.
 
 ## Failures met
 
@@ -65,5 +65,5 @@ The offset sigma of 7.2 mV meets the 8 mV design target and the specification's 
 
 - The kick was measured on one comparator with driven holds. The hold-to-tap common mode of six comparators firing on floating holds comes from the flash bench.
 - The kick capacitors were sized at the +208 LSB pair. Inner thresholds and the tap pairs of the other comparators were not run.
-- The offset with mismatch was run at the slow corner only.
+- The offset with mismatch was run at the slow corner only. The locked row coarse_offset_sigma now runs on comparator 5 of the extracted bank (doc/comp_bank.md).
 - Power at tt is over the 3 uW share when outputs change often.

@@ -1,6 +1,6 @@
 # Converter top level
 
-mousa_core is the analog top level: two samplers, the array with its drivers, the ladder, the bias, six coarse comparators and the fine comparator, with estimated wire loads on the hold lines, the comparator clocks, sample and vbias. Its ports are the IP's analog and supply pins plus the nets that the controller drives and reads. The controller is RTL (rtl/mousa_ctrl.sv) and runs in ngspice through d_cosim, so the benches place it beside mousa_core.
+mousa_core is the analog top level: two samplers, the array with its drivers, the ladder, the bias, the bank of six coarse comparators and the fine comparator. The array, the bank and the fine comparator are drawn, and every bench simulates their extracted netlists; the samplers, the ladder and the bias are schematics, with estimated wire loads on sample, fclk and vbias. Its ports are the IP's analog and supply pins plus the nets that the controller drives and reads. The controller is RTL (rtl/mousa_ctrl.sv) and runs in ngspice through d_cosim, so the benches place it beside mousa_core.
 
 ## Ports
 
@@ -20,7 +20,7 @@ Coarse comparator j reads the tap pair (t15, t65) for j = 0 up to (t65, t15) for
 
 benches/lib/mousa_tb.sp places mousa_core with everything a user would connect: the supplies, the references through 50 ohm each, the input through 100 ohm a side, and the clock, rst_n, pd and listen through 50 ohm into a kit buffer each. The controller's inputs come from the comparator outputs through one kit buffer each, its own input stage. adc_bridge and dac_bridge models with explicit 20 ps and 100 ps edges stand for the controller's flip-flops at its boundary.
 
-conv_typ and conv_corner are command benches (benches/conv.tcl, benches/lib/converter.tcl), because each needs several ngspice runs on one netlist. mousa_core holds the samplers, the ladder and the six coarse comparators in a subcircuit of their own, mousa_flash, so that the trip search can run on the flash alone.
+conv_typ and conv_corner are command benches (benches/conv.tcl, benches/lib/converter.tcl), because each needs several ngspice runs on one netlist. mousa_core holds the samplers, the ladder and the comparator bank in a subcircuit of their own, mousa_flash, so that the trip search can run on the flash alone.
 
 - The trip search bisects every threshold at once on mousa_flash (benches/lib/flash_tb.sp). Each top plate carries a 0.83 pF cap_cmim to vrefp in place of its array half at rest, and each comparator output the controller's input cell. Ideal sources with the bridges' 100 ps edges drive sample and cclk, one decision every five cycles, with the converter's own timing about the sampling instant (2.5 cycles of tracking, cclk half a cycle later, the word read 1.25 cycles after sampling). Six runs over ±16 LSB about the nominal threshold, the whole window that the fine loop corrects, leave each trip within ±0.25 LSB. A trip outside the window fails the bench.
 - conv_typ then converts sixteen inputs on the whole converter: half an LSB either side of each of its six measured trips, 127.5 and 128.5, 8.5 and 247.5. conv_corner converts eight, half an LSB either side of the measured trips of the 48, 112, 144 and 208 LSB thresholds. unsplit_pairs counts the trips whose two inputs took the same coarse code in the whole converter, so it shows where the flash alone found a trip that the converter does not have.
