@@ -470,6 +470,17 @@ foreach sign {-1 1} {
     via vdd via1 $x $y_vdd
 }
 
+# PORTS
+# labelled in the comparator too, so that it can be extracted alone
+foreach {net sign offset} {inp -1 0.25 refn -1 -0.25 inn 1 0.25 refp 1 -0.25} {
+    set x [expr {$sign * ($column + $offset)}]
+    port_label $net metal3 [expr {$x - 0.1}] [expr {$cell_top - 0.3}] [expr {$x + 0.1}] $cell_top
+}
+port_label clk metal3 [expr {-$pitch / 2}] [expr {$y_clk - 0.15}] [expr {0.5 - $pitch / 2}] [expr {$y_clk + 0.15}]
+port_label out metal2 6.1 $cell_bottom 6.3 [expr {$cell_bottom + 0.4}]
+port_label vss metal1 [expr {-$pitch / 2}] [expr {$y_cells - 0.22}] [expr {1.0 - $pitch / 2}] [expr {$y_cells + 0.22}]
+port_label vdd metal1 [expr {-$pitch / 2}] [expr {$y_vdd - 0.22}] [expr {1.0 - $pitch / 2}] [expr {$y_vdd + 0.22}]
+
 spacing_check
 
 # BANK

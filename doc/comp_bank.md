@@ -17,7 +17,7 @@ The picture comes from `$PYTHON_EXE doc/plots/layout_plot.py comp_bank 1400 520`
 | vdd | supply | Metal1 rail at the bottom of the standard-cell row |
 | vss | supply | Metal1 rail at the top of the standard-cell row, and the band's shields |
 
-Every port is labelled on metal in the top cell, the line ports and the rails at the left end of the row.
+Every port is labelled on metal in the top cell, the line ports and the rails at the left end of the row. The comparator cell carries labels of its own ports too (inp, inn, refp and refn at the top of its Metal3 risers, clk, out and the rails), so that signoff/mousa.toml extracts it alone from build/comp_bank.gds for the model's lone-comparator runs and the coarse noise estimate.
 
 ## Design
 

@@ -35,7 +35,7 @@ A whole-converter trip search costs far more than a model run may, so each param
 
 The CPU column is from the model_sndr runs of the clean-clone run, with eight runs sharing the machine. A whole run, the tone on the model included, took 29.7 to 39.6 CPU s over the 61 runs. With the supply gate of the fourth power-down attempt the flash run took longer, and a clean-clone run with the gate gave 34.1 to 42.6 s (doc/power_down.md).
 
-- The flash run draws its mismatch exactly as the trip search of conv_typ and conv_corner, because it uses the same deck head, so its comparators are the same sample. A lone comparator draws other numbers, so it gives only the shape of the latch reading against overdrive. Its own zero is taken out, and the flash comparator's reading is placed on that curve to give its trip.
+- The flash run draws its mismatch exactly as the trip search of conv_typ and conv_corner, because it uses the same deck head, so its comparators are the same sample. A lone comparator draws other numbers, so it gives only the shape of the latch reading against overdrive. Its own zero is taken out, and the flash comparator's reading is placed on that curve to give its trip. The lone comparator is the bank's own drawn cell, extracted alone without the hold and tap lines, so its latch carries the same wiring as the bank's.
 - The latch reading is the differential output of the latch at the moment its common mode has fallen to 85% of the supply. It carries the latch's own offset. Our first choice, the difference of the preamplifier drains 0.8 ns after the clock, left the latch out and missed the trip search by up to 1.56 LSB in three samples at tt; the latch reading missed it by 0.71 LSB at most in the same samples (the trip search resolves ±0.25 LSB).
 - The first decision of any run comes out of the operating point and read 0.2 LSB off in the flash run, so every run starts with a decision that is not used.
 - The held value against input is fitted as a cubic to the top plates at the seven inputs of the flash run, whose array loads are lumped cap_cmim. The tracking delay comes from ramps at the steepest slope of a −1 dBFS tone at 1.99 MHz.
@@ -57,5 +57,6 @@ The CPU column is from the model_sndr runs of the clean-clone run, with eight ru
 | the held levels of model_agreement came one conversion late | the driver changed vin on the falling edge of sample, the same time step in which the model reads it | the driver changes the level as cclk rises, half a cycle clear of the sampling edge |
 | model trips up to 1.56 LSB from the trip search | the preamplifier drains leave out the latch's own offset | the latch reading at its common-mode fall (0.71 LSB at most in the same samples) |
 | the first decision of the flash run read 0.2 LSB off | it comes out of the operating point, not out of a previous decision | a warm-up decision at mid-scale ahead of the six |
+| model trips 0.16 to 0.94 LSB below the trip search at tt, once the bank was drawn | the lone comparator was the schematic, and the drawn latch moves the decision by about 3 mV after the reading | the lone comparator is the drawn cell, extracted alone (0.56 LSB at most in the same run's trips) |
 | a lone coarse curve fell between two offsets at one seed | the latch was read 1 ns after the clock, where the inner comparators had only started to regenerate | the reading is timed by the latch's own common mode |
 | the fine decision time had no crossing at slow | the 6 ns transient ended before a 1 mV decision at slow | 14 ns, still within the 12.5 ns half cycle after the clock edge at 2 ns |
