@@ -36,23 +36,13 @@ set band {shield holdp shield holdn shield t15 t25 t35 t45 t55 t65 shield}
 set taps {{t15 t65} {t25 t55} {t35 t45} {t45 t35} {t55 t25} {t65 t15}}
 
 # HELPERS
-proc rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-proc place {cell x y {orient ""}} {
-    box values 0 0 0 0
-    if {$orient eq ""} {
-        getcell $cell child 0 0 parent ${x}um ${y}um
-    } else {
-        getcell $cell $orient child 0 0 parent ${x}um ${y}um
-    }
-}
+source layout/lib/draw.tcl
+
+# ports painted as well as labelled
+rename port_label label_port
 proc port_label {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make
+    label_port $name $layer $x0 $y0 $x1 $y1
 }
 
 # Metal2 and Metal3 shapes by net, for the spacing check before writing

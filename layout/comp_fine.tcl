@@ -18,14 +18,8 @@ set cap_gap 0.5        ;# drain capacitor plate to the top plate's Metal5 pad
 set out build/comp_fine.gds
 
 # HELPERS
-proc rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-# a square via of one cut centred on x y
-proc via {layer x y {h 0.15}} {
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
+source layout/lib/draw.tcl
+
 # Via1 on a narrow standard-cell pin, 0.21 wide
 proc pin_via {x y} {
     rect via1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
@@ -42,19 +36,6 @@ proc hwire {layer x0 x1 y {h 0.15}} {
 }
 proc vwire {layer x y0 y1 {h 0.15}} {
     rect $layer [expr {$x - $h}] [expr {min($y0, $y1) - $h}] [expr {$x + $h}] [expr {max($y0, $y1) + $h}]
-}
-proc place {cell x y {orient ""}} {
-    box values 0 0 0 0
-    if {$orient eq ""} {
-        getcell $cell child 0 0 parent ${x}um ${y}um
-    } else {
-        getcell $cell $orient child 0 0 parent ${x}um ${y}um
-    }
-}
-proc port_label {name layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make
 }
 
 # DEVICES
