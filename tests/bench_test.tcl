@@ -14,7 +14,7 @@ proc stub_run {bench cell stub {others bias}} {
     set handle [open $config w]
     puts $handle "include = \"signoff/mousa.limits.toml\""
     puts $handle "\[library\]"
-    puts $handle "cells = \[[join [lmap name [concat $cell $others] {string cat \" $name \"}] {, }]\]"
+    puts $handle "cells = \[[join [lmap one [concat $cell $others] {string cat \" $one \"}] {, }]\]"
     puts $handle "schematic = \"circuits/{cell}.sp\""
     puts $handle "\[\[cell\]\]"
     puts $handle "name = \"$cell\""
