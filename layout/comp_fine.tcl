@@ -6,9 +6,9 @@ set pair_w 1.5         ;# one finger of the input pair, two fingers a device
 set pair_l 0.3
 set y_cells 3.78       ;# standard cells upside down: vdd rail at y 0, vss rail here
 set y_nmos 5.1         ;# latch NMOS row
-set y_pmos 7.6         ;# latch PMOS row
-set y_tap 8.9          ;# vdd well tap across the cell
-set y_tail 10.5        ;# tail switch, its clock via clear of the tap
+set y_pmos 8.1         ;# latch PMOS row, six tracks below it
+set y_tap 9.4          ;# vdd well tap across the cell
+set y_tail 11.0        ;# tail switch, its clock via clear of the tap
 set x_riser 3.1        ;# dp and dn on Metal4 from the pair down to the latch
 set x_rail 6.9         ;# half length of the rails
 set x_tap_out 4.2      ;# outer edge of the well taps beside the pair
@@ -234,10 +234,15 @@ set x_reset 3.5
 set x_precharge 2.3
 set y_cross_n [pad fine_latch_n $y_nmos]
 set y_cross_p [pad fine_latch_p $y_pmos]
-set y_track_ckn 5.6
-set y_track_op 6.15
-set y_track_on 6.7
-set y_track_ck 7.25
+# Metal3 tracks 0.2 wide at a 0.46 pitch, from the bottom: ckn, vdd, op, on, vdd, ck.
+# op and on lie between the two vdd shields, so neither has a clock track beside it.
+set y_track_ckn 5.45
+set y_shield_low [expr {$y_track_ckn + 0.46}]
+set y_track_op [expr {$y_track_ckn + 0.92}]
+set y_track_on [expr {$y_track_ckn + 1.38}]
+set y_shield_high [expr {$y_track_ckn + 1.84}]
+set y_track_ck [expr {$y_track_ckn + 2.3}]
+set x_shield 1.8
 set y_drain_low 4.3
 foreach side {-1 1} {
     set s $side
@@ -292,20 +297,31 @@ foreach side {-1 1} {
     stack [expr {$s * $x_reset}] $y_track_ckn 1 3
     stack [expr {$s * $x_precharge}] $y_track_ck 1 3
 }
-# cross-coupling on Metal3: op to the right gates, on to the left gates.
-# Both gate vias sit midway between the gate pads, Metal2 takes them to the tracks.
-set y_cross_via [expr {($y_cross_n + $y_cross_p) / 2}]
+# cross-coupling on Metal3: op to the right gates, on to the left gates,
+# each gate via on its own track
 foreach {x y} [list $x_cross $y_track_op [expr {-$x_cross}] $y_track_on] {
-    via via1 $x $y_cross_via
-    vwire m2 $x $y_cross_via $y
-    via via2 $x $y
+    stack $x $y 1 3
 }
 via via2 -0.6 $y_track_op
-hwire m3 -0.6 $x_cross $y_track_op
+hwire m3 -0.6 $x_cross $y_track_op 0.1
 via via2 0.6 $y_track_on
-hwire m3 0.6 [expr {-$x_cross}] $y_track_on
-hwire m3 [expr {-$x_reset}] $x_reset $y_track_ckn
-hwire m3 [expr {-$x_precharge}] $x_precharge $y_track_ck
+hwire m3 0.6 [expr {-$x_cross}] $y_track_on 0.1
+hwire m3 [expr {-$x_reset}] $x_reset $y_track_ckn 0.1
+hwire m3 [expr {-$x_precharge}] $x_precharge $y_track_ck 0.1
+
+# VDD SHIELDS
+# Metal3 beside op and on, Metal4 between the clock risers and the dp and dn risers,
+# all on the tap. The Metal4 pair stops the clock risers, off the axis, from coupling
+# more to the near drain riser (0.13 against 0.04 fF).
+foreach y [list $y_shield_low $y_shield_high] {
+    hwire m3 [expr {-$x_shield}] $x_shield $y 0.1
+}
+foreach side {-1 1} {
+    set x [expr {$side * $x_shield}]
+    vwire m4 $x $y_reset_via $y_ckn_tail 0.1
+    foreach y [list $y_shield_low $y_shield_high] {via via3 $x $y}
+    stack $x $y_tap 1 4
+}
 
 # DRAIN CAPACITORS
 # Over the standard cells, bottom plates on vss, top plates up to TopMetal1 and down

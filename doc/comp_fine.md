@@ -79,7 +79,8 @@ The figure comes from `$PYTHON_EXE doc/plots/layout_plot.py comp_fine 400 660` a
 | latch | directly below the tail; cross-coupled NMOS on the xp diffusion of the latch input, cross-coupled PMOS above them, reset and precharge devices outside, one copy each side |
 | standard cells | one row below the latch, upside down so that its vss rail faces the latch, with the clock inverters on the axis, the SR latch inverters and NOR2 gates mirrored and the output inverter at the left end |
 | taps | a vdd tap across the well and up both sides of the pair; the bias device's well joined to the standard cells' well and tapped by their rail; the substrate through the standard cells' vss rail |
-| cell | 13.8 by 22.65 um, 312.6 um2 (signoff figure comp_fine.area_um2) |
+| latch tracks | six Metal3 tracks between the NMOS and PMOS rows, from the bottom ckn, vdd, op, on, vdd, ck; Metal4 vdd shields at 1.8 um each side of the axis |
+| cell | 13.8 by 23.15 um, 319.5 um2 (signoff figure comp_fine.area_um2) |
 
 - Each drain of the pair has two end diffusions, so dp and dn see the same junction area. The gates share one centroid.
 - inp joins the outer gates on Metal2 above the row, and inn the inner gates on Metal1 at the gate pads with a Metal2 pad above them. Both ports are labelled on that Metal2 at the top edge of the cell, so the array reaches them without crossing the comparator.
@@ -87,6 +88,8 @@ The figure comes from `$PYTHON_EXE doc/plots/layout_plot.py comp_fine 400 660` a
 - Below the pair, dn leaves the joined inner columns on Metal2 to the right, and dp joins the two outer columns on Metal3 to the left. s joins the middle columns on Metal1 and drops straight onto the tail switch. Each drain then runs 7 um down a Metal4 riser to the latch input gate, the reset drain and the top plate of its capacitor.
 - dp's strap crosses the axis to the far column and dn's does not, and dp's outer columns face the dummies. dn's riser therefore runs on 3.6 um above its strap, which brings dn within 0.1 fF of dp.
 - The dummies sit 0.4 um further out than contact spacing. At contact spacing they added 0.24 fF to dp alone.
+- op and on cross on Metal3 between two vdd shield tracks, with ck and ckn one track further out, so neither latch output has a clock track beside it. The PMOS row sits 0.5 um higher than in the first drawing to make room for the six tracks.
+- The clock risers run on Metal4 at 0.47 um each side of the axis, ckn on the dp side and ck on the dn side. A Metal4 vdd shield each side, between the clock riser and the drain riser, keeps each clock from coupling more to the nearer drain.
 - Routing is Metal1 and Metal2 locally, Metal3 across the axis (op, on, ck, ckn) and for dp's strap, Metal4 for the drain risers and the clocks, and Metal5 for nb. Every port is labelled on metal in the top cell.
 - LVS merges the parallel fingers and drops the dummies, so the schematic keeps its single devices.
 
@@ -96,21 +99,35 @@ Wiring from the extracted netlist (`signoff extract signoff/mousa_fine.toml`, Ma
 
 | figure | value | run |
 |---|---|---|
-| area | 312.6 um2 | `signoff run signoff/mousa_fine.toml` |
+| area | 319.5 um2 | `signoff run signoff/mousa_fine.toml` |
 | inp wiring | 0.960 fF | extracted netlist |
 | inn wiring | 0.913 fF | extracted netlist |
 | of which inp to inn | 0.281 fF | extracted netlist |
-| dp and dn wiring | 4.44 and 4.37 fF | extracted netlist |
-| resolve_ns, 1 mV at 0.4 V, slow, extracted | 4.42 | `signoff sim signoff/mousa_fine.toml fine_resolve --corner slow` |
+| dp and dn wiring | 4.58 and 4.51 fF | extracted netlist |
+| op and on to ck | 0.139 and 0.164 fF (0.185 and 0.552 before the shields) | extracted netlist |
+| op and on to ckn | 0.155 and 0.172 fF (0.543 and 0.220 before) | extracted netlist |
+| dp and dn to ck | 0.078 and 0.067 fF (0.109 and 0.162 before) | extracted netlist |
+| dp and dn to ckn | 0.229 and 0.213 fF (0.372 and 0.274 before) | extracted netlist |
+| resolve_ns, 1 mV at 0.4 V, tt, extracted | 2.02 | `signoff sim signoff/mousa_fine.toml fine_resolve --corner tt` |
+| resolve_ns, 1 mV at 0.4 V, slow, extracted | 4.52 (4.42 before the shields) | `signoff sim signoff/mousa_fine.toml fine_resolve --corner slow` |
 | resolve_ns, same, schematic without wire loads | 3.93 | the same with `--schematic` |
-| cpu_s, fine_resolve at slow, extracted | 18.1 | the extracted resolve_ns run above |
+| cpu_s, fine_resolve at slow, extracted | 19.6 | the extracted resolve_ns run above |
 | cpu_s, fine_resolve at slow, schematic | 20.9 | the schematic resolve_ns run above |
 
+Nominal offset of the extracted comparator, without mismatch, from `signoff sim benches/blocks.toml fine_offset --corner CORNER --samples 0`, one run a corner. Before is the drawing without the shields.
+
+| corner | 0.4 V before (mV) | 0.4 V after | 0.1 V after | 0.02 V after |
+|---|---|---|---|---|
+| tt | 1.75 | -0.24 | -0.28 | -0.30 |
+| slow | 0.71 | -0.05 | -0.13 | -0.15 |
+| fast | 4.40 | -0.40 | -0.46 | -0.52 |
+
+- Before the shields, tt gave 2.26 and 2.55 mV at 0.1 and 0.02 V, and fast 6.98 mV at 0.02 V. The other before figures at 0.1 and 0.02 V were not run.
 - Each input is under the 1.8 fF a side that the top-plate budget leaves, and the two differ by 0.047 fF. The attenuation of the array with the extracted comparator has not been run.
-- dp and dn differ by 0.07 fF, against 0.40 fF before, so the drain wiring adds little systematic offset. The offset of the extracted comparator has not been run.
-- The extracted comparator resolves 0.49 ns slower than the schematic, and meets the 5 ns row with 0.58 ns to spare. Energy per decision is 157 fJ at slow against 134 fJ on the schematic.
-- Of each drain's wiring, 0.76 fF is Magic's extraction of the cap_cmim cell alone (its top plate to the bottom plate and the substrate), which no placement changes. dp's largest other terms are 1.1 fF to vss along the riser and straps, 0.78 fF to vdd (the well under the straps and the dummies), 0.42 fF to s (the middle columns and the s bar under dp's strap), 0.41 fF to dn and 0.37 fF to ckn (the reset gate beside the reset drain).
-- `signoff run signoff/mousa_fine.toml` gives zero DRC errors, an LVS match and the row fine_resolution_drawn met at 4.42 ns; it ends in SIGNOFF PASS.
+- dp and dn differ by 0.06 fF, against 0.40 fF in the first drawing. Each latch output and each drain carries the same clock coupling as its twin within 0.03 fF.
+- The extracted comparator resolves 0.59 ns slower than the schematic, and meets the 5 ns row with 0.48 ns to spare. The shields and the 0.5 um longer drain risers cost 0.10 ns at slow: op and on carry 0.6 fF more to vdd, dp and dn about 0.14 fF more. Energy per decision is 156 fJ at slow against 134 fJ on the schematic.
+- Of each drain's wiring, 0.76 fF is Magic's extraction of the cap_cmim cell alone (its top plate to the bottom plate and the substrate), which no placement changes. dp's largest other terms are 1.1 fF to vss along the riser and straps, 1.10 fF to vdd (the well under the straps, the dummies and the Metal4 shield), 0.42 fF to s (the middle columns and the s bar under dp's strap), 0.41 fF to dn and 0.23 fF to ckn (the reset gate beside the reset drain).
+- `signoff run signoff/mousa_fine.toml` gives zero DRC errors, an LVS match and the row fine_resolution_drawn met at 4.52 ns; it ends in SIGNOFF PASS.
 - The fault patches fine_tail_phase and fine_pair_slipped both apply to this script. With each, `make layout` and `signoff extract signoff/mousa_fine.toml` match, and the extracted netlist carries the slip (the tail gate on ck; pair fingers of 0.15 um). With fine_tail_phase, fine_resolve at slow gives no figure.
 
 The first drawing had the bias device and the drain capacitors between the pair and the latch. dp and dn then carried 5.60 and 5.20 fF, mostly along a 14 um Metal4 riser, and the extracted comparator resolved in 4.55 ns at slow (same deck and machine, 19.9 s of CPU). We moved the bias device to the bottom of the cell and the capacitors over the standard cells, which brought the pair down onto the tail and the latch.
@@ -129,6 +146,7 @@ The first drawing had the bias device and the drain capacitors between the pair 
 | dp 5.60 and dn 5.20 fF, resolve_ns 4.55 at slow extracted | bias device and drain capacitors between the pair and the latch, a 14 um riser | bias device below the standard cells, capacitors over them, pair just above the tail and latch (4.44 and 4.37 fF, 4.42 ns) |
 | dp 0.6 fF above dn after the move | dp's strap crosses the axis, its outer columns face the dummies, and dp and dn ran side by side on Metal2 | dummies 0.4 um further out, dp's strap on Metal3, dn's riser run on 3.6 um past its strap |
 | DRC: Act.b, pSD.e and Cnt.g1 at the dummies | the dummies moved out onto the well taps beside the pair | taps and well moved out by 0.4 um |
+| nominal offset of 1.75 mV at tt and 4.40 mV at fast (0.4 V), +1 and -1 mV gave the same decision (tt), where the schematic is near zero | on Metal3, op ran beside the ckn track and on beside the ck track (op 0.54 and on 0.22 fF to ckn, op 0.19 and on 0.55 fF to ck); each clock riser, off the axis, coupled more to the near drain riser | six tracks ckn, vdd, op, on, vdd, ck, and a Metal4 vdd shield between each clock riser and drain riser; clock coupling equal within 0.03 fF, offset under 0.6 mV at every corner and common mode |
 
 ## Open
 
@@ -136,5 +154,5 @@ The first drawing had the bias device and the drain capacitors between the pair 
 - Power is 6.4 uW at the fast corner, against the 5 uW share taken at tt.
 - The offset with mismatch was run at the slow corner only.
 - The kick onto the top plates was not measured. It is mostly common mode and returns in the reset phase.
-- The margin of the drawn comparator at slow is 0.58 ns. dp and dn still carry about 4.4 fF each, against about 2 fF wanted. The rest of the riser (7 um) goes if the latch is turned over, NMOS row up against the pair's well and PMOS row on the standard cells' vdd side, with a vss tap row between the two wells; that has not been drawn.
-- The attenuation of the array with the extracted comparator and the offset of the extracted comparator were not run.
+- The margin of the drawn comparator at slow is 0.48 ns. dp and dn still carry about 4.4 fF each, against about 2 fF wanted. The rest of the riser (7 um) goes if the latch is turned over, NMOS row up against the pair's well and PMOS row on the standard cells' vdd side, with a vss tap row between the two wells; that has not been drawn.
+- The attenuation of the array with the extracted comparator was not run. The offset of the extracted comparator with mismatch was not run; its nominal offset is above.
