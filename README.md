@@ -2,7 +2,7 @@
 
 MOUSA is an 8-bit, 4 MS/s subranged SAR ADC in IHP SG13G2 at 1.2 V for the I/Q baseband of a low-power receiver, with a 500 kS/s listen mode and a power-down pin. It is released as open hard IP.
 
-The differential input (1.6 V peak-to-peak at 0.4 V common mode, 6.25 mV a code) is sampled by two bootstrapped switches onto the top plates of a segmented cap_cmim array and onto a 1 pF flash hold. Six dynamic comparators compare the held input with the taps of a rhigh ladder and give the coarse code k in one step. The array then pulls k MSB groups of 16 units down on the P side and the rest on the N side, and a 6-bit SAR loop with a p-input comparator resolves a 64-code window. The output is 32k plus the fine code, so a coarse error of up to 16 codes is corrected without calibration. One conversion takes ten clock cycles.
+The differential input (1.6 V peak-to-peak at 0.4 V common mode, 6.25 mV a code) is sampled by two bootstrapped switches onto the top plates of a segmented cap_cmim array and onto a 1 pF flash hold. A bank of six dynamic comparators compares the held input with the taps of a rhigh ladder and gives the coarse code k in one step. The array then pulls k MSB groups of 16 units down on the P side and the rest on the N side, and a 6-bit SAR loop with a p-input comparator resolves a 64-code window. The output is 32k plus the fine code, so a coarse error of up to 16 codes is corrected without calibration. One conversion takes ten clock cycles.
 
 ```
  vinp ─┬─[sampler]── topp ──┬──[cdac P: 6 x 16Cu, 16 8 4 2 1 Cu, 1 Cu]── vrefp/vrefn
@@ -64,15 +64,17 @@ The main job converts the sixteen inputs of conv_typ at the typical corner on th
 
     make conv
 
-The tests build the controller library and the array's GDS, run our own measurement tests, the tests of the flow's scripts and the controller benches, and then `signoff run` on each configuration in signoff/ (the converter, the model, the controller's bench and flow, then the drawn array):
+It prints nothing until it ends. conv_typ took 24 minutes of one core on the drawn comparators where a 4 MS/s conversion cost 58 CPU s, so about 6 minutes where one costs 14 s.
+
+The tests build the controller library and the GDS of the three drawn blocks, run our own measurement tests, the tests of the flow's scripts and the controller benches, and then `signoff run` on each configuration in signoff/ (the converter, the model, the controller's bench and flow, then the drawn comparator bank, array and fine comparator, each alone):
 
     make check
 
-`make conv CORNER=slow` runs the same job at another corner. `make sine` converts a near-Nyquist tone on the transistors and on the model (about half an hour of one core), `make logic` runs the controller benches and `make flow` the OpenROAD flow alone, and `make plots` redraws the committed PNGs from their data files. `signoff sim benches/blocks.toml BENCH --corner tt` runs the block benches (sampler_track, sampler_sine, cdac_settle, fine_noise, coarse_noise, fine_offset, bias_wake, ladder_taps, ctrl_smoke), the wake run (wake, at slow), conv_sine and the convergence runs of the converter, which CI does not run. `signoff sim benches/crossings.toml BENCH --corner CORNER` runs them at the six crossed corners (doc/corners.md).
+`make conv CORNER=slow` runs the same job at another corner. `make sine` converts a near-Nyquist tone on the transistors and on the model (about half an hour of one core), `make logic` runs the controller benches and `make flow` the OpenROAD flow alone, and `make plots` redraws the committed PNGs from their data files. `signoff sim benches/blocks.toml BENCH --corner tt` runs the block benches (sampler_track, sampler_sine, cdac_settle, fine_noise, coarse_noise, fine_offset, coarse_lone, bank_offset, bank_offset_bisect, bias_wake, ladder_taps, ctrl_smoke), the wake run (wake, at slow), conv_sine and the convergence runs of the converter, which CI does not run. `signoff sim benches/crossings.toml BENCH --corner CORNER` runs them at the six crossed corners (doc/corners.md).
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches at the corners of signoff/mousa.limits.toml and signoff/mousa_cdac.limits.toml, copies of the locked limits, holds each figure to the specification, and for the drawn array also checks DRC and LVS and simulates the extracted netlist. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that everything that failed stands in signoff/pending. That file lists what is not met yet and gates no row of the specification: the missed design budgets, each with its figure, and the stretch row powerdown_current is printed as missed by signoff itself.
+The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches at the corners of signoff/mousa.limits.toml, mousa_bank.limits.toml, mousa_cdac.limits.toml and mousa_fine.limits.toml, copies of the locked limits, holds each figure to the specification, and for each drawn block also checks DRC and LVS and simulates the extracted netlist. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that everything that failed stands in signoff/pending. That file lists what is not met yet and gates no row of the specification: the missed design budgets, each with its figure, and the stretch row powerdown_current is printed as missed by signoff itself.
 
 Other tools used from the machine: ngspice 45 with the kit's OSDI models, Verilator (through `ngspice vlnggen`), Icarus Verilog, Magic, OpenROAD-flow-scripts with OpenROAD and Yosys ($FLOW_HOME), tcllib, Tcl 8.6 and the IHP SG13G2 kit under $PDK_ROOT. `.ci/run` installs make, Tcl and g++ from Debian and fails at once if a tool is missing. `make plots` also needs gnuplot (Debian's gnuplot-nox), which CI does not use.
 
@@ -80,10 +82,10 @@ Other tools used from the machine: ngspice 45 with the kit's OSDI models, Verila
 
 | folder | contents |
 |---|---|
-| circuits | one SPICE subcircuit a block, and mousa_core.sp, the analog top level |
+| circuits | one SPICE subcircuit a block (comp_bank.sp holds six comp_coarse), and mousa_core.sp, the analog top level |
 | rtl | mousa_ctrl.sv, its d_cosim wrapper and the Makefile that builds it |
 | model | mousa_model.sv, the real-number model around the controller RTL, and tb_model.sv, its driver |
-| layout | cdac.tcl, the Magic script that draws the array and its drivers (`make layout` writes build/cdac.gds) |
+| layout | the Magic scripts of the drawn blocks, cdac.tcl (the array and its drivers), comp_bank.tcl (the six coarse comparators) and comp_fine.tcl, with their shared helpers in lib/ (`make layout` writes build/CELL.gds) |
 | flow | the controller's OpenROAD configuration, SDC and flow script, with tests of its scripts |
 | benches | ngspice decks, the converter bench driver (conv.tcl), the model bench (model_sndr.tcl), the block characterisation (lib/blocks.tcl) and the measurement libraries |
 | tb | Icarus benches of the controller around the model, and their runner |

@@ -81,6 +81,15 @@ The landed converter benches searched the trips with five whole-converter runs a
 
 The landed runs shared the machine with more runs than ours did, so their CPU time may read a little high. conv_typ's sixteen inputs and conv_corner's eight are the rows' own, so the whole-converter conversions that remain are two blanked ones, the inputs and the start-up, and the share stays above the third we aimed at (signoff/pending).
 
+The drawn comparators add their wiring to every converter run. One conv_corner run at tt, 4 MS/s, without mismatch, with the comparators as schematics (their estimated wire loads already removed) and one with the extracted bank and fine comparator, side by side on one 8-core machine with other runs beside them (`signoff sim ... conv_corner --corner tt --samples 0 --at listen=0`, the schematic run from a copy of signoff/mousa.toml without the two layout keys):
+
+| comparators | cpu_s | flash_cpu_s | model_cpu_s | conversion_cpu_s | power_uw | error_lsb | model_trip_err_lsb |
+|---|---|---|---|---|---|---|---|
+| schematic | 758 | 171 | 59 | 50.5 | 19.27 | 0 | 0.12 |
+| extracted | 848 | 200 | 67 | 55.6 | 21.83 | 1 | 0.57 |
+
+The extracted comparators cost 12% more CPU, mostly in the flash, and 2.6 uW more power, from their clock and latch wiring. In this pair the model's lone coarse comparator was still the schematic. With the drawn cell extracted alone in its place the model's trip error fell to 0.40 LSB in a third run of the same bench.
+
 The reltol check reran the sixteen-input conversion of one conv_typ run at tt with reltol 1e-4 against 1e-3, both with xtrtol=7. Fourteen of the sixteen codes differed by one, one by two (144.25 LSB) and one not at all, and the endpoint error fell from 1 to 0 LSB. The same sixteen-input deck at reltol 1e-4 with trtol 1 gave the same sixteen codes as with xtrtol=7, and 18.71 against 18.65 uW.
 
 ## Power-down current
