@@ -38,6 +38,19 @@ test failure-good {a clean log voids nothing} -body {
     converter::failure [case coarse_good.log]
 } -result {}
 
+# STALL RETRY
+test tightened-title {the tolerance goes under the title line, ahead of the first card} -body {
+    converter::tightened "MOUSA lone deck\n.include h.spice\nVdd vdd 0 1.2\n"
+} -result "MOUSA lone deck\n.option chgtol=1e-16\n.include h.spice\nVdd vdd 0 1.2\n"
+
+test tightened-once {only the first line break takes it} -body {
+    regexp -all {chgtol} [converter::tightened "title\nA\nB\nC\n"]
+} -result 1
+
+test tightened-one-line {a deck of one line has no place for it} -body {
+    converter::tightened "title only"
+} -returnCodes error -result {no place for the tighter tolerance}
+
 # CPU TIME
 test child-cpu {the CPU of a waited child is counted, not its sleep} -body {
     set before [converter::child_cpu]

@@ -121,11 +121,13 @@ proc blocks::flash_run {name} {
 # Three lone comparators on ideal taps, at the outer, middle and inner pairs, fire once
 # a cycle while the input steps through offsets around their thresholds. Each hold is
 # its 1 pF capacitor behind the 100 ohm source. The first decision of a run comes out
-# of the operating point and is not used.
+# of the operating point and is not used. The offsets reach ±8 LSB because a drawn
+# comparator with its mismatch at fast tripped 7 LSB from nominal, and a curve of ±3 LSB
+# extrapolated to it missed the trip search by 1.03 LSB.
 proc blocks::coarse_lone {name} {
     variable lsb
     set period 25e-9
-    set steps {0 -3 -1 1 3}
+    set steps {0 -8 -3 -1 1 3 8}
     set pairs {outer {0.65 0.15} middle {0.55 0.25} inner {0.45 0.35}}
     set text "Vdd vdd 0 {vdd}\n"
     append text "Vck ck_src 0 PULSE(0 {vdd} [format %.4e [expr {1.5 * $period}]] 0.1n 0.1n [format %.4e [expr {0.5 * $period - 0.1e-9}]] [format %.4e $period])\n"

@@ -287,9 +287,8 @@ proc converter::run_deck {name deck} {
         set handle [open $deck]
         set plain [read $handle]
         close $handle
-        set tight [string map [list "* STIMULUS\n" ".option chgtol=1e-16\n* STIMULUS\n"] $plain]
-        if {$tight eq $plain} {
-            error "$name: no place for the tighter tolerance in $deck"
+        if {[catch {tightened $plain} tight]} {
+            error "$name: $tight in $deck"
         }
         set deck [write_deck $name.tight $tight]
         set log [file join $dir $name.tight.log]
@@ -300,6 +299,15 @@ proc converter::run_deck {name deck} {
         error "$name: '$line' (see $log)"
     }
     return [list $text $log]
+}
+
+# The deck with the tighter charge tolerance under its title line, which every deck has.
+proc converter::tightened {text} {
+    set tight [regsub {\n} $text "\n.option chgtol=1e-16\n"]
+    if {$tight eq $text} {
+        error "no place for the tighter tolerance"
+    }
+    return $tight
 }
 
 # The first line of a log that voids its run, or nothing. A failed gmin or source

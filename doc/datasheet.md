@@ -2,7 +2,7 @@
 
 MOUSA is an 8-bit subranged SAR ADC for IHP SG13G2 at 1.2 V, delivered as hard IP for the I/Q baseband of a low-power receiver. It converts at 4 MS/s from a 40 MHz clock, or at 500 kS/s from a 5 MHz clock in listen mode, and a power-down pin turns off its ladder and bias. A six-comparator flash gives the top three bits in one step and a 6-bit SAR loop over a 64-code window gives the rest, with 16 codes of overlap on either side of each coarse subrange, so coarse errors up to 16 codes are corrected without calibration.
 
-Every figure below names the bench, the corner and the run that made it. Unless a row says otherwise it is from the clean-clone run of `.ci/run` (make check, then `signoff run` on both configurations). The converter benches simulate the extracted array with the other blocks as schematics with estimated wire loads. The model rows come from the real-number model, whose parameters are characterised at the same corner and seed (doc/model.md).
+Every figure below names the bench, the corner and the run that made it. Unless a row says otherwise it is from the clean-clone run of `.ci/run` (make check, then `signoff run` on the four configurations). The converter benches simulate the extracted array, comparator bank and fine comparator, with the samplers, the ladder and the bias as schematics with estimated wire loads. The model rows come from the real-number model, whose parameters are characterised at the same corner and seed (doc/model.md).
 
 ## Functions
 
@@ -121,11 +121,21 @@ The model spectrum of the worst corner and seed, and the SNDR of every seed at e
 
 The model reads 1.5 dB lower. It adds the comparators' noise estimates, which a transient run on the transistors does not have, and 64 codes give a coarse estimate of either figure. Every model code lies within 1 LSB of the transistor code of the same sample (model_diff_lsb 1). Against the ideal code of the input at its clock edge the transistor codes differ by up to 5 LSB, which holds the endpoint gain of 1.025 (up to 2.9 LSB at the peaks) and the sampling instant, about 2 ns before the clock edge once the tracking delay is counted (up to 2.8 LSB where the tone is steepest). The run took 1,686 CPU s, 19.4 uW.
 
-## Array layout
+## Layout
 
 ![cdac layout](plots/cdac_layout.png)
 
-The array with its 22 drivers and input buffers is 180.2 by 65.9 um (11,875 um2). It signs off alone in signoff/mousa_cdac.toml with no DRC error, an LVS match and array_linearity within 1 LSB, and its extracted netlist replaces the schematic in every converter bench (doc/cdac.md).
+The array with its 22 drivers and input buffers is 180.2 by 65.9 um (11,875 um2). It signs off alone in signoff/mousa_cdac.toml with no DRC error, an LVS match and array_linearity within 1 LSB (doc/cdac.md).
+
+![comparator bank layout](plots/comp_bank_layout.png)
+
+The bank of six coarse comparators is 99.9 by 37.2 um (3,719 um2): one comparator drawn once with its input quad common-centroid and placed six times, under shielded hold lines and the six tap lines. It signs off alone in signoff/mousa_bank.toml with no DRC error, an LVS match and bank_offset_nominal within ±15 mV (doc/comp_bank.md).
+
+![fine comparator layout](plots/comp_fine_layout.png)
+
+The fine comparator is 13.8 by 23.15 um (319.5 um2), its input pair in fingers common-centroid with dummies and the rest mirrored about the pair's axis. It signs off alone in signoff/mousa_fine.toml with no DRC error, an LVS match and fine_resolution_drawn within 5 ns (doc/comp_fine.md).
+
+The extracted netlists of all three replace their schematics in every converter bench.
 
 ## Block figures
 
