@@ -184,10 +184,12 @@ not built yet is named as such, and the part stands in signoff/pending.
      - conv_typ and conv_corner print the model's trips beside the measured
        ones, held within 1 LSB by rows of the project (model_trips_typ and
        model_trips_corners, since a goal reads only row figures).
-     - model_trip_err_lsb: 0.136 LSB in conv_typ and at most 0.606 LSB
-       over the 13 conv_corner runs of the clean-clone run. The model's
-       first trip reading, from the preamplifier drains, missed by up to
-       1.56 LSB in three samples at tt (doc/model.md).
+     - model_trip_err_lsb on the drawn comparators: 0.587 LSB in conv_typ
+       and at most 0.715 LSB over the 13 conv_corner runs of the clean-clone
+       run. The model's first trip reading, from the preamplifier drains,
+       missed by up to 1.56 LSB in three samples at tt, and a lone curve of
+       ±3 LSB missed a drawn comparator 7 LSB off nominal by 1.03 LSB
+       (doc/model.md).
    * - C5
      - No run showed that the codes at reltol 1e-4 are converged.
      - serious
@@ -257,8 +259,9 @@ not built yet is named as such, and the part stands in signoff/pending.
        with the trip read from the latch's imbalance in three decisions.
        The bank's own configuration holds the nominal offset at three
        corners.
-     - coarse_offset at slow on the extracted bank: 7.76 mV sigma over 40
-       samples, 14 to 19 CPU s a sample against 45 to 53 s for an
+     - coarse_offset at slow on the extracted bank in the clean-clone run:
+       7.76 mV sigma over 40 samples, 578 CPU s for the 40 (about 3.3 CPU
+       minutes at 20 s a conversion), against 45 to 53 s a sample for an
        eight-step bisection. bank_offset_bisect on samples 1 to 8 gives the
        same trips within 0.7 mV (doc/comp_bank.md).
    * - D3
@@ -269,9 +272,9 @@ not built yet is named as such, and the part stands in signoff/pending.
      - Each patch makes its slip alike in the schematic and in
        layout/comp_fine.tcl, so LVS still matches and the extracted netlist
        carries it.
-     - The fault runs of signoff/mousa.toml: fine_tail_phase fails
-       fine_resolution and fine_pair_slipped fails model_fine_noise_typ,
-       both on the extracted comparator.
+     - The fault runs of signoff/mousa.toml in the clean-clone run:
+       fine_tail_phase fails fine_resolution and fine_pair_slipped fails
+       model_fine_noise_typ, both on the extracted comparator.
    * - D4
      - The fine comparator's input gate is already 11.5 fF, so a 12 fF rule
        on its input fails once its wiring is drawn, and it does not guard
@@ -280,8 +283,9 @@ not built yet is named as such, and the part stands in signoff/pending.
      - The rule goes. top_plate_atten holds the six-group step through the
        controller, with the extracted array, fine comparator and samplers,
        within 3% at fast.
-     - dac_steps at fast: 2.84% on the worse side. The extracted inputs
-       carry 0.96 and 0.91 fF of wiring (doc/comp_fine.md).
+     - dac_steps at fast in the clean-clone run: 2.84% on the worse side.
+       The extracted inputs carry 0.96 and 0.91 fF of wiring
+       (doc/comp_fine.md).
    * - D5
      - The controller's line in the power budget was low: a count of the
        gated design gives about 75 uW at 40 MHz and 9.4 uW at 5 MHz.

@@ -18,25 +18,27 @@ The differential input (1.6 V peak-to-peak at 0.4 V common mode, 6.25 mV a code)
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (make check, then `signoff run` on both configurations whole), at the corner named and from the bench named. Both configurations ended in SIGNOFF PASS. The converter benches simulate the extracted array (layout/cdac.tcl, signed off alone in signoff/mousa_cdac.toml) with the other blocks as schematics with estimated wire loads (cparasitic). The model rows come from the real-number model (model/), whose parameters each run characterises at its own corner and seed (doc/model.md).
+Every figure below comes from one run of `.ci/run` on a clean clone (make check, then `signoff run` on the four configurations whole), at the corner named and from the bench named. Every configuration ended in SIGNOFF PASS. The converter benches simulate the extracted array, comparator bank and fine comparator (layout/, each signed off alone in its own configuration), with the samplers, the ladder and the bias as schematics with estimated wire loads (cparasitic). The model rows come from the real-number model (model/), whose parameters each run characterises at its own corner and seed (doc/model.md).
 
 | row | limit | figure | run |
 |---|---|---|---|
-| conversion_typ | 1 LSB | 0 LSB | conv_typ, tt, extracted array |
-| power_fast | 100 uW | 19.2 uW | conv_typ, tt |
+| conversion_typ | 1 LSB | 0 LSB | conv_typ, tt, extracted array and comparators |
+| power_fast | 100 uW | 21.7 uW | conv_typ, tt |
 | conversion_corners | 2 LSB | 1 LSB, the worst of 13 runs | conv_corner, tt/slow/fast, listen 0 and 1, 2 samples |
 | conversion_corners_monotonic | 0 | 0 in every run | conv_corner |
-| power_listen | 15 uW | 4.35 uW | conv_corner, tt, listen 1 |
-| coarse_offset_sigma | 15 mV | 7.17 mV | coarse_offset, slow, 40 samples |
-| fine_resolution | 5 ns | 3.95 ns | fine_resolve, slow |
-| model_sndr, model_sndr_stretch | 45 dB, 47 dB | 48.1 dB, the worst of 60 runs (fast, seed 1) | model_sndr, tt/slow/fast, 20 seeds |
-| model_agreement | 1 LSB | 1 LSB | conv_typ, tt, model against transistors |
+| power_listen | 15 uW | 4.65 uW | conv_corner, tt, listen 1 |
+| coarse_offset_sigma | 15 mV | 7.76 mV | coarse_offset, slow, 40 samples, comparator 5 of the extracted bank |
+| fine_resolution | 5 ns | 4.52 ns | fine_resolve, slow, extracted fine comparator |
+| model_sndr, model_sndr_stretch | 45 dB, 47 dB | 48.15 dB, the worst of 60 runs (fast, seed 14) | model_sndr, tt/slow/fast, 20 seeds |
+| model_agreement | 1 LSB | 0 LSB | conv_typ, tt, model against transistors |
 | logic_bench, logic_reset | 0, 0 | 0 failures in 2016 codes, 0 unknown outputs | logic (Icarus) |
 | flow_slack_slow, flow_slack_fast, flow_violations | 0 ns, 0 ns, 0 | 0.320 ns, 0.098 ns, 0 | flow (OpenROAD) |
-| powerdown_current (stretch) | 150 nA | 641 nA, missed | power_down, fast |
+| powerdown_current (stretch) | 150 nA | 640 nA, missed | power_down, fast |
 | array_linearity | 1 LSB | 0.27 to 0.40 LSB over 8 samples a corner | array_weights, tt/slow/fast, extracted (signoff/mousa_cdac.toml, with DRC and LVS) |
+| bank_offset_nominal | ±15 mV | -6.67, -4.63 and -8.88 mV at tt, slow and fast | bank_offset, tt/slow/fast, extracted bank without mismatch (signoff/mousa_bank.toml, with DRC and LVS) |
+| fine_resolution_drawn | 5 ns | 4.52 ns | fine_resolve, slow, extracted fine comparator (signoff/mousa_fine.toml, with DRC and LVS) |
 
-The project's own rows of the same run: wrong_groups 0 (dac_steps, tt), split_pairs_typ and split_pairs_corners 0 in every run, model_trips_typ 0.136 LSB and model_trips_corners 0.606 LSB (the model's coarse trips against the trip search of the same run), and model_fine_noise_typ 0.544 mV (the fine comparator noise estimate at tt against its 0.6 mV budget). Every planted fault was caught: stale_last_bit (logic), lsbp_reversed (d_cosim wrapper), fine_tail_phase and fine_pair_slipped (circuits), and strapped_unit (array layout, by LVS). doc/datasheet.md gives every row with its corner and source, the key parameters and the plots.
+The project's own rows of the same run: wrong_groups 0 (dac_steps, tt), top_plate_atten 2.84% (the six-group step of dac_steps at fast, against 3%), split_pairs_typ and split_pairs_corners 0 in every run, model_trips_typ 0.587 LSB and model_trips_corners 0.715 LSB (the model's coarse trips against the trip search of the same run), and model_fine_noise_typ 0.52 mV (the fine comparator noise estimate at tt against its 0.6 mV budget). Every planted fault was caught: stale_last_bit (logic), lsbp_reversed (d_cosim wrapper), fine_tail_phase and fine_pair_slipped (circuits, each made alike in the schematic and the layout script), strapped_unit (array layout, by LVS) and bank_taps_crossed (bank layout, by LVS). doc/datasheet.md gives every row with its corner and source, the key parameters and the plots.
 
 ## Verification cost
 
@@ -44,19 +46,20 @@ Each bench prints its CPU time (cpu_s). The table gives them from the clean-clon
 
 | bench | runs | CPU s a run | CPU s in all |
 |---|---|---|---|
-| conv_corner, 4 MS/s | 6 | 408 to 451, and 1,166 for one run retried after a time-step stall | 3,304 |
-| conv_corner, 500 kS/s | 7 | 399 to 465, and 926 for one run retried | 3,492 |
-| conv_typ, with the model on its sixteen inputs | 1 | 673 | 673 |
-| model_sndr | 61 | 29.7 to 39.6 | 2,073 |
-| coarse_offset | 40 | 9.2 to 14.9 | 429 |
-| dac_steps, power_down, fine_resolve | 3 | 93, 68, 10 | 171 |
-| logic and flow | 2 | 4, 125 | 129 |
-| faults (stale_last_bit, fine_tail_phase, fine_pair_slipped, lsbp_reversed) | 4 | 3, 9, 32, 81 | 125 |
-| array_weights (signoff/mousa_cdac.toml) | 24 | 9.7 to 12.1 | 254 |
-| builds, make test, DRC, LVS, extraction and signoff itself | | | about 110 |
-| whole `.ci/run` | | | 10,761 (179 CPU minutes) |
+| conv_corner, 4 MS/s | 6 | 817 to 986 | 5,390 |
+| conv_corner, 500 kS/s | 7 | 840 to 990 | 6,361 |
+| conv_typ, with the model on its sixteen inputs | 1 | 1,412 | 1,412 |
+| model_sndr | 61 | 57.8 to 94.6 | 4,541 |
+| coarse_offset, comparator 5 of the extracted bank | 40 | 11.1 to 18.9 | 578 |
+| dac_steps (tt and fast), power_down, fine_resolve | 4 | 158, 159, 127, 18 | 461 |
+| logic and flow | 2 | 6, 196 | 202 |
+| faults (stale_last_bit, fine_tail_phase, fine_pair_slipped, lsbp_reversed; the two layout faults run LVS alone) | 4 | 6, 15, 67, 180 | 268 |
+| array_weights (signoff/mousa_cdac.toml) | 24 | 15.9 to 23.4 | 476 |
+| bank_offset (signoff/mousa_bank.toml), fine_resolve (signoff/mousa_fine.toml) | 4 | 14.3 to 17.2 | 62 |
+| builds, make test, DRC, LVS, extraction and signoff itself | | | about 310 |
+| whole `.ci/run` | | | 20,065 (334 CPU minutes) |
 
-Every conv_typ and conv_corner run includes the model's block runs of its corner and seed (model_cpu_s, 27 to 42 s). A 4 MS/s conversion of the whole converter cost 27.7 to 30.8 CPU s in this run (conversion_cpu_s), and one at 500 kS/s 29.2 to 34.8 s now that the listen-mode converter runs take 5 ns steps (doc/mousa_core.md). `.ci/run` took 25.7 minutes of wall time and 179 CPU minutes. Scaled to the 20 s a conversion of the machine that the CPU budget of the architecture counts in, that is about 121 CPU minutes against its 150, and on 2 cores of this machine about 95 minutes. The same machine kind ran conversions at 54 to 61 s in an earlier clean-clone run, and there the whole run would need about 175 minutes on 2 cores, over CI's 120 (signoff/pending).
+This machine was slow in this run: a 4 MS/s conversion of the whole converter cost 52.6 to 64.2 CPU s (conversion_cpu_s) and one at 500 kS/s 59.7 to 71.1 s, where the previous clean-clone run on the same machine kind gave 27.7 to 30.8 s. Every conv_typ and conv_corner run includes the model's block runs of its corner and seed (model_cpu_s, 56 to 80 s). `.ci/run` took 48.4 minutes of wall time and 334 CPU minutes. Scaled to the 20 s a conversion of the machine that the CPU budget of the architecture counts in, that is about 113 CPU minutes against its 150, with the drawn comparators, their two configurations and the new rows included. On 2 cores of this machine it would need about 170 minutes, over CI's 120 (signoff/pending). Side by side on one machine, a conv_corner run on the extracted comparators cost 12% more CPU than on their schematics (doc/mousa_core.md), and the 40 coarse_offset samples on the extracted bank cost 578 CPU s, about 3.3 CPU minutes at 20 s a conversion against the 6 that the architecture allows them.
 
 ## Use
 
@@ -64,7 +67,7 @@ The main job converts the sixteen inputs of conv_typ at the typical corner on th
 
     make conv
 
-It prints nothing until it ends. conv_typ took 24 minutes of one core on the drawn comparators where a 4 MS/s conversion cost 58 CPU s, so about 6 minutes where one costs 14 s.
+It prints nothing until it ends. conv_typ took 24 minutes of one core (1,412 CPU s) on the drawn comparators where a 4 MS/s conversion cost 57 CPU s, so about 6 minutes where one costs 14 s.
 
 The tests build the controller library and the GDS of the three drawn blocks, run our own measurement tests, the tests of the flow's scripts and the controller benches, and then `signoff run` on each configuration in signoff/ (the converter, the model, the controller's bench and flow, then the drawn comparator bank, array and fine comparator, each alone):
 

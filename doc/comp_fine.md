@@ -40,7 +40,7 @@ All figures are from the schematic with estimated wire loads, with vbias from th
 | noise_mv (estimate) | 0.54 | 0.35 | 0.81 | fine_noise, nominal |
 | integration time (ns) | 0.85 | 2.01 | 0.35 | fine_noise, nominal |
 
-The specification's row, 1 mV at 0.4 V common mode within 5 ns at the slow corner, is met at 3.95 ns.
+The specification's row, 1 mV at 0.4 V common mode within 5 ns at the slow corner, was met at 3.95 ns on the schematic with its estimated wire loads. The drawn and extracted comparator meets it at 4.52 ns (Layout, below).
 
 ## Offset
 
@@ -123,7 +123,7 @@ Nominal offset of the extracted comparator, without mismatch, from `signoff sim 
 | fast | 4.40 | -0.40 | -0.46 | -0.52 |
 
 - Before the shields, tt gave 2.26 and 2.55 mV at 0.1 and 0.02 V, and fast 6.98 mV at 0.02 V. The other before figures at 0.1 and 0.02 V were not run.
-- Each input is under the 1.8 fF a side that the top-plate budget leaves, and the two differ by 0.047 fF. The attenuation of the array with the extracted comparator has not been run.
+- Each input is under the 1.8 fF a side that the top-plate budget leaves, and the two differ by 0.047 fF. The array's six-group step with the extracted comparator and samplers loses 2.84% at fast (top_plate_atten, dac_steps, clean-clone run), against 3%.
 - dp and dn differ by 0.06 fF, against 0.40 fF in the first drawing. Each latch output and each drain carries the same clock coupling as its twin within 0.03 fF.
 - The extracted comparator resolves 0.59 ns slower than the schematic, and meets the 5 ns row with 0.48 ns to spare. The shields and the 0.5 um longer drain risers cost 0.10 ns at slow: op and on carry 0.6 fF more to vdd, dp and dn about 0.14 fF more. Energy per decision is 156 fJ at slow against 134 fJ on the schematic.
 - Of each drain's wiring, 0.76 fF is Magic's extraction of the cap_cmim cell alone (its top plate to the bottom plate and the substrate), which no placement changes. dp's largest other terms are 1.1 fF to vss along the riser and straps, 1.10 fF to vdd (the well under the straps, the dummies and the Metal4 shield), 0.42 fF to s (the middle columns and the s bar under dp's strap), 0.41 fF to dn and 0.23 fF to ckn (the reset gate beside the reset drain).
@@ -154,5 +154,5 @@ The first drawing had the bias device and the drain capacitors between the pair 
 - Power is 6.4 uW at the fast corner, against the 5 uW share taken at tt.
 - The offset with mismatch was run at the slow corner only.
 - The kick onto the top plates was not measured. It is mostly common mode and returns in the reset phase.
-- The margin of the drawn comparator at slow is 0.48 ns. dp and dn still carry about 4.4 fF each, against about 2 fF wanted. The rest of the riser (7 um) goes if the latch is turned over, NMOS row up against the pair's well and PMOS row on the standard cells' vdd side, with a vss tap row between the two wells; that has not been drawn.
-- The attenuation of the array with the extracted comparator was not run. The offset of the extracted comparator with mismatch was not run; its nominal offset is above.
+- The margin of the drawn comparator at slow is 0.48 ns. dp and dn still carry about 4.5 fF each, against about 2 fF that a shorter route would leave. The rest of the riser (7 um) goes if the latch is turned over, NMOS row up against the pair's well and PMOS row on the standard cells' vdd side, with a vss tap row between the two wells; that has not been drawn.
+- The offset of the extracted comparator with mismatch was not run; its nominal offset is above.

@@ -58,17 +58,19 @@ Minimum and maximum are over the tt, slow (ss, 1.08 V, -40 C) and fast (ff, 1.32
 | temperature | -40 | | 85 | C | |
 | code error after an endpoint fit, held inputs | | 0 | 1 | LSB | conv_typ, conv_corner |
 | endpoint gain | | 1.025 | | code/LSB | conv_typ |
-| SNDR at 1.99 MHz, -1 dBFS, model, 20 seeds a corner | 48.1 | 48.8 | 49.0 | dB | model_sndr |
-| ENOB, model | 7.70 | 7.81 | 7.86 | bit | model_sndr |
-| SFDR at 1.99 MHz, model | 66.8 | 68.8 | 72.0 | dB | model_sndr |
-| power at 4 MS/s, vdd and vrefp | 14.4 | 19.2 | 28.4 | uW | conv_typ, conv_corner |
-| power at 500 kS/s, vdd and vrefp | 2.92 | 4.35 | 7.63 | uW | conv_corner |
-| current in power-down, clock stopped | | 12.5 | 641 | nA | power_down (tt on the schematic array, doc/mousa_core.md) |
+| SNDR at 1.99 MHz, -1 dBFS, model, 20 seeds a corner | 48.15 | 48.78 | 49.04 | dB | model_sndr |
+| ENOB, model | 7.71 | 7.81 | 7.85 | bit | model_sndr |
+| SFDR at 1.99 MHz, model | 65.8 | 69.1 | 71.7 | dB | model_sndr |
+| power at 4 MS/s, vdd and vrefp | 16.3 | 21.7 | 31.4 | uW | conv_typ, conv_corner |
+| power at 500 kS/s, vdd and vrefp | 3.18 | 4.65 | 8.04 | uW | conv_corner |
+| current in power-down, clock stopped | | 12.5 | 640 | nA | power_down (tt on the schematic array and comparators, doc/mousa_core.md) |
 | wake-up of vbias from power-down | 0.12 | 0.19 | 0.34 | us | bias_wake (benches/blocks.toml) |
 | controller power at 40 MHz, typical Liberty, activity 0.1 | | 161 | | uW | flow |
 | controller leakage, fast Liberty | | | 138 | nW | flow |
 | controller area (die, placed and routed) | | 13,976 | | um2 | flow |
 | array with drivers (drawn) | | 11,875 | | um2 | layout/cdac.tcl |
+| comparator bank (drawn) | | 3,719 | | um2 | layout/comp_bank.tcl |
+| fine comparator (drawn) | | 319.5 | | um2 | layout/comp_fine.tcl |
 
 The model's tone is -1 dBFS at the input and reads -0.8 dBFS in the codes, through the endpoint gain of 1.025 that the array's attenuation gives. The power rows count the analog supply and the references alone, as the specification sets them. The controller runs from the same vdd, and its power from the flow, mostly its 49 flip-flops and clock tree, is listed beside them. The power-down current leaves the controller out.
 
@@ -76,25 +78,29 @@ The model's tone is -1 dBFS at the input and reads -0.8 dBFS in the codes, throu
 
 | row | limit | figure | corner | from | run |
 |---|---|---|---|---|---|
-| conversion_typ: sixteen held inputs, endpoint fit | 1 LSB | 0 LSB | tt, 4 MS/s | transistors, extracted array | conv_typ |
-| conversion_corners: eight inputs across the coarse thresholds | 2 LSB | 1 LSB, the worst of 13 runs | tt, slow, fast, both rates, 2 samples | transistors, extracted array | conv_corner |
-| conversion_corners_monotonic | 0 | 0 in every run | as above | transistors, extracted array | conv_corner |
-| coarse_offset_sigma, untrimmed | 15 mV | 7.17 mV | slow, 40 samples | schematic | coarse_offset |
-| fine_resolution, 1 mV at 0.4 V | 5 ns | 3.95 ns | slow | schematic | fine_resolve |
-| power_fast, 4 MS/s | 100 uW | 19.2 uW | tt | transistors, extracted array | conv_typ |
-| power_listen, 500 kS/s | 15 uW | 4.35 uW | tt | transistors, extracted array | conv_corner, listen 1 |
-| model_sndr, near Nyquist, 4 MS/s | 45 dB | 48.12 dB, the worst of 60 runs (fast, seed 1) | tt, slow, fast, 20 seeds | model | model_sndr |
-| model_agreement, sixteen inputs | 1 LSB | 1 LSB | tt | model against transistors | conv_typ |
-| array_linearity, drawn array alone | 1 LSB | 0.27 to 0.40 LSB | tt, slow, fast, 8 samples | extracted array | array_weights (signoff/mousa_cdac.toml) |
+| conversion_typ: sixteen held inputs, endpoint fit | 1 LSB | 0 LSB | tt, 4 MS/s | transistors, extracted array and comparators | conv_typ |
+| conversion_corners: eight inputs across the coarse thresholds | 2 LSB | 1 LSB, the worst of 13 runs | tt, slow, fast, both rates, 2 samples | transistors, extracted array and comparators | conv_corner |
+| conversion_corners_monotonic | 0 | 0 in every run | as above | transistors, extracted array and comparators | conv_corner |
+| coarse_offset_sigma, untrimmed | 15 mV | 7.76 mV | slow, 40 samples | comparator 5 of the extracted bank | coarse_offset |
+| fine_resolution, 1 mV at 0.4 V | 5 ns | 4.52 ns | slow | extracted fine comparator | fine_resolve |
+| power_fast, 4 MS/s | 100 uW | 21.7 uW | tt | transistors, extracted array and comparators | conv_typ |
+| power_listen, 500 kS/s | 15 uW | 4.65 uW | tt | transistors, extracted array and comparators | conv_corner, listen 1 |
+| model_sndr, near Nyquist, 4 MS/s | 45 dB | 48.15 dB, the worst of 60 runs (fast, seed 14) | tt, slow, fast, 20 seeds | model | model_sndr |
+| model_agreement, sixteen inputs | 1 LSB | 0 LSB | tt | model against transistors | conv_typ |
+| array_linearity, drawn array alone | 1 LSB | 0.27 to 0.40 LSB over 8 samples a corner | tt, slow, fast, 8 samples | extracted array | array_weights (signoff/mousa_cdac.toml) |
+| bank_offset_nominal, drawn bank alone, comparator 5 | ±15 mV | -6.67, -4.63 and -8.88 mV at tt, slow and fast | tt, slow, fast, no mismatch | extracted bank | bank_offset (signoff/mousa_bank.toml) |
+| fine_resolution_drawn, drawn fine comparator alone | 5 ns | 4.52 ns | slow | extracted fine comparator | fine_resolve (signoff/mousa_fine.toml) |
 | logic_bench | 0 | 0 failures in 2016 codes | RTL, no corner | controller RTL in the model | logic |
 | logic_reset | 0 | 0 unknown outputs | RTL, no corner | controller RTL | logic |
 | flow_slack_slow, 5% derate | 0 ns | 0.320 ns | slow Liberty (1.08 V, 125 C) | routed layout | flow |
 | flow_slack_fast, 5% derate | 0 ns | 0.098 ns | fast Liberty (1.32 V, -40 C) | routed layout | flow |
 | flow_violations | 0 | 0 | | routed layout | flow |
-| model_sndr_stretch (stretch) | 47 dB | 48.12 dB | tt, slow, fast, 20 seeds | model | model_sndr |
-| powerdown_current (stretch), clock stopped | 150 nA | 641 nA, missed | fast | transistors, extracted array | power_down |
+| model_sndr_stretch (stretch) | 47 dB | 48.15 dB | tt, slow, fast, 20 seeds | model | model_sndr |
+| powerdown_current (stretch), clock stopped | 150 nA | 640 nA, missed | fast | transistors, extracted array and comparators | power_down |
 
-The project adds rows of its own in signoff/mousa.toml, all met in the same run: split_pairs_typ and split_pairs_corners 0 (every input pair crossed its trip in the whole converter), wrong_groups 0 (dac_steps, tt), model_trips_typ 0.136 LSB and model_trips_corners 0.606 LSB (the model's coarse trips against the trip search of the same run, at most 1 LSB), and model_fine_noise_typ 0.544 mV (the fine comparator noise estimate that the model uses at tt, at most 0.6 mV). The four planted faults were caught: stale_last_bit by logic_bench (2000 failures), fine_tail_phase by fine_resolution, fine_pair_slipped by model_fine_noise_typ (0.776 mV) and lsbp_reversed by wrong_groups (4 groups), and strapped_unit of the array by LVS.
+The project adds rows of its own in signoff/mousa.toml, all met in the same run: split_pairs_typ and split_pairs_corners 0 (every input pair crossed its trip in the whole converter), wrong_groups 0 (dac_steps, tt), top_plate_atten 2.84% (the array's six-group step through the controller with the extracted fine comparator and the samplers, at fast, at most 3%), model_trips_typ 0.587 LSB and model_trips_corners 0.715 LSB (the model's coarse trips against the trip search of the same run, at most 1 LSB), and model_fine_noise_typ 0.52 mV (the fine comparator noise estimate that the model uses at tt, at most 0.6 mV). The six planted faults were caught: stale_last_bit by logic_bench, fine_tail_phase by fine_resolution and fine_pair_slipped by model_fine_noise_typ (each made alike in the schematic and the layout script, so the extracted comparator carries it), lsbp_reversed by wrong_groups, and strapped_unit of the array and bank_taps_crossed of the bank by LVS.
+
+The IP as delivered also holds the controller, which runs from the same vdd. It is not clock-gated yet and draws 161 uW at 40 MHz on the typical Liberty (flow bench, activity 0.1 on every net), so the IP as a whole draws about 183 uW (21.7 uW analog and 161 uW controller) at 4 MS/s, over the specification's 100 uW. This stands in signoff/pending (ip_power).
 
 Design budgets that are missed, none of them a row of the specification, stand in signoff/pending with their figures: the fine comparator's noise at fast (0.81 mV rms against 0.6 mV) and its power at fast, the coarse comparators' power and noise, the hold-to-tap common mode at the inner thresholds, and the CPU time of the converter benches.
 
@@ -102,7 +108,7 @@ Design budgets that are missed, none of them a row of the specification, stand i
 
 ![conv_typ transfer at tt](plots/conv_typ_tt.png)
 
-The conv_typ transfer at tt (doc/plots/conv_typ.gp, data copied from the run's conversions.txt). The sixteen inputs sit half an LSB either side of each measured coarse trip point, at 127.5 and 128.5 LSB, and near both ends. The open circles are the model's codes of the same inputs, characterised in the same run. Two of them, at 47.75 and 48.75 LSB, lie one code above the transistors' (model_agreement, 1 LSB).
+The conv_typ transfer at tt on the extracted array and comparators (doc/plots/conv_typ.gp, data copied from the clean-clone run's conversions.txt). The sixteen inputs sit half an LSB either side of each measured coarse trip point, at 127.5 and 128.5 LSB, and near both ends. The open circles are the model's codes of the same inputs, characterised in the same run, and every one equals the transistors' code (model_agreement, 0 LSB).
 
 ![model spectrum](plots/model_spectrum.png)
 
@@ -112,7 +118,7 @@ The model spectrum of the worst corner and seed, and the SNDR of every seed at e
 
 ## Near-Nyquist tone on the transistors
 
-`make sine` (conv_sine of benches/blocks.toml, tt, outside CI) converts 64 codes of a 1.9375 MHz tone at -1 dBFS (bin 31 of 64 at 4 MS/s) on the whole converter with the extracted array, then the same tone on the model with the parameters characterised in the same run.
+`make sine` (conv_sine of benches/blocks.toml, tt, outside CI) converts 64 codes of a 1.9375 MHz tone at -1 dBFS (bin 31 of 64 at 4 MS/s) on the whole converter, then the same tone on the model with the parameters characterised in the same run. The figures below are from a run with the extracted array and the comparators as schematics, before the comparators were drawn, and were not run again on the drawn comparators.
 
 | figure | transistors | model |
 |---|---|---|
@@ -143,11 +149,15 @@ The extracted netlists of all three replace their schematics in every converter 
 |---|---|---|---|---|
 | tracking time constant, array / hold (ns) | 2.24 / 2.19 | 3.58 / 3.46 | 1.72 / 1.69 | sampler_track |
 | array attenuation, extracted, with the comparator's input devices (%) | 2.38 to 2.41 | 2.19 to 2.22 | 2.62 to 2.65 | array_weights, 8 samples |
-| fine comparator noise (mV rms, .noise estimate) | 0.54 | 0.35 | 0.81 | fine_noise |
-| coarse comparator noise at the +208 LSB pair (mV rms, .noise estimate) | 2.89 | | | coarse_noise |
-| fine comparator offset sigma at 0.4 / 0.1 / 0.02 V common mode (mV) | | 3.04 / 3.12 / 3.16 | | fine_offset, 20 samples |
+| six-group step lost to the top plate, through the controller, extracted array, fine comparator and samplers (%) | 2.55 | | 2.84 | dac_steps, clean-clone run |
+| fine comparator noise (mV rms, .noise estimate, extracted) | 0.52 | 0.33 | 0.78 to 0.79 | model_sndr, clean-clone run, 20 seeds at slow and fast |
+| coarse comparator noise at the +208 LSB pair (mV rms, .noise estimate, drawn comparator alone) | 2.34 | 1.82 to 1.84 | 2.70 to 5.83 | model_sndr, clean-clone run, nominal at tt, 20 seeds at slow and fast |
+| coarse comparator 5 offset in the drawn bank, no mismatch (mV) | -6.67 | -4.63 | -8.88 | bank_offset (signoff/mousa_bank.toml), clean-clone run |
+| fine comparator offset, drawn, no mismatch, at 0.4 / 0.1 / 0.02 V common mode (mV) | -0.24 / -0.28 / -0.30 | -0.05 / -0.13 / -0.15 | -0.40 / -0.46 / -0.52 | fine_offset, no mismatch |
+| fine comparator decision for 1 mV at 0.4 V, extracted (ns) | 2.02 | 4.52 | 1.14 | fine_resolve (signoff/mousa_fine.toml) |
+| fine comparator offset sigma at 0.4 / 0.1 / 0.02 V common mode (mV, schematic) | | 3.04 / 3.12 / 3.16 | | fine_offset, 20 samples |
 | sampler held SNDR at 1.97 MHz, -1 dBFS (dB) | 77.3 | 63.7 | 94.7 | sampler_sine |
 | hold against array sampling skew (ns) | 0.36 | 0.56 | 0.24 | sampler_sine |
 | vbias wake-up from power-down (us) | 0.19 | 0.34 | 0.12 | bias_wake |
 
-These block figures are from single runs of benches/blocks.toml (`signoff sim benches/blocks.toml BENCH --corner CORNER`), outside CI, on the schematics.
+Unless the run says clean-clone run or names another configuration, these block figures are from single runs of benches/blocks.toml (`signoff sim benches/blocks.toml BENCH --corner CORNER`), outside CI. The tracking, sampler, wake-up and fine offset sigma rows were run on the schematics before the comparators were drawn, and were not run again.

@@ -27,13 +27,13 @@ A whole-converter trip search costs far more than a model run may, so each param
 | deck | gives | CPU s at tt / slow / fast, sample 1 |
 |---|---|---|
 | flash run: the converter's deck head (pin cells, samplers, ladder, six comparators, array loads), a warm-up decision at mid-scale, then one decision at each nominal threshold, 2.5 cycles apart, largest step 5 ns (10 ns in listen mode) | each comparator's latch reading at its threshold, hold-to-tap common mode, tap pairs, top plates at seven inputs | 19.0 / 19.2 / 17.6 |
-| three lone coarse comparators (outer, middle and inner tap pairs) on 1 pF holds, four offsets of ±1 and ±3 LSB | the latch reading against overdrive, decision time | 3.8 / 3.6 / 3.5 |
+| three lone coarse comparators (outer, middle and inner tap pairs, the drawn cell extracted alone) on 1 pF holds, six offsets of ±1, ±3 and ±8 LSB | the latch reading against overdrive, decision time | 3.8 / 3.6 / 3.5 |
 | lone fine comparator on its two array sides, five bisection steps at 400, 100 and 20 mV common mode, then 1 mV and 10 mV above the offset | fine offsets, decision time | 4.0 / 3.9 / 3.7 |
 | fine_noise and coarse_noise decks (.noise) | comparator noise estimates | 0.9 + 0.9 / 0.9 + 0.9 / 0.8 + 0.8 |
 | array at its operating point with a small signal on vrefp | unit capacitances with this seed's mismatch, attenuation of each side | 1.1 / 1.3 / 1.3 |
 | two samplers with their loads, a rest input and two ramps of either sign | tracking delay of each branch | 0.7 / 0.6 / 0.6 |
 
-The CPU column is from the model_sndr runs of the clean-clone run, with eight runs sharing the machine. A whole run, the tone on the model included, took 29.7 to 39.6 CPU s over the 61 runs. With the supply gate of the fourth power-down attempt the flash run took longer, and a clean-clone run with the gate gave 34.1 to 42.6 s (doc/power_down.md).
+The CPU column is from the model_sndr runs of a clean-clone run before the comparators were drawn, with eight runs sharing the machine, when a whole run, the tone on the model included, took 29.7 to 39.6 CPU s over the 61 runs. In the clean-clone run on the drawn comparators the same machine kind ran slower (a 4 MS/s conversion cost 52.6 to 64.2 CPU s against 27.7 to 30.8), and a whole run took 57.8 to 94.6 CPU s, about 20 to 32 s at the 20 s a conversion that the budget counts in. With the supply gate of the fourth power-down attempt the flash run took longer, and a clean-clone run with the gate gave 34.1 to 42.6 s (doc/power_down.md).
 
 - The flash run draws its mismatch exactly as the trip search of conv_typ and conv_corner, because it uses the same deck head, so its comparators are the same sample. A lone comparator draws other numbers, so it gives only the shape of the latch reading against overdrive. Its own zero is taken out, and the flash comparator's reading is placed on that curve to give its trip. The lone comparator is the bank's own drawn cell, extracted alone without the hold and tap lines, so its latch carries the same wiring as the bank's.
 - The latch reading is the differential output of the latch at the moment its common mode has fallen to 85% of the supply. It carries the latch's own offset. Our first choice, the difference of the preamplifier drains 0.8 ns after the clock, left the latch out and missed the trip search by up to 1.56 LSB in three samples at tt; the latch reading missed it by 0.71 LSB at most in the same samples (the trip search resolves ±0.25 LSB).
@@ -57,6 +57,7 @@ The CPU column is from the model_sndr runs of the clean-clone run, with eight ru
 | the held levels of model_agreement came one conversion late | the driver changed vin on the falling edge of sample, the same time step in which the model reads it | the driver changes the level as cclk rises, half a cycle clear of the sampling edge |
 | model trips up to 1.56 LSB from the trip search | the preamplifier drains leave out the latch's own offset | the latch reading at its common-mode fall (0.71 LSB at most in the same samples) |
 | the first decision of the flash run read 0.2 LSB off | it comes out of the operating point, not out of a previous decision | a warm-up decision at mid-scale ahead of the six |
-| model trips 0.16 to 0.94 LSB below the trip search at tt, once the bank was drawn | the lone comparator was the schematic, and the drawn latch moves the decision by about 3 mV after the reading | the lone comparator is the drawn cell, extracted alone (0.56 LSB at most in the same run's trips) |
+| model trips 0.16 to 0.94 LSB below the trip search at tt, once the bank was drawn | the lone comparator was the schematic, and the drawn latch moves the decision by about 3 mV after the reading | the lone comparator is the drawn cell, extracted alone (0.40 LSB in a conv_corner run at tt that had read 0.57 LSB) |
+| model trip 1.03 LSB from the trip search at fast, seed 2, in a clean-clone run | that comparator tripped 7.25 LSB from nominal, and the lone curve, read at ±1 and ±3 LSB, was extrapolated to it | the lone curve reads ±8 LSB as well (0.50 LSB for the same trip; model_trips_typ 0.587 and model_trips_corners 0.715 LSB in the clean-clone run) |
 | a lone coarse curve fell between two offsets at one seed | the latch was read 1 ns after the clock, where the inner comparators had only started to regenerate | the reading is timed by the latch's own common mode |
 | the fine decision time had no crossing at slow | the 6 ns transient ended before a 1 mV decision at slow | 14 ns, still within the 12.5 ns half cycle after the clock edge at 2 ns |

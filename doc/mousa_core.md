@@ -94,7 +94,7 @@ The reltol check reran the sixteen-input conversion of one conv_typ run at tt wi
 
 ## Power-down current
 
-power_down gave 12.5 nA at tt and 646 nA at fast on the array's schematic, and 641 nA at fast on the extracted array (clean-clone run), against the 150 nA of the stretch row. The ladder and the bias are open in power-down, so the rest is leakage at 85 C. A run with each block on its own supply at fast, pd high and every control low (a scratch deck, not kept in the project) split it as follows.
+power_down gave 12.5 nA at tt and 646 nA at fast on the array's schematic, 641 nA at fast on the extracted array, and 640 nA at fast on the extracted array and comparators (clean-clone runs), against the 150 nA of the stretch row. The ladder and the bias are open in power-down, so the rest is leakage at 85 C. A run with each block on its own supply at fast, pd high and every control low (a scratch deck, not kept in the project) split it as follows.
 
 | block | leakage at fast (nA) |
 |---|---|
