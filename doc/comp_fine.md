@@ -28,7 +28,7 @@ The latch stage has its own path to vss and does not sit below the input pair, s
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, with vbias from the bias block. Bench fine_resolve drives the inputs through 100 ohm onto 0.77 pF cap_cmim loads and decides -1, +1 and -1 mV at 0.4 V common mode, then +1 and -1 mV at 0.1 V and at 0.02 V. The resolve time is from clk at vdd/2 to out at vdd/2 in the correct direction, on the slower polarity. A wrong decision leaves the measure failed, so no figure is printed. The energy is taken from the comparator's vdd over one 25 ns cycle whose decision flips the SR latch. The power is for six decisions a conversion at 4 MS/s.
+The figures of this section are from the schematic with the estimated wire loads that it carried before the drawing replaced them, with vbias from the bias block. The drawn comparator's figures are under Layout. Bench fine_resolve drives the inputs through 100 ohm onto 0.77 pF cap_cmim loads and decides -1, +1 and -1 mV at 0.4 V common mode, then +1 and -1 mV at 0.1 V and at 0.02 V. The resolve time is from clk at vdd/2 to out at vdd/2 in the correct direction, on the slower polarity. A wrong decision leaves the measure failed, so no figure is printed. The energy is taken from the comparator's vdd over one 25 ns cycle whose decision flips the SR latch. The power is for six decisions a conversion at 4 MS/s.
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
