@@ -260,7 +260,7 @@ not built yet is named as such, and the part stands in signoff/pending.
        The bank's own configuration holds the nominal offset at three
        corners.
      - coarse_offset at slow on the extracted bank in the clean-clone run:
-       7.76 mV sigma over 40 samples, 578 CPU s for the 40 (about 3.3 CPU
+       7.76 mV sigma over 40 samples, 436 CPU s for the 40 (about 2.9 CPU
        minutes at 20 s a conversion), against 45 to 53 s a sample for an
        eight-step bisection. bank_offset_bisect on samples 1 to 8 gives the
        same trips within 0.7 mV (doc/comp_bank.md).

@@ -46,20 +46,20 @@ Each bench prints its CPU time (cpu_s). The table gives them from the clean-clon
 
 | bench | runs | CPU s a run | CPU s in all |
 |---|---|---|---|
-| conv_corner, 4 MS/s | 6 | 817 to 986 | 5,390 |
-| conv_corner, 500 kS/s | 7 | 840 to 990 | 6,361 |
-| conv_typ, with the model on its sixteen inputs | 1 | 1,412 | 1,412 |
-| model_sndr | 61 | 57.8 to 94.6 | 4,541 |
-| coarse_offset, comparator 5 of the extracted bank | 40 | 11.1 to 18.9 | 578 |
-| dac_steps (tt and fast), power_down, fine_resolve | 4 | 158, 159, 127, 18 | 461 |
-| logic and flow | 2 | 6, 196 | 202 |
-| faults (stale_last_bit, fine_tail_phase, fine_pair_slipped, lsbp_reversed; the two layout faults run LVS alone) | 4 | 6, 15, 67, 180 | 268 |
-| array_weights (signoff/mousa_cdac.toml) | 24 | 15.9 to 23.4 | 476 |
-| bank_offset (signoff/mousa_bank.toml), fine_resolve (signoff/mousa_fine.toml) | 4 | 14.3 to 17.2 | 62 |
-| builds, make test, DRC, LVS, extraction and signoff itself | | | about 310 |
-| whole `.ci/run` | | | 20,065 (334 CPU minutes) |
+| conv_corner, 4 MS/s | 6 | 693 to 854 | 4,723 |
+| conv_corner, 500 kS/s | 7 | 704 to 866 | 5,540 |
+| conv_typ, with the model on its sixteen inputs | 1 | 1,209 | 1,209 |
+| model_sndr | 61 | 57.7 to 94.5 | 4,609 |
+| coarse_offset, comparator 5 of the extracted bank | 40 | 9.1 to 13.3 | 436 |
+| dac_steps (tt and fast), power_down, fine_resolve | 4 | 190, 200, 108, 17 | 515 |
+| logic and flow | 2 | 5, 220 | 225 |
+| faults (stale_last_bit, fine_tail_phase, fine_pair_slipped, lsbp_reversed; the two layout faults run LVS alone) | 4 | 7, 17, 73, 188 | 285 |
+| array_weights (signoff/mousa_cdac.toml) | 24 | 19.9 to 25.4 | 549 |
+| bank_offset (signoff/mousa_bank.toml), fine_resolve (signoff/mousa_fine.toml) | 4 | 13.9 to 21.5 | 72 |
+| builds, make test, DRC, LVS, extraction and signoff itself | | | about 305 |
+| whole `.ci/run` | | | 18,468 (308 CPU minutes) |
 
-This machine was slow in this run: a 4 MS/s conversion of the whole converter cost 52.6 to 64.2 CPU s (conversion_cpu_s) and one at 500 kS/s 59.7 to 71.1 s, where the previous clean-clone run on the same machine kind gave 27.7 to 30.8 s. Every conv_typ and conv_corner run includes the model's block runs of its corner and seed (model_cpu_s, 56 to 80 s). `.ci/run` took 48.4 minutes of wall time and 334 CPU minutes. Scaled to the 20 s a conversion of the machine that the CPU budget of the architecture counts in, that is about 113 CPU minutes against its 150, with the drawn comparators, their two configurations and the new rows included. On 2 cores of this machine it would need about 170 minutes, over CI's 120 (signoff/pending). Side by side on one machine, a conv_corner run on the extracted comparators cost 12% more CPU than on their schematics (doc/mousa_core.md), and the 40 coarse_offset samples on the extracted bank cost 578 CPU s, about 3.3 CPU minutes at 20 s a conversion against the 6 that the architecture allows them.
+This machine was slow in this run: a 4 MS/s conversion of the whole converter cost 45.9 to 53.8 CPU s (conversion_cpu_s) and one at 500 kS/s 50.8 to 60.4 s, where the clean-clone run before the comparators were drawn, on the same machine kind, gave 27.7 to 30.8 s. Every conv_typ and conv_corner run includes the model's block runs of its corner and seed (model_cpu_s, 48 to 83 s). `.ci/run` took 45.6 minutes of wall time and 308 CPU minutes. Scaled to the 20 s a conversion of the machine that the CPU budget of the architecture counts in, that is about 123 CPU minutes against its 150, with the drawn comparators, their two configurations and the new rows included. On 2 cores of this machine it would need about 155 minutes, over CI's 120 (signoff/pending). Side by side on one machine, a conv_corner run on the extracted comparators cost 12% more CPU than on their schematics (doc/mousa_core.md), and the 40 coarse_offset samples on the extracted bank cost 436 CPU s, about 2.9 CPU minutes at 20 s a conversion against the 6 that the architecture allows them.
 
 ## Use
 
@@ -67,7 +67,7 @@ The main job converts the sixteen inputs of conv_typ at the typical corner on th
 
     make conv
 
-It prints nothing until it ends. conv_typ took 24 minutes of one core (1,412 CPU s) on the drawn comparators where a 4 MS/s conversion cost 57 CPU s, so about 6 minutes where one costs 14 s.
+It prints nothing until it ends. conv_typ took 20 minutes of one core (1,209 CPU s) on the drawn comparators where a 4 MS/s conversion cost 47 CPU s, so about 6 minutes where one costs 14 s.
 
 The tests build the controller library and the GDS of the three drawn blocks, run our own measurement tests, the tests of the flow's scripts and the controller benches, and then `signoff run` on each configuration in signoff/ (the converter, the model, the controller's bench and flow, then the drawn comparator bank, array and fine comparator, each alone):
 
