@@ -321,9 +321,6 @@ proc measure::read_conversions {file supply} {
     return $rows
 }
 
-# NAMED FIGURES
-# Reads "name = number" lines, as ngspice echoes them, for each name asked.
-# A name printed twice keeps its last value.
 # The run's log: the one named as the post's argument, else the bench's own.
 proc measure::run_log {argv} {
     global env
@@ -336,6 +333,9 @@ proc measure::run_log {argv} {
     return [file join $env(SIGNOFF_DIR) run.log]
 }
 
+# NAMED FIGURES
+# Reads "name = number" lines, as ngspice echoes them, for each name asked.
+# A name printed twice keeps its last value.
 proc measure::named_figures {file names} {
     if {![file readable $file]} {
         error "no simulation log $file"
