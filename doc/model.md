@@ -59,5 +59,6 @@ The CPU column is from the model_sndr runs of a clean-clone run before the compa
 | the first decision of the flash run read 0.2 LSB off | it comes out of the operating point, not out of a previous decision | a warm-up decision at mid-scale ahead of the six |
 | model trips 0.16 to 0.94 LSB below the trip search at tt, once the bank was drawn | the lone comparator was the schematic, and the drawn latch moves the decision by about 3 mV after the reading | the lone comparator is the drawn cell, extracted alone (0.40 LSB in a conv_corner run at tt that had read 0.57 LSB) |
 | model trip 1.03 LSB from the trip search at fast, seed 2, in a clean-clone run | that comparator tripped 7.25 LSB from nominal, and the lone curve, read at ±1 and ±3 LSB, was extrapolated to it | the lone curve reads ±8 LSB as well (0.50 LSB for the same trip; model_trips_typ 0.587 and model_trips_corners 0.715 LSB in the clean-clone run) |
+| one model_sndr run (tt, seed 4) failed in a clean-clone run | its lone fine deck stalled on a time step, and the retry put its tighter charge tolerance before a `* STIMULUS` line that only the converter's decks have | the retry puts the tolerance under the title line of any deck (converter::tightened, with tests) |
 | a lone coarse curve fell between two offsets at one seed | the latch was read 1 ns after the clock, where the inner comparators had only started to regenerate | the reading is timed by the latch's own common mode |
 | the fine decision time had no crossing at slow | the 6 ns transient ended before a 1 mV decision at slow | 14 ns, still within the 12.5 ns half cycle after the clock edge at 2 ns |
