@@ -35,6 +35,7 @@ test: rtl
 	tclsh flow/tests/reports_test.tcl
 	tclsh flow/tests/flow_test.tcl
 	openroad -no_init -exit flow/tests/strobes_test.tcl
+	openroad -no_init -exit flow/tests/clock_gates_test.tcl
 	$(MAKE) -C tb
 
 # the controller benches around the real-number model, as the signoff bench logic runs them

@@ -49,7 +49,7 @@ module mousa_ctrl (
   logic       cclk_enable;   // cycle 2
   logic       fclk_enable;   // cycles 3 to 8
   logic [5:0] msbp_state, msbn_state;
-  logic [4:0] lsbp_state, lsbn_state;
+  wire  [4:0] lsbp_state, lsbn_state;   // one flop pair a gate, below
   logic [3:0] blank;
 
   logic [3:0] next_cycle;
@@ -67,6 +67,55 @@ module mousa_ctrl (
   // A bubble in the thermometer code costs nothing because the ones are counted.
   assign code = {coarse_count, 5'b00000} + {2'b00, lsbp_state, f};
 
+  // CLOCK GATES
+  // A group's clock runs only on the edges where the group can change, enabled one cycle
+  // ahead from the counter. The switch and count gates are also open while the controller
+  // is powered down or starting, because those branches clear the switches and load the
+  // blanking count on edges where the counter is held at 9. No group has more than eight
+  // flops, so each gate drives its group without a tree.
+  logic       idle, deliver;
+  logic       msbp_clk, msbn_clk, count_clk, code_clk;
+  logic [4:0] lsb_clk;
+
+  assign idle    = pd_sync | ~active;
+  assign deliver = active & ~pd_sync & next_cycle == 4'd9 & listen_sync == listen_core & blank == 4'd0;
+
+  mousa_clock_gate msbp_gate (
+    .clk    (clk),
+    .enable (idle | next_cycle == 4'd3 | next_cycle == 4'd9),
+    .gclk   (msbp_clk)
+  );
+
+  mousa_clock_gate msbn_gate (
+    .clk    (clk),
+    .enable (idle | next_cycle == 4'd3 | next_cycle == 4'd9),
+    .gclk   (msbn_clk)
+  );
+
+  // fine group i is decided at r(8 - i)
+  for (genvar i = 0; i < 5; i++) begin : g_lsb_gate
+    mousa_clock_gate lsb_gate (
+      .clk    (clk),
+      .enable (idle | next_cycle == 4'(8 - i) | next_cycle == 4'd9),
+      .gclk   (lsb_clk[i])
+    );
+  end
+
+  mousa_clock_gate count_gate (
+    .clk    (clk),
+    .enable (idle | next_cycle == 4'd9),
+    .gclk   (count_clk)
+  );
+
+  // dout changes only with a good conversion, never in the power-down or start branches
+  mousa_clock_gate code_gate (
+    .clk    (clk),
+    .enable (deliver),
+    .gclk   (code_clk)
+  );
+
+  // COUNTER AND STROBE ENABLES
+  // Every edge. valid falls on the edge after the one that raised it.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       active      <= 1'b0;
@@ -74,13 +123,6 @@ module mousa_ctrl (
       sample_rise <= 1'b0;
       cclk_enable <= 1'b0;
       fclk_enable <= 1'b0;
-      msbp_state  <= '0;
-      msbn_state  <= '0;
-      lsbp_state  <= '0;
-      lsbn_state  <= '0;
-      listen_core <= 1'b0;
-      blank       <= 4'(BLANK_FAST);
-      dout        <= '0;
       valid       <= 1'b0;
     end else if (pd_sync) begin
       active      <= 1'b0;
@@ -88,21 +130,14 @@ module mousa_ctrl (
       sample_rise <= 1'b0;
       cclk_enable <= 1'b0;
       fclk_enable <= 1'b0;
-      msbp_state  <= '0;
-      msbn_state  <= '0;
-      lsbp_state  <= '0;
-      lsbn_state  <= '0;
-      listen_core <= listen_sync;
       valid       <= 1'b0;
     end else if (!active) begin
       // Start through one cycle 9 with nothing to read, so the first conversion tracks for 2.5 cycles too.
-      active      <= 1'b1;
-      cycle       <= 4'd9;
-      listen_core <= listen_sync;
-      blank       <= listen_sync ? 4'(BLANK_LISTEN) : 4'(BLANK_FAST);
+      active <= 1'b1;
+      cycle  <= 4'd9;
     end else begin
       cycle <= next_cycle;
-      valid <= 1'b0;
+      valid <= deliver;
 
       case (next_cycle)
         4'd0: sample_rise <= 1'b1;
@@ -112,42 +147,95 @@ module mousa_ctrl (
           cclk_enable <= 1'b1;
         end
 
-        // coarse decision onto the MSB groups
         4'd3: begin
           cclk_enable <= 1'b0;
           fclk_enable <= 1'b1;
-          msbp_state  <= c;
-          msbn_state  <= ~c;
         end
 
-        // fine bits b5 to b1, group 16 Cu at r4 down to 1 Cu at r8
-        4'd4, 4'd5, 4'd6, 4'd7, 4'd8: begin
-          lsbp_state[3'd4 - 3'(next_cycle - 4'd4)] <= f;
-          lsbn_state[3'd4 - 3'(next_cycle - 4'd4)] <= ~f;
-        end
-
-        // b0, output, bottom plates back to vrefp
-        4'd9: begin
-          fclk_enable <= 1'b0;
-          msbp_state  <= '0;
-          msbn_state  <= '0;
-          lsbp_state  <= '0;
-          lsbn_state  <= '0;
-
-          if (listen_sync != listen_core) begin
-            listen_core <= listen_sync;
-            blank       <= listen_sync ? 4'(BLANK_LISTEN) : 4'(BLANK_FAST);
-          end else if (blank != 4'd0) begin
-            blank <= blank - 4'd1;
-          end else begin
-            dout  <= code;
-            valid <= 1'b1;
-          end
-        end
+        4'd9: fclk_enable <= 1'b0;
 
         default: ;
       endcase
     end
+  end
+
+  // COARSE DECISION ONTO THE MSB GROUPS
+  // at r3, and every bottom plate back to vrefp at r9
+  always_ff @(posedge msbp_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      msbp_state <= '0;
+    end else if (pd_sync) begin
+      msbp_state <= '0;
+    end else if (active) begin
+      if (next_cycle == 4'd3) msbp_state <= c;
+      else if (next_cycle == 4'd9) msbp_state <= '0;
+    end
+  end
+
+  always_ff @(posedge msbn_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      msbn_state <= '0;
+    end else if (pd_sync) begin
+      msbn_state <= '0;
+    end else if (active) begin
+      if (next_cycle == 4'd3) msbn_state <= ~c;
+      else if (next_cycle == 4'd9) msbn_state <= '0;
+    end
+  end
+
+  // FINE BITS
+  // b5 to b1 onto the 16 Cu group at r4 down to the 1 Cu group at r8
+  for (genvar i = 0; i < 5; i++) begin : g_lsb
+    logic p_state, n_state;
+
+    always_ff @(posedge lsb_clk[i] or negedge rst_n) begin
+      if (!rst_n) begin
+        p_state <= 1'b0;
+        n_state <= 1'b0;
+      end else if (pd_sync) begin
+        p_state <= 1'b0;
+        n_state <= 1'b0;
+      end else if (active) begin
+        if (next_cycle == 4'(8 - i)) begin
+          p_state <= f;
+          n_state <= ~f;
+        end else if (next_cycle == 4'd9) begin
+          p_state <= 1'b0;
+          n_state <= 1'b0;
+        end
+      end
+    end
+
+    assign lsbp_state[i] = p_state;
+    assign lsbn_state[i] = n_state;
+  end
+
+  // BLANKING AND LISTEN
+  // loaded after a start or a change of listen, counted down at r9
+  always_ff @(posedge count_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      listen_core <= 1'b0;
+      blank       <= 4'(BLANK_FAST);
+    end else if (pd_sync) begin
+      listen_core <= listen_sync;
+    end else if (!active) begin
+      listen_core <= listen_sync;
+      blank       <= listen_sync ? 4'(BLANK_LISTEN) : 4'(BLANK_FAST);
+    end else if (next_cycle == 4'd9) begin
+      if (listen_sync != listen_core) begin
+        listen_core <= listen_sync;
+        blank       <= listen_sync ? 4'(BLANK_LISTEN) : 4'(BLANK_FAST);
+      end else if (blank != 4'd0) begin
+        blank <= blank - 4'd1;
+      end
+    end
+  end
+
+  // OUTPUT CODE
+  // b0 is read at r9 along with the code
+  always_ff @(posedge code_clk or negedge rst_n) begin
+    if (!rst_n)       dout <= '0;
+    else if (deliver) dout <= code;
   end
 
   always_ff @(negedge clk or negedge rst_n) begin
@@ -158,8 +246,16 @@ module mousa_ctrl (
   // ANALOG CLOCKS
   // Timing exception: clk is data here. Each enable and pd_sync change just after a rising
   // edge while ~clk is low, so cclk and fclk are glitch-free half-cycle pulses from fn to r(n+1).
-  assign cclk = cclk_enable & ~clk & ~pd_sync;
-  assign fclk = fclk_enable & ~clk & ~pd_sync;
+  logic strobe_clk;
+
+  mousa_strobe_clock strobe_clock (
+    .clk        (clk),
+    .pd         (pd_sync),
+    .strobe_clk (strobe_clk)
+  );
+
+  assign cclk = cclk_enable & strobe_clk;
+  assign fclk = fclk_enable & strobe_clk;
 
   // Timing exception: sample_fall (negedge) covers r0, where sample_rise (posedge) takes over,
   // so sample has no glitch at the conversion boundary.
@@ -173,5 +269,44 @@ module mousa_ctrl (
   assign lsbp    = lsbp_state & {5{~pd_sync}};
   assign lsbn    = lsbn_state & {5{~pd_sync}};
   assign pd_core = pd_sync;
+
+endmodule
+
+// Clock gate: the enable is latched while clk is low, so gclk has no glitch.
+module mousa_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gclk
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 gate (.CLK(clk), .GATE(enable), .GCLK(gclk));
+`else
+  logic enable_latched;
+
+  always_latch begin
+    if (!clk) enable_latched = enable;
+  end
+
+  assign gclk = clk & enable_latched;
+`endif
+
+endmodule
+
+// Strobe clock: clk inverted and held low in power-down.
+module mousa_strobe_clock (
+  input  logic clk,
+  input  logic pd,
+  output logic strobe_clk
+);
+
+// One kit gate in synthesis, so that strobe_clk stays a net of its own, which the tree
+// builder leaves unbuffered (flow/pre_cts.tcl). Mapped freely, the clock went straight into
+// each strobe gate, and the builder then skipped the whole clock.
+`ifdef SYNTHESIS
+  sg13g2_nor2_1 gate (.A(clk), .B(pd), .Y(strobe_clk));
+`else
+  assign strobe_clk = ~(clk | pd);
+`endif
 
 endmodule

@@ -93,7 +93,7 @@ module tb_mousa_ctrl;
   int  n_sample = 0, n_cclk = 0, n_fclk = 0;
 
   int  code_errors = 0, codes_checked = 0, codes_fast = 0, codes_listen = 0, codes_moved = 0;
-  int  blanked = 0, listen_changes = 0, powerdowns = 0, resets = 0;
+  int  blanked = 0, listen_changes = 0, powerdowns = 0, pulses = 0, resets = 0;
   int  last_blank_run = 0, blank_run = 0;
 
   task automatic fail(input string what);
@@ -398,6 +398,41 @@ module tb_mousa_ctrl;
           $sformatf("%0d conversions blanked after pd raised in cycle %0d", last_blank_run, cycle));
   endtask
 
+  // A pd pulse that reaches pd_sync on one edge only, in a conversion whose coarse word is
+  // 000000, so msbn is 111111 when the pd branch runs. The pd branch is the only place that
+  // clears the switches, so a gate closed on that edge leaves them set through the restart.
+  task automatic pd_pulse_case(input int cycle);
+    wait_cycle(9);
+    level = 20.5;
+    vin = (level - 128.0) * LSB;
+    input_set = 0;
+    apply_trips(0);
+
+    wait_cycle(cycle);
+    #(period * 0.2);
+    pd = 1'b1;
+    pd_pending = 1'b1;
+    pd_edges = 0;
+    window_full = 1'b0;
+    pulses++;
+
+    @(posedge clk);
+    #(period * 0.7);
+    pd = 1'b0;
+
+    // pd_sync is high from the second edge to the third
+    @(posedge clk);
+    @(negedge clk);
+    #(SETTLE + 0.2);
+    check(state == POWERDOWN, $sformatf("pd pulse in cycle %0d not taken", cycle));
+    restart(listen);
+    edges = 1;
+
+    wait_codes(3);
+    check(last_blank_run == (listen ? BLANK_LISTEN : BLANK_FAST),
+          $sformatf("%0d conversions blanked after a pd pulse in cycle %0d", last_blank_run, cycle));
+  endtask
+
   // The clock takes the new rate on the edge after the change, before the controller does.
   task automatic listen_case(input int cycle);
     wait_cycle(cycle);
@@ -494,6 +529,15 @@ module tb_mousa_ctrl;
       power_down_case(cycle, 1'b1);
     end
     $display("power-down: %0d cases, pd raised in every cycle at both rates, clock stopped high and low", powerdowns);
+
+    // one-edge pd pulses in cycles 3 to 7 at 4 MS/s, then at 500 kS/s
+    for (int cycle = 3; cycle <= 7; cycle++)
+      pd_pulse_case(cycle);
+    listen_case(5);
+    for (int cycle = 3; cycle <= 7; cycle++)
+      pd_pulse_case(cycle);
+    listen_case(5);
+    $display("pd pulses: %0d, each seen by the controller on one edge, coarse word 000000", pulses);
 
     // reset in every cycle at 4 MS/s, the last one released at 500 kS/s
     for (int cycle = 0; cycle < 10; cycle++)
