@@ -49,6 +49,21 @@ cclk and fclk are a posedge enable ANDed with ~clk, so they run from fn to r(n+1
 - rst_n low sets every output at once: pd_core high, everything else low. Release then follows the pd wake-up sequence above.
 - pd gates the switch outputs directly. A runt can appear only when a group would have gone down on the same edge, in a conversion that is then abandoned.
 
+## Clock gates
+
+Most flops change on one or two of the ten edges of a conversion, so their clock goes through a clock gate. mousa_clock_gate latches its enable while clk is low and ANDs it with clk. Icarus and Verilator run it as written, and synthesis, which defines SYNTHESIS, takes the kit's sg13g2_lgcp_1 in its place. Each enable is decoded from the cycle counter one cycle ahead, and the switch and count gates are also open while the controller is idle (pd_sync high or not active), because the power-down branch clears the switches and the start branch loads the blanking count on edges where the counter is held at 9.
+
+| gate | flops | open on the edges where next_cycle is |
+|---|---|---|
+| msbp_gate, msbn_gate | msbp_state, msbn_state (6 each) | 3, 9, or idle |
+| g_lsb_gate[i], i = 0 to 4 | lsbp_state[i], lsbn_state[i] | 8 - i, 9, or idle |
+| count_gate | listen_core, blank (5) | 9, or idle |
+| code_gate | dout (8) | 9 with a good conversion (deliver) |
+
+The cycle counter, active, the synchronisers, valid, the strobe enables and the negedge sample flop see every edge, 14 flops in all. No gate drives more than eight flops, the Liberty's fanout limit, so the flow leaves the gated nets out of the clock tree (Flow). Inside each group the flop's own branch conditions stay as they were, so a gate that opened on every edge would change nothing but the power.
+
+The strobe clock, ~(clk | pd_sync), is one module too, mousa_strobe_clock, which synthesis maps onto one sg13g2_nor2_1. cclk and fclk are its output ANDed with their enables.
+
 ## d_cosim wrapper
 
 rtl/mousa_ctrl_cosim.v has one 11-bit input vector and one 36-bit output vector, because vlnggen reorders ports and names its library after the first .v file. d_cosim maps vector bits most significant first, so the wrapper concatenates the signals in the order that a deck lists its nodes, each bus high bit first.
@@ -93,14 +108,15 @@ The bench checks every output 0.5 ns after every clock edge against the timing t
 | pd raised in each of the ten cycles, the clock stopped high and low | 20 cases | 20 cases |
 | listen raised at 4 MS/s and lowered at 500 kS/s in each of the ten cycles, and once more raised to start the 500 kS/s part | 11 cases | 10 cases |
 | reset in each of the ten cycles, high half in even cycles, low half in odd | 10 cases | 10 cases |
+| pd pulse seen by the controller on one edge, raised in each of cycles 3 to 7 of a conversion whose coarse word is 000000 | 5 cases | 5 cases |
 
-Every code in the pd, listen and reset cases comes from a new random input with random trip errors. One reset at each rate wakes at the other rate. The run checks 2016 codes, 1320 at 4 MS/s and 696 at 500 kS/s, 1088 of them with trips moved, and 123 blanked conversions.
+Every code in the pd, listen and reset cases comes from a new random input with random trip errors. One reset at each rate wakes at the other rate. A pd pulse is raised 0.2 cycles after r3 to r7 and falls 0.7 cycles after the next edge, so pd_sync is high at exactly one rising edge, the only edge on which the power-down branch clears the switches. The input of 20.5 LSB leaves msbn at 111111, and the first code after the pulse must be right and must follow the full blanking. The run checks 2064 codes, 1344 at 4 MS/s and 720 at 500 kS/s, 1126 of them with trips moved, and 141 blanked conversions.
 
 tb/tb_mousa_ctrl_reset.sv stays on the controller alone, because only there can c and f be unknown too. It starts with every input unknown, resets with the clock stopped and running, converts 20 times and resets in mid-conversion, and counts output bits that are not 0 or 1 and outputs away from their reset values.
 
 tb/logic.tcl builds both with iverilog -g2012 and prints failures (the bench's failed checks plus the reset test's wrong reset values), unknown_outputs, codes_checked and cpu_s, the CPU of its child processes. A compile error, a $fatal, a run without $finish or a missing count line exits 1 and prints no count. signoff runs it as the bench logic, judged by the rows logic_bench and logic_reset. `make logic` runs it with -strict, which also exits 1 on any count above 0, and `make test` runs tb/logic_test.tcl (19 tests of the runner on small benches) and then the same. The bench has a limit of 10 ms of simulated time, counted as a failure, and signoff stops it after 5 minutes.
 
-The fault tests/faults/stale_last_bit.patch takes the last bit of the code from a flop on f, so dout carries b1 in place of b0. signoff plants it for the row logic_bench. Applied by hand to a copy of the project, `signoff sim signoff/mousa.toml logic` gave failures = 2000, with 1000 of the 2016 codes wrong, and the row missed.
+The fault tests/faults/stale_last_bit.patch takes the last bit of the code from a flop on f, so dout carries b1 in place of b0. tests/faults/gate_misses_pd.patch leaves pd_sync out of the enables of the switch and count gates, so the edge on which the power-down branch first runs is gated off. signoff plants both for the row logic_bench. Applied by hand to the gated controller, `tclsh tb/logic.tcl` gave failures = 2044 for the first and 156 for the second, all of them in the pd pulse cases, where msbn stays at 111111 through the restart and is on the array while it samples.
 
 We also ran the bench on scratch copies of the controller, not kept in the project.
 
