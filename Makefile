@@ -33,6 +33,8 @@ test: rtl
 	tclsh tests/spectrum_test.tcl
 	tclsh tests/model_test.tcl
 	tclsh flow/tests/reports_test.tcl
+	tclsh flow/tests/activity_test.tcl
+	tclsh flow/tests/routed_bench_test.tcl
 	tclsh flow/tests/flow_test.tcl
 	openroad -no_init -exit flow/tests/strobes_test.tcl
 	$(MAKE) -C tb

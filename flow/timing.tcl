@@ -76,6 +76,12 @@ set power [sta::design_power [sta::cmd_scene]]
 figure power_uw [expr {[lindex $power 3] * 1e6}]
 figure leakage_nw [expr {[lindex $power 2] * 1e9}]
 
+# DELAYS
+# The gate-level bench takes the routed delays from the typical session.
+if {[info exists ::env(MOUSA_SDF)] && $::env(MOUSA_SDF) ne ""} {
+  write_sdf -divider . -include_typ -no_timestamp -no_version $::env(MOUSA_SDF)
+}
+
 # REPORTS
 set report $::env(MOUSA_REPORT)
 report_checks -path_delay max -group_path_count 5 -format full_clock_expanded > $report

@@ -45,6 +45,10 @@ foreach tool {make yosys klayout getconf} {
 
 check argument [run_flow [list SIGNOFF_DIR $scratch] extra] "*takes no arguments*"
 check no_openroad [run_flow [list SIGNOFF_DIR $scratch PATH $bare]] "*openroad is not on PATH*"
+set path [auto_execok openroad]
+if {$path ne ""} { file delete $bare/openroad; file link -symbolic $bare/openroad [lindex $path 0] }
+check no_iverilog [run_flow [list SIGNOFF_DIR $scratch PATH $bare]] "*iverilog is not on PATH*"
+check no_kit [run_flow [list SIGNOFF_DIR $scratch PDK_ROOT [file join $scratch nokit]]] "*nokit/ihp-sg13g2/*sg13g2_stdcell.v is missing*"
 check no_flow [run_flow [list SIGNOFF_DIR $scratch FLOW_HOME [file join $scratch nokit]]] "*nokit/Makefile is missing*"
 
 # A stand-in flow folder whose make fails, and one whose make leaves nothing.
