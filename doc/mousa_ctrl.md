@@ -122,7 +122,7 @@ With dout left out of the reset, the reset test gave unknown_outputs = 16 and re
 
 ## Flow
 
-`tclsh flow/flow.tcl` takes the RTL through the stock OpenROAD flow for ihp-sg13g2 in $FLOW_HOME, with flow/config.mk and flow/mousa_ctrl.sdc, and writes into $SIGNOFF_DIR, or build/flow without it. `make test` runs the tests of its scripts (flow/tests), and `make flow` runs the flow alone. After the flow, the script runs the router's rule check again on the final layout, with the filler cells in place. It then times 6_final.odb in three OpenROAD sessions, each with one Liberty alone. The slow session takes the extracted wires 11% heavier and the fast one 11% lighter, since the flow's extraction rules are nominal. The typical session gives the power. Any failure stops the script with an error and a non-zero exit.
+`tclsh flow/flow.tcl` takes the RTL through the stock OpenROAD flow for ihp-sg13g2 in $FLOW_HOME, with flow/config.mk and flow/mousa_ctrl.sdc, and writes into $SIGNOFF_DIR, or build/flow without it. `make test` runs the tests of its scripts (flow/tests), and `make flow` runs the flow alone. After the flow, the script runs the router's rule check again on the final layout, with the filler cells in place. It then times 6_final.odb in three OpenROAD sessions, each with one Liberty alone. The slow session takes the extracted wires 11% heavier and the fast one 11% lighter, since the flow's extraction rules are nominal. The typical session estimates the power at a default activity and writes the routed delays for the gate-level bench, whose activity gives the power (Power below). Any failure stops the script with an error and a non-zero exit.
 
 - Yosys with read_slang maps the RTL into 277 cells (4,501 um2), 49 of them flip-flops.
 - CORE_UTILIZATION 65 gives a die of 118.2 by 118.2 um. The platform's 17.5 um core margin holds its TopMetal1 and TopMetal2 ring. The core ends 78% full once the tree, the port buffers and the repairs are in.
@@ -154,11 +154,42 @@ The SDC counts every port delay from the mean clock arrival at the registers (at
 | slack (ns), the least of the three | 0.320 | 0.098 |
 | slew, capacitance and fanout violations | 0 | 0 |
 
-From the same run: 0 violations in detailed routing and 0 in the rule check of the final layout, 353 cells (5,127 um2 without fillers) on a die of 13,976 um2, and 138 nW of leakage at the fast Liberty. The power at the typical Liberty, 40 MHz and 4 MS/s is 161 uW, with 0.1 transitions a cycle on every net but the clock. The flip-flops take 109 uW of it and the clock tree 40 uW, so it hardly depends on the activity. OpenSTA gave a single sg13g2_dfrbpq_1 with its data held 2.05 uW at 40 MHz (51 fJ a cycle), where the flop's CLK pin tables hold 21 to 35 fJ for a rise and a fall. We have not traced the difference. The setup slack at slow is the 1.5 ns bound on cclk, and the hold slack at fast is the repair margin on rst_n. The run took 132 CPU seconds of tools and 2 min 9 s (142 s and 2 min 19 s in an identical run before it).
+From the same run: 0 violations in detailed routing and 0 in the rule check of the final layout, 353 cells (5,127 um2 without fillers) on a die of 13,976 um2, and 138 nW of leakage at the fast Liberty. With 0.1 transitions a cycle on every net but the clock, the typical Liberty gives 161 uW at 40 MHz (power_estimate_uw). The flip-flops take 109 uW of it and the clock tree 40 uW, so it hardly depends on the activity. It is kept as an estimate, and Power below gives the measurement. OpenSTA gave a single sg13g2_dfrbpq_1 with its data held 2.05 uW at 40 MHz (51 fJ a cycle), where the flop's CLK pin tables hold 21 to 35 fJ for a rise and a fall. We have not traced the difference. The setup slack at slow is the 1.5 ns bound on cclk, and the hold slack at fast is the repair margin on rst_n. The run took 132 CPU seconds of tools and 2 min 9 s (142 s and 2 min 19 s in an identical run before it).
 
 Run: `signoff sim signoff/mousa.toml flow`, which writes into build/signoff/mousa.sim.flow/spec/flow/tt.
 
 The kit's minimal KLayout deck, run by hand on that run's GDS through the flow's own `drc` target (`make -C $FLOW_HOME DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/signoff/mousa.sim.flow/spec/flow/tt/orfs drc`), found only its 15 global density rules (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2), which the chip's fill answers. The flow's `lvs` target fails as installed and was not run.
+
+## Power
+
+We take the controller's power from the switching of its own routed netlist. After the timing sessions, the flow bench runs 6_final.v in Icarus with the kit's cell models (flow/tb_mousa_ctrl_routed.sv), beside the RTL and on the same inputs, over a full-scale ramp at each rate. flow/power.tcl then reads the netlist's VCD into OpenROAD (read_vcd) with the typical Liberty and the wires of the typical session, and gives the total power.
+
+- The ramp runs from x = -3.5 to 259.5 LSB, one code a conversion, 264 codes at each rate: 40 MHz with listen low and 5 MHz with listen high. An ideal converter in the bench sets c[j] when cclk rises if the held input is above 48 + 32j LSB, and f at each rising fclk to the next bit of the code's place in its window, MSB first. Both change half a cycle before the controller reads them.
+- The VCD holds the netlist's ports and the pins of every cell from one sample fall to another, so it spans whole conversions, the blanked ones after the wake included: 266 at 40 MHz and 265 at 5 MHz.
+- The clock network takes its activity from the clock's period rather than from the VCD, so power.tcl sets the clock to the simulated rate (25 or 200 ns). OpenSTA warns when the VCD's clock differs from it by more than 10%, and the flow stops on that warning.
+- Both designs are sampled a quarter period after every clock edge. A sample counts as a difference when any output of the netlist differs from the RTL's, and every code that the netlist delivers is also held to the ideal code of its input.
+- The flow stops when a simulation, a VCD or a report line is missing, when the RTL does not deliver the whole ramp, on any SDF message from Icarus, or when fewer than 95% of the pins are annotated from the VCD (report_activity_annotation). OpenSTA computes its unannotated count in unsigned arithmetic, so a count that wrapped stops the flow too.
+
+The kit's cell models have zero delays. A zero-delay netlist can race where the clock tree's buffers, or a clock gate, put a flop's clock edge one evaluation behind another flop's new output, which would then be taken a cycle early. The bench therefore runs on the routed delays: the typical timing session writes SDF (write_sdf), and Icarus reads it with -gspecify -ginterconnect. Icarus stops on some of OpenSTA's conditional delays (COND A0 == 1'b1 & A1 == 1'b0 in sg13g2_mux2_1 and sg13g2_a21o_1) and warns on timing checks, which it does not run. flow/activity.tcl drops both, keeping the unconditional delay that OpenSTA writes beside every conditional one. In the run below the clock reaches the flops 0.34 ns after the port, and their outputs change 0.26 ns later.
+
+| figure | 4 MS/s, 40 MHz | 500 kS/s, 5 MHz |
+|---|---|---|
+| total power (uW) | 181.1 | 22.9 |
+| flip-flops (uW) | 122.0 | 15.4 |
+| clock tree (uW) | 38.2 | 4.8 |
+| other logic (uW) | 20.9 | 2.7 |
+| budget of the architecture (uW) | 70 | 9 |
+| pins annotated from the VCD | 1154 of 1154 | 1154 of 1154 |
+| half-cycle samples compared, differing from the RTL | 5330, 0 | 5310, 0 |
+| codes delivered by the netlist, wrong | 264, 0 | 264, 0 |
+
+The flow prints these as power_fast_uw, power_listen_uw, activity_annotated_pct (the lower of the two rates), gate_level_differences, gate_level_codes and gate_level_code_errors. The rows ctrl_power_fast (70 uW) and ctrl_power_listen (9 uW) hold the power, and ctrl_gate_level holds the differences at 0. Today's ungated controller misses both power lines by a factor of about 2.5, so both rows stand in signoff/pending until the clock gates of the architecture are in the RTL. The measured 181 uW is 12% above the 161 uW estimate at a default activity. The flip-flops take 122 uW, nearly all of it internal power (119 uW), which follows the clock more than the data, so the estimate came close.
+
+Today's netlist also agrees with the RTL without the SDF (0 differences at 40 MHz), and that zero-delay run gives 177.2 uW. The 3.9 uW that the delays add are glitches, mostly in the logic, and no race showed on this tree. The delays are kept for the gated tree. The bench and its power reads add about 6 CPU s to the flow bench (0.1 s to build, 1.9 and 1.7 s for the two runs, 0.7 and 0.5 s for the two power reads, and about 1 s for the netlist, the SDF and the list of RTL files).
+
+`make test` runs flow/tests/activity_test.tcl (39 tests of the netlist renaming, the SDF filter and the report readers) and flow/tests/routed_bench_test.tcl, which runs the bench on stand-ins for the netlist (flow/tests/routed_stub.sv). The RTL itself gives 0 differences and 264 right codes at each rate, valid dropped on odd codes gives 264 differences and 132 codes, and bit 0 of dout flipped gives 264 wrong codes and a difference in every sample.
+
+Run: `signoff sim signoff/mousa.toml flow`, in build/signoff/mousa.sim.flow/spec/flow/tt, with cpu_s = 138.63 for the whole flow bench.
 
 ## Results
 
