@@ -1,7 +1,7 @@
 # Module names defined in a Verilog netlist.
 proc netlist_modules {text} {
   set names {}
-  foreach {match name} [regexp -all -inline -line {^\s*module\s+([A-Za-z_][A-Za-z0-9_$]*)} $text] {
+  foreach {match name} [regexp -all -inline -line {^\s*module\s+([A-Za-z_][A-Za-z0-9_]*)} $text] {
     lappend names $name
   }
   if {![llength $names]} { error "no module in the netlist" }
@@ -12,15 +12,50 @@ proc netlist_modules {text} {
 # placed, so that it can sit beside the RTL of the same names.
 proc rename_modules {text names suffix} {
   foreach name $names {
-    set quoted [string map {$ \\$} $name]
-    regsub -all -line "^(\\s*module\\s+)$quoted\\y" $text "\\1$name$suffix" text
-    regsub -all -line "^(\\s*)${quoted}(\\s+\[A-Za-z_\\\\\])" $text "\\1$name$suffix\\2" text
+    regsub -all -line "^(\\s*module\\s+)$name\\y" $text "\\1$name$suffix" text
+    regsub -all -line "^(\\s*)$name\\y(\\s+\[A-Za-z_\\\\\])" $text "\\1$name$suffix\\2" text
   }
   return $text
 }
 
-# Start and end of the parenthesised group that opens at index start, skipping escaped
-# characters of identifiers.
+# Icarus's SDF reader takes every dot in a path as a level of hierarchy, escaped or not, and
+# the flattened netlist has dotted instance names (\gate.latch$_DLATCH_N_ ). The simulation
+# copies name them with marker in place of each dot, and the VCD gets the dots back.
+proc escaped_dots {text marker} {
+  if {[string first $marker $text] >= 0} { error "the netlist already holds '$marker'" }
+  set renamed ""
+  set from 0
+  foreach span [regexp -all -inline -indices {\\\S+} $text] {
+    lassign $span begin end
+    append renamed [string range $text $from [expr {$begin - 1}]]
+    append renamed [string map [list . $marker] [string range $text $begin $end]]
+    set from [expr {$end + 1}]
+  }
+  return "$renamed[string range $text $from end]"
+}
+
+# A copy of a VCD with the dots of escaped_dots back in its scope and signal names.
+proc vcd_restore_dots {source target marker} {
+  set input [open $source]
+  set output [open $target w]
+  set header ""
+  while {[gets $input line] >= 0} {
+    append header $line \n
+    if {[string match {$enddefinitions*} $line]} break
+  }
+  if {![string match {*$enddefinitions*} $header]} {
+    close $input
+    close $output
+    error "$source has no \$enddefinitions"
+  }
+  puts -nonewline $output [string map [list $marker .] $header]
+  fcopy $input $output
+  close $input
+  close $output
+}
+
+# Index of the parenthesis that closes the group opening at index start. Escaped
+# characters of identifiers are skipped.
 proc sdf_group_end {text start} {
   set depth 0
   set length [string length $text]
@@ -56,13 +91,16 @@ proc sdf_drop {text keywords} {
 # OpenSTA's SDF made readable by Icarus. Icarus stops on the conditions of some cells
 # (COND A0 == 1'b1 & A1 == 1'b0), so the conditional delays go and the unconditional ones
 # that OpenSTA writes beside them stay. It warns on timing checks, which it does not run,
-# and on the empty typical value of the operating conditions. The design's cell type takes
-# the netlist's new module name.
-proc sdf_for_icarus {text names suffix} {
+# and on the empty typical value of the operating conditions. Escaped dots become marker,
+# as in the netlist, and the design's cell type takes the netlist's new module name.
+proc sdf_for_icarus {text names suffix marker} {
   if {![regexp {^\s*\(DELAYFILE\y} $text]} { error "no DELAYFILE" }
   sdf_group_end $text [string first ( $text]
   if {![regexp {\(IOPATH\y} $text]} { error "no IOPATH delay" }
+  if {![regexp {\(DIVIDER \.\)} $text]} { error "no DIVIDER ." }
+  if {[string first $marker $text] >= 0} { error "the SDF already holds '$marker'" }
   set text [sdf_drop $text {COND TIMINGCHECK VOLTAGE PROCESS TEMPERATURE}]
+  set text [string map [list "\\." $marker] $text]
   foreach name $names {
     set text [string map [list "(CELLTYPE \"$name\")" "(CELLTYPE \"$name$suffix\")"] $text]
   }

@@ -110,13 +110,14 @@ file mkdir $gate
 set netlist [read_text [file join $results 6_final.v]]
 if {[catch {netlist_modules $netlist} modules]} { fail "6_final.v: $modules" }
 if {[lsearch -exact $modules mousa_ctrl] < 0} { fail "6_final.v holds no mousa_ctrl" }
+if {[catch {escaped_dots [rename_modules $netlist $modules _routed] _DOT_} text]} { fail "6_final.v: $text" }
 set routed [file join $gate mousa_ctrl_routed.v]
 set channel [open $routed w]
-puts -nonewline $channel [rename_modules $netlist $modules _routed]
+puts -nonewline $channel $text
 close $channel
 
 set sdf [file join $gate mousa_ctrl_routed.sdf]
-if {[catch {sdf_for_icarus [read_text [file join $out routed_typ.sdf]] $modules _routed} text]} {
+if {[catch {sdf_for_icarus [read_text [file join $out routed_typ.sdf]] $modules _routed _DOT_} text]} {
   fail "routed_typ.sdf: $text"
 }
 set channel [open $sdf w]
@@ -135,11 +136,13 @@ set image [file join $gate tb_mousa_ctrl_routed.vvp]
 run "gate-level bench build" [file join $gate build.log] iverilog -g2012 -gspecify -ginterconnect \
   -o $image [file join $here tb_mousa_ctrl_routed.sv] {*}$rtl $routed {*}$models
 foreach {rate listen} {fast 0 listen 1} {
-  set vcd [file join $gate $rate.vcd]
+  set raw [file join $gate $rate.raw.vcd]
   set log [file join $gate $rate.log]
-  run "gate-level bench at $rate" $log vvp -n $image +listen=$listen +vcd=$vcd +sdf=$sdf
+  run "gate-level bench at $rate" $log vvp -n $image +listen=$listen +vcd=$raw +sdf=$sdf
   if {[catch {gate_level_figures [read_text $log] 264 $log} figures]} { fail $figures }
-  if {![file isfile $vcd] || [file size $vcd] == 0} { fail "the gate-level bench at $rate left no VCD" }
+  if {![file isfile $raw] || [file size $raw] == 0} { fail "the gate-level bench at $rate left no VCD" }
+  if {[catch {vcd_restore_dots $raw [file join $gate $rate.vcd] _DOT_} message]} { fail $message }
+  file delete $raw
   dict set bench $rate $figures
 }
 

@@ -65,6 +65,8 @@ set sdf {(DELAYFILE
   (DELAY
    (ABSOLUTE
     (INTERCONNECT clk cycle\[2\]\$_DFF_PN0_.CLK (0.018:0.018:0.018) (0.015:0.015:0.015))
+    (INTERCONNECT _281_.X gate\.latch\$_DLATCH_N_.D (0.001:0.001:0.001) (0.001:0.001:0.001))
+    (INTERCONNECT gate\.latch\$_DLATCH_N_.Q _281_.S (0.001:0.001:0.001) (0.001:0.001:0.001))
    )
   )
  )
@@ -95,7 +97,7 @@ set sdf {(DELAYFILE
  )
 )
 }
-set clean [sdf_for_icarus $sdf {mousa_ctrl} _routed]
+set clean [sdf_for_icarus $sdf {mousa_ctrl} _routed _DOT_]
 check sdf_cond [regexp {COND} $clean] 0
 check sdf_checks [regexp {TIMINGCHECK|SETUP|WIDTH} $clean] 0
 check sdf_conditions [regexp {VOLTAGE|PROCESS|TEMPERATURE} $clean] 0
@@ -104,11 +106,72 @@ check sdf_kept [regexp {\(IOPATH S X \(0\.149:0\.150:0\.151\)} $clean] 1
 check sdf_wire [regexp {\(INTERCONNECT clk cycle\\\[2\\\]\\\$_DFF_PN0_\.CLK } $clean] 1
 check sdf_celltype [regexp -all {CELLTYPE "mousa_ctrl_routed"} $clean] 1
 check sdf_cells [regexp -all {\(CELL\M} $clean] 3
+check sdf_wires [regexp -all {\(INTERCONNECT } $clean] 3
 check sdf_balanced [sdf_group_end $clean [string first ( $clean]] [string last ) $clean]
 check sdf_tail [regexp {\(0\.190:0\.190:0\.190\)\)\n   \)\n  \)\n \)\n\)\n$} $clean] 1
-check_error sdf_unbalanced {sdf_for_icarus [string range $sdf 0 end-3] {mousa_ctrl} _routed} "*unbalanced*"
-check_error sdf_empty {sdf_for_icarus "" {mousa_ctrl} _routed} "*no DELAYFILE*"
-check_error sdf_no_delays {sdf_for_icarus "(DELAYFILE (SDFVERSION \"3.0\"))" {mousa_ctrl} _routed} "*no IOPATH*"
+check sdf_dots [regexp -all {gate_DOT_latch\\\$_DLATCH_N_\.} $clean] 2
+check sdf_dividers [regexp -all {_281_\.|\.CLK |\.D |\.Q } $clean] 5
+check_error sdf_unbalanced {sdf_for_icarus [string range $sdf 0 end-3] {mousa_ctrl} _routed _DOT_} "*unbalanced*"
+check_error sdf_empty {sdf_for_icarus "" {mousa_ctrl} _routed _DOT_} "*no DELAYFILE*"
+check_error sdf_no_delays {sdf_for_icarus "(DELAYFILE (SDFVERSION \"3.0\"))" {mousa_ctrl} _routed _DOT_} "*no IOPATH*"
+check_error sdf_divider {sdf_for_icarus [string map {"(DIVIDER .)" "(DIVIDER /)"} $sdf] {mousa_ctrl} _routed _DOT_} "*no DIVIDER*"
+check_error sdf_marker {sdf_for_icarus [string map {_281_ a_DOT_b} $sdf] {mousa_ctrl} _routed _DOT_} "*already holds*"
+
+# DOTTED NAMES
+set dotted {module mousa_ctrl_routed (clk);
+ wire \gate.latch ;
+ sg13g2_dllrq_1 \gate.latch$_DLATCH_N_  (.D(enable),
+    .Q(\gate.latch ));
+ sg13g2_and2_1 _281_ (.A(clk), .B(\gate.latch ), .X(gclk));
+endmodule
+}
+set undotted [escaped_dots $dotted _DOT_]
+check dots_instance [regexp -line {^ sg13g2_dllrq_1 \\gate_DOT_latch\$_DLATCH_N_  \(\.D\(enable\),$} $undotted] 1
+check dots_nets [regexp -all {\\gate_DOT_latch } $undotted] 3
+check dots_ports [regexp -all {\.[A-Z]\(} $undotted] 5
+check dots_left [regexp -all {gate\.} $undotted] 0
+check_error dots_marker {escaped_dots "wire \\a_DOT_b ;" _DOT_} "*already holds*"
+
+set scratch [file normalize [file join $here .. .. build activity_test]]
+file delete -force $scratch
+file mkdir $scratch
+set raw [file join $scratch raw.vcd]
+set channel [open $raw w]
+puts -nonewline $channel "\$timescale 1ps \$end
+\$scope module tb \$end
+\$scope module routed \$end
+\$scope module gate_DOT_latch\$_DLATCH_N_ \$end
+\$var wire 1 ! Q \$end
+\$upscope \$end
+\$var wire 1 \" gate_DOT_latch \$end
+\$upscope \$end
+\$upscope \$end
+\$enddefinitions \$end
+#0
+\$dumpvars
+0!
+0\"
+\$end
+#1000
+1!
+1\"
+"
+close $channel
+set vcd [file join $scratch restored.vcd]
+vcd_restore_dots $raw $vcd _DOT_
+set channel [open $vcd]
+set restored [read $channel]
+close $channel
+check vcd_scope [regexp -line {^\$scope module gate\.latch\$_DLATCH_N_ \$end$} $restored] 1
+check vcd_var [regexp -line {^\$var wire 1 " gate\.latch \$end$} $restored] 1
+check vcd_marker [string first _DOT_ $restored] -1
+check vcd_body [string range $restored end-16 end] "\$end\n#1000\n1!\n1\"\n"
+check vcd_size [expr {[file size $raw] - [file size $vcd]}] 8
+set channel [open $raw w]
+puts $channel "\$scope module tb \$end\n#0\n"
+close $channel
+check_error vcd_garbled {vcd_restore_dots $raw $vcd _DOT_} "*no \$enddefinitions*"
+file delete -force $scratch
 
 # MAKE VARIABLE
 check make_files [make_variable "VERILOG_FILES: /a/rtl/x.sv /a/rtl/gate.sv\n" VERILOG_FILES] "/a/rtl/x.sv /a/rtl/gate.sv"
