@@ -170,12 +170,6 @@ We take the controller's power from the switching of its own routed netlist. Aft
 - Both designs are sampled a quarter period after every clock edge. A sample counts as a difference when any output of the netlist differs from the RTL's, and every code that the netlist delivers is also held to the ideal code of its input.
 - The flow stops when a simulation, a VCD or a report line is missing, when the RTL does not deliver the whole ramp, on any SDF message from Icarus, or when fewer than 95% of the pins are annotated from the VCD (report_activity_annotation). OpenSTA computes its unannotated count in unsigned arithmetic, so a count that wrapped stops the flow too.
 
-The kit's cell models have zero delays. A zero-delay netlist can race where the clock tree's buffers, or a clock gate, put a flop's clock edge one evaluation behind another flop's new output, which would then be taken a cycle early. The bench therefore runs on the routed delays: the typical timing session writes SDF (write_sdf), and Icarus reads it with -gspecify -ginterconnect. Icarus stops on some of OpenSTA's conditional delays (COND A0 == 1'b1 & A1 == 1'b0 in sg13g2_mux2_1 and sg13g2_a21o_1) and warns on timing checks, which it does not run. flow/activity.tcl drops both, keeping the unconditional delay that OpenSTA writes beside every conditional one. In the run below the clock reaches the flops 0.34 ns after the port, and their outputs change 0.26 ns later.
-
-Yosys flattens the modules of a clock-gated RTL into dotted instance names (\dout_gate.enable_latched$_DLATCH_N_ ), and Icarus's SDF reader takes every dot in a path as a level of hierarchy, escaped or not. The simulation's copies of the netlist and the SDF therefore carry _DOT_ in place of those dots, and the VCD gets the dots back before OpenROAD reads it.
-
-We tried both on a scratch copy of the project, not kept, whose dout register sits behind a latch-and-AND clock gate in an RTL file of its own, listed in VERILOG_FILES. The flow bench ran unchanged and gave 0 differences, 528 right codes and 1,225 of 1,225 pins annotated. The same netlist without the SDF gave 266 extra pulses on cclk and on fclk, one a conversion, so the ideal converter's fine bits slipped and 259 of the 264 codes at 40 MHz were wrong. The RTL read the same slipped bits and agreed with the netlist, which is why every code is also held to its ideal code.
-
 | figure | 4 MS/s, 40 MHz | 500 kS/s, 5 MHz |
 |---|---|---|
 | total power (uW) | 181.1 | 22.9 |
@@ -189,11 +183,19 @@ We tried both on a scratch copy of the project, not kept, whose dout register si
 
 The flow prints these as power_fast_uw, power_listen_uw, activity_annotated_pct (the lower of the two rates), gate_level_differences, gate_level_codes and gate_level_code_errors. The rows ctrl_power_fast (70 uW) and ctrl_power_listen (9 uW) hold the power, and ctrl_gate_level holds the differences at 0. Today's ungated controller misses both power lines by a factor of about 2.5, so both rows stand in signoff/pending until the clock gates of the architecture are in the RTL. The measured 181 uW is 12% above the 161 uW estimate at a default activity. The flip-flops take 122 uW, nearly all of it internal power (119 uW), which follows the clock more than the data, so the estimate came close.
 
-Today's netlist also agrees with the RTL without the SDF (0 differences at 40 MHz), and that zero-delay run gives 177.2 uW. The 3.9 uW that the delays add are glitches, mostly in the logic, and no race showed on this tree. The delays are kept for the gated tree. The bench and its power reads add about 6 CPU s to the flow bench (0.1 s to build, 1.9 and 1.7 s for the two runs, 0.7 and 0.5 s for the two power reads, and about 1 s for the netlist, the SDF and the list of RTL files).
+The kit's cell models have zero delays. A zero-delay netlist can race where the clock tree's buffers, or a clock gate, put a flop's clock edge one evaluation behind another flop's new output, which would then be taken a cycle early. The bench therefore runs on the routed delays: the typical timing session writes SDF (write_sdf), and Icarus reads it with -gspecify -ginterconnect. Icarus stops on some of OpenSTA's conditional delays (COND A0 == 1'b1 & A1 == 1'b0 in sg13g2_mux2_1 and sg13g2_a21o_1) and warns on timing checks, which it does not run. flow/activity.tcl drops both, keeping the unconditional delay that OpenSTA writes beside every conditional one. In the run above the clock reaches the flops 0.34 ns after the port, and their outputs change 0.26 ns later.
+
+Today's netlist also agrees with the RTL without the SDF (0 differences at 40 MHz), and that zero-delay run gives 177.2 uW. The 3.9 uW that the delays add are glitches, mostly in the logic, and no race showed on this tree. The delays are kept for the gated tree.
+
+Yosys flattens the modules of a clock-gated RTL into dotted instance names (\dout_gate.enable_latched$_DLATCH_N_ ), and Icarus's SDF reader takes every dot in a path as a level of hierarchy, escaped or not. The simulation's copies of the netlist and the SDF therefore carry _DOT_ in place of those dots, and the VCD gets the dots back before OpenROAD reads it.
+
+We checked the scripts on a scratch copy of the project, not kept, whose dout register sits behind a latch-and-AND clock gate in an RTL file of its own, listed in VERILOG_FILES. The flow bench ran unchanged and gave 0 differences, 528 right codes and 1,225 of 1,225 pins annotated. The same netlist without the SDF raced at the strobe gates and gave 266 extra pulses on cclk and on fclk, one a conversion, so the ideal converter's fine bits slipped and 259 of the 264 codes at 40 MHz were wrong. The RTL read the same slipped bits and agreed with the netlist, which is why every code is also held to its ideal code.
+
+The bench and its power reads add about 6 CPU s to the flow bench (0.1 s to build, 1.9 and 1.7 s for the two runs, 0.7 and 0.5 s for the two power reads, and about 1 s for the netlist, the SDF and the list of RTL files).
 
 `make test` runs flow/tests/activity_test.tcl (55 tests of the netlist renaming, the SDF filter, the dotted names and the report readers) and flow/tests/routed_bench_test.tcl, which runs the bench on stand-ins for the netlist (flow/tests/routed_stub.sv). The RTL itself gives 0 differences and 264 right codes at each rate, valid dropped on odd codes gives 264 differences and 132 codes, and bit 0 of dout flipped gives 264 wrong codes and a difference in every sample.
 
-Run: `signoff sim signoff/mousa.toml flow`, in build/signoff/mousa.sim.flow/spec/flow/tt, with cpu_s = 138.63 for the whole flow bench.
+Run: `signoff sim signoff/mousa.toml flow`, in build/signoff/mousa.sim.flow/spec/flow/tt, with cpu_s = 114.86 for the whole flow bench (138.63 in an earlier run with the same figures).
 
 ## Results
 
