@@ -65,7 +65,8 @@ Minimum and maximum are over the tt, slow (ss, 1.08 V, -40 C) and fast (ff, 1.32
 | power at 500 kS/s, vdd and vrefp | 3.18 | 4.65 | 8.04 | uW | conv_corner |
 | current in power-down, clock stopped | | 12.5 | 640 | nA | power_down (tt on the schematic array and comparators, doc/mousa_core.md) |
 | wake-up of vbias from power-down | 0.12 | 0.19 | 0.34 | us | bias_wake (benches/blocks.toml) |
-| controller power at 40 MHz, typical Liberty, activity 0.1 | | 161 | | uW | flow |
+| controller power at 40 MHz, typical Liberty, activity of the routed netlist over a full-scale ramp | | 181 | | uW | flow, `signoff sim` run, not the clean-clone run (doc/mousa_ctrl.md, Power) |
+| controller power at 5 MHz, the same way | | 22.9 | | uW | flow, `signoff sim` run, not the clean-clone run |
 | controller leakage, fast Liberty | | | 138 | nW | flow |
 | controller area (die, placed and routed) | | 13,976 | | um2 | flow |
 | array with drivers (drawn) | | 11,875 | | um2 | layout/cdac.tcl |
@@ -100,7 +101,7 @@ The model's tone is -1 dBFS at the input and reads -0.8 dBFS in the codes, throu
 
 The project adds rows of its own in signoff/mousa.toml, all met in the same run: split_pairs_typ and split_pairs_corners 0 (every input pair crossed its trip in the whole converter), wrong_groups 0 (dac_steps, tt), top_plate_atten 2.84% (the array's six-group step through the controller with the extracted fine comparator and the samplers, at fast, at most 3%), model_trips_typ 0.587 LSB and model_trips_corners 0.715 LSB (the model's coarse trips against the trip search of the same run, at most 1 LSB), and model_fine_noise_typ 0.52 mV (the fine comparator noise estimate that the model uses at tt, at most 0.6 mV). The six planted faults were caught: stale_last_bit by logic_bench, fine_tail_phase by fine_resolution and fine_pair_slipped by model_fine_noise_typ (each made alike in the schematic and the layout script, so the extracted comparator carries it), lsbp_reversed by wrong_groups, and strapped_unit of the array and bank_taps_crossed of the bank by LVS.
 
-The IP as delivered also holds the controller, which runs from the same vdd. It is not clock-gated yet and draws 161 uW at 40 MHz on the typical Liberty (flow bench, activity 0.1 on every net), so the IP as a whole draws about 183 uW (21.7 uW analog and 161 uW controller) at 4 MS/s, over the specification's 100 uW. This stands in signoff/pending (ip_power).
+The IP as delivered also holds the controller, which runs from the same vdd. It is not clock-gated yet and draws 181 uW at 40 MHz and 22.9 uW at 5 MHz on the typical Liberty, with the activity of its routed netlist simulated over a full-scale ramp at each rate (flow bench, a `signoff sim` run). The IP as a whole draws about 203 uW (21.7 uW analog and 181 uW controller) at 4 MS/s and about 27.5 uW at 500 kS/s, over the specification's 100 and 15 uW. This stands in signoff/pending (ip_power), with the controller's own rows ctrl_power_fast and ctrl_power_listen (70 and 9 uW).
 
 Design budgets that are missed, none of them a row of the specification, stand in signoff/pending with their figures: the fine comparator's noise at fast (0.81 mV rms against 0.6 mV) and its power at fast, the coarse comparators' power and noise, the hold-to-tap common mode at the inner thresholds, and the CPU time of the converter benches.
 
