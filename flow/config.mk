@@ -27,6 +27,7 @@ export MAKE_TRACKS      = $(MOUSA_FLOW)/make_tracks.tcl
 export PLACE_DENSITY          = 0.75
 export CTS_CLUSTER_SIZE       = 8
 export CTS_BUF_DISTANCE       = 100
+export CTS_BUF_LIST           = sg13g2_buf_1 sg13g2_buf_2
 export PRE_CTS_TCL            = $(MOUSA_FLOW)/pre_cts.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(MOUSA_FLOW)/post_cts.tcl
