@@ -25,9 +25,12 @@ export MAKE_TRACKS      = $(MOUSA_FLOW)/make_tracks.tcl
 
 # PLACEMENT AND CLOCK TREE
 export PLACE_DENSITY          = 0.75
-export CTS_CLUSTER_SIZE       = 8
-export CTS_BUF_DISTANCE       = 100
-export CTS_BUF_LIST           = sg13g2_buf_1 sg13g2_buf_2
+# The clock gates are macro sinks to the tree builder, which would cluster them four to a
+# buffer, add dummy loads and delay buffers to balance their insertion delay. These
+# arguments replace the flow's CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE and CTS_BUF_LIST.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+  -sink_clustering_size 8 -macro_clustering_size 8 -buf_list {sg13g2_buf_1 sg13g2_buf_2} \
+  -dont_use_dummy_load -no_insertion_delay
 export PRE_CTS_TCL            = $(MOUSA_FLOW)/pre_cts.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(MOUSA_FLOW)/post_cts.tcl

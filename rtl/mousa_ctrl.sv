@@ -50,7 +50,7 @@ module mousa_ctrl (
   logic       fclk_enable;   // cycles 3 to 8
   logic [5:0] msbp_state, msbn_state;
   wire  [4:0] lsbp_state, lsbn_state;   // one flop pair a gate, below
-  logic [3:0] blank;
+  logic [1:0] blank;
 
   logic [3:0] next_cycle;
   logic [2:0] coarse_count;
@@ -69,16 +69,22 @@ module mousa_ctrl (
 
   // CLOCK GATES
   // A group's clock runs only on the edges where the group can change, enabled one cycle
-  // ahead from the counter. The switch and count gates are also open while the controller
-  // is powered down or starting, because those branches clear the switches and load the
-  // blanking count on edges where the counter is held at 9. No group has more than eight
-  // flops, so each gate drives its group without a tree.
+  // ahead from the counter. Every gate but the code gate is also open while the controller
+  // is powered down or starting, because those branches clear the switches and the strobe
+  // enables and load the blanking count on edges where the counter is held at 9. No group
+  // has more than eight flops, so each gate drives its group without a tree.
   logic       idle, deliver;
-  logic       msbp_clk, msbn_clk, count_clk, code_clk;
+  logic       enable_clk, msbp_clk, msbn_clk, count_clk, code_clk;
   logic [4:0] lsb_clk;
 
   assign idle    = pd_sync | ~active;
-  assign deliver = active & ~pd_sync & next_cycle == 4'd9 & listen_sync == listen_core & blank == 4'd0;
+  assign deliver = active & ~pd_sync & next_cycle == 4'd9 & listen_sync == listen_core & blank == 2'd0;
+
+  mousa_clock_gate strobe_gate (
+    .clk    (clk),
+    .enable (idle | next_cycle == 4'd0 | next_cycle == 4'd2 | next_cycle == 4'd3 | next_cycle == 4'd9),
+    .gclk   (enable_clk)
+  );
 
   mousa_clock_gate msbp_gate (
     .clk    (clk),
@@ -114,29 +120,37 @@ module mousa_ctrl (
     .gclk   (code_clk)
   );
 
-  // COUNTER AND STROBE ENABLES
-  // Every edge. valid falls on the edge after the one that raised it.
+  // COUNTER
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      active      <= 1'b0;
-      cycle       <= 4'd9;
-      sample_rise <= 1'b0;
-      cclk_enable <= 1'b0;
-      fclk_enable <= 1'b0;
-      valid       <= 1'b0;
+      active <= 1'b0;
+      cycle  <= 4'd9;
     end else if (pd_sync) begin
-      active      <= 1'b0;
-      cycle       <= 4'd9;
-      sample_rise <= 1'b0;
-      cclk_enable <= 1'b0;
-      fclk_enable <= 1'b0;
-      valid       <= 1'b0;
+      active <= 1'b0;
+      cycle  <= 4'd9;
     end else if (!active) begin
       // Start through one cycle 9 with nothing to read, so the first conversion tracks for 2.5 cycles too.
       active <= 1'b1;
       cycle  <= 4'd9;
     end else begin
       cycle <= next_cycle;
+    end
+  end
+
+  // STROBE ENABLES AND VALID
+  // valid falls on the edge after the one that raised it.
+  always_ff @(posedge enable_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sample_rise <= 1'b0;
+      cclk_enable <= 1'b0;
+      fclk_enable <= 1'b0;
+      valid       <= 1'b0;
+    end else if (pd_sync) begin
+      sample_rise <= 1'b0;
+      cclk_enable <= 1'b0;
+      fclk_enable <= 1'b0;
+      valid       <= 1'b0;
+    end else if (active) begin
       valid <= deliver;
 
       case (next_cycle)
@@ -215,18 +229,18 @@ module mousa_ctrl (
   always_ff @(posedge count_clk or negedge rst_n) begin
     if (!rst_n) begin
       listen_core <= 1'b0;
-      blank       <= 4'(BLANK_FAST);
+      blank       <= 2'(BLANK_FAST);
     end else if (pd_sync) begin
       listen_core <= listen_sync;
     end else if (!active) begin
       listen_core <= listen_sync;
-      blank       <= listen_sync ? 4'(BLANK_LISTEN) : 4'(BLANK_FAST);
+      blank       <= listen_sync ? 2'(BLANK_LISTEN) : 2'(BLANK_FAST);
     end else if (next_cycle == 4'd9) begin
       if (listen_sync != listen_core) begin
         listen_core <= listen_sync;
-        blank       <= listen_sync ? 4'(BLANK_LISTEN) : 4'(BLANK_FAST);
-      end else if (blank != 4'd0) begin
-        blank <= blank - 4'd1;
+        blank       <= listen_sync ? 2'(BLANK_LISTEN) : 2'(BLANK_FAST);
+      end else if (blank != 2'd0) begin
+        blank <= blank - 2'd1;
       end
     end
   end
