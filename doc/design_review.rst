@@ -246,10 +246,13 @@ not built yet is named as such, and the part stands in signoff/pending.
      - serious
      - Every gate is also enabled in reset, in power-down and while
        starting (pd_sync or not active).
-     - Part of the controller's clock gating, not built yet. The controller
-       is not gated today, so the case cannot arise; the logic bench case of
-       pd in cycles 3 to 7 comes with the gates (signoff/pending,
-       ip_power).
+     - The logic bench (row logic_bench) raises a pd pulse that pd_sync
+       holds for one edge in each of cycles 3 to 7 of a conversion whose
+       coarse word is 000000, at both rates, and holds the first code after
+       it and its blanking. The planted fault gate_misses_pd, which leaves
+       pd_sync out of the enables, gave 156 failures there and is a
+       [[fault]] of signoff/mousa.toml. A pd held for several edges does
+       not show the case, since not active opens the gates one edge later.
    * - D2
      - Forty samples of a bisection on the drawn bank cost five times the
        lone comparator's, and twice over if the bank's own configuration ran
@@ -292,6 +295,9 @@ not built yet is named as such, and the part stands in signoff/pending.
      - minor
      - The controller is held to 70 and 9 uW by rows of its own, and the
        datasheet adds it to the analog figure at each rate.
-     - Part of the controller's clock gating, not built yet
-       (signoff/pending, ip_power). Today's ungated controller draws
-       161 uW at 40 MHz (flow, activity 0.1).
+     - Rows ctrl_power_fast and ctrl_power_listen of signoff/mousa.toml,
+       from the routed netlist's own activity (flow bench). The gated
+       controller draws 98.9 and 12.56 uW, so both rows stand in
+       signoff/pending with six attempts in doc/mousa_ctrl.md (Power). The
+       count behind this finding left out the clock gates' own power
+       (1.0 to 1.9 uW each) and the logic (22 uW).

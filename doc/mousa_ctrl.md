@@ -140,12 +140,12 @@ With dout left out of the reset, the reset test gave unknown_outputs = 16 and re
 
 `tclsh flow/flow.tcl` takes the RTL through the stock OpenROAD flow for ihp-sg13g2 in $FLOW_HOME, with flow/config.mk and flow/mousa_ctrl.sdc, and writes into $SIGNOFF_DIR, or build/flow without it. `make test` runs the tests of its scripts (flow/tests), and `make flow` runs the flow alone. After the flow, the script runs the router's rule check again on the final layout, with the filler cells in place. It then times 6_final.odb in three OpenROAD sessions, each with one Liberty alone. The slow session takes the extracted wires 11% heavier and the fast one 11% lighter, since the flow's extraction rules are nominal. The typical session estimates the power at a default activity and writes the routed delays for the gate-level bench, whose activity gives the power (Power below). Any failure stops the script with an error and a non-zero exit.
 
-- Yosys with read_slang maps the RTL into 277 cells (4,501 um2), 49 of them flip-flops.
-- CORE_UTILIZATION 65 gives a die of 118.2 by 118.2 um. The platform's 17.5 um core margin holds its TopMetal1 and TopMetal2 ring. The core ends 78% full once the tree, the port buffers and the repairs are in.
+- Yosys with read_slang maps the RTL into 286 cells (4,782 um2): 47 flip-flops, 10 sg13g2_lgcp_1 clock gates and the sg13g2_nor2_1 of the strobe clock.
+- CORE_UTILIZATION 65 gives a die of 120.8 by 120.8 um. The platform's 17.5 um core margin holds its TopMetal1 and TopMetal2 ring. The core ends 75% full once the tree, the port buffers and the repairs are in.
 - The flow repairs both corners at once, CORNERS = slow fast with the 1.08 V 125 C and 1.32 V -40 C Liberty, with a HOLD_SLACK_MARGIN of 0.1 ns. Timing repair after the tree runs in POST_CTS_TCL, after the SDC is read again with the tree built (SKIP_CTS_REPAIR_TIMING = 1).
-- The clock tree is built with CTS_CLUSTER_SIZE 8 and CTS_BUF_DISTANCE 100, for the Liberty's fanout limit of 8.
+- The tree builder takes its arguments from CTS_ARGS: register and clock-gate sinks clustered eight to a buffer, for the Liberty's fanout limit of 8, buffers from sg13g2_buf_1 and sg13g2_buf_2, no dummy loads and no balancing of the gates' insertion delay (Power, attempts). It builds five buffers on the clock for ten flops and ten gates. pre_cts.tcl leaves the nets of the clock gates out, since no gate drives more than eight flops (flow/clock_gates.tcl, tested by flow/tests/clock_gates_test.tcl).
 - Routing has tracks on the cell grid (0.48 um across, 0.42 um up) on Metal1 to Metal5 and a layer adjustment of 0.3. The filler cells are fill_1 and fill_2, without decap cells.
-- cclk and fclk are an enable ANDed with the inverted clock, and the enable changes just after the rising edge. In a first run the tree builder gave the gates' clock input a subtree of its own, delayed to match the registers. That input then closed after the enable had changed, 0.13 ns late for cclk and 0.14 ns for fclk at fast, so each strobe would glitch where its enable rises. flow/pre_cts.tcl tells the builder to leave that net alone. flow/strobes.tcl measures both margins of each gate: from the gate closing to the enable's change on the rising edge, and from the enable's last change to the gate opening on the falling edge. The smaller counts as slack.
+- cclk and fclk are an enable ANDed with the inverted clock, and the enable changes just after the rising edge. In a first run the tree builder gave the gates' clock input a subtree of its own, delayed to match the registers. That input then closed after the enable had changed, 0.13 ns late for cclk and 0.14 ns for fclk at fast, so each strobe would glitch where its enable rises. flow/pre_cts.tcl tells the builder to leave that net alone. With the clock gates in the RTL, a first synthesis put clk straight into each strobe gate, so that net was the clock's root and the builder skipped the whole clock: no tree, and clk, msb_gate and end_gate over the fanout limit. The strobe clock is now one sg13g2_nor2_1 of its own (mousa_strobe_clock), and the builder skips only its output. flow/strobes.tcl measures both margins of each gate: from the gate closing to the enable's change on the rising edge, and from the enable's last change to the gate opening on the falling edge. The smaller counts as slack.
 
 The SDC counts every port delay from the mean clock arrival at the registers (at_mean_arrival of /opt/signoff/sdc.tcl). Listen mode runs the same edges at 5 MHz, so the 40 MHz clock covers it.
 
@@ -164,13 +164,13 @@ The SDC counts every port delay from the mean clock arrival at the registers (at
 
 | figure | slow | fast |
 |---|---|---|
-| setup slack (ns) | 0.589 | 1.017 |
-| hold slack (ns) | 0.320 | 0.098 |
-| strobe gate margin (ns) | 0.429 | 0.175 |
-| slack (ns), the least of the three | 0.320 | 0.098 |
+| setup slack (ns) | 0.463 | 0.970 |
+| hold slack (ns) | 0.286 | 0.096 |
+| strobe gate margin (ns) | 0.379 | 0.157 |
+| slack (ns), the least of the three | 0.286 | 0.096 |
 | slew, capacitance and fanout violations | 0 | 0 |
 
-From the same run: 0 violations in detailed routing and 0 in the rule check of the final layout, 353 cells (5,127 um2 without fillers) on a die of 13,976 um2, and 138 nW of leakage at the fast Liberty. With 0.1 transitions a cycle on every net but the clock, the typical Liberty gives 161 uW at 40 MHz (power_estimate_uw). The flip-flops take 109 uW of it and the clock tree 40 uW, so it hardly depends on the activity. It is kept as an estimate, and Power below gives the measurement. OpenSTA gave a single sg13g2_dfrbpq_1 with its data held 2.05 uW at 40 MHz (51 fJ a cycle), where the flop's CLK pin tables hold 21 to 35 fJ for a rise and a fall. We have not traced the difference. The setup slack at slow is the 1.5 ns bound on cclk, and the hold slack at fast is the repair margin on rst_n. The run took 132 CPU seconds of tools and 2 min 9 s (142 s and 2 min 19 s in an identical run before it).
+From the same run: 0 violations in detailed routing and 0 in the rule check of the final layout, 354 cells (5,298 um2 without fillers) on a die of 14,588 um2, and 142 nW of leakage at the fast Liberty. The default-activity estimate (power_estimate_uw, 0.1 transitions a cycle on every net but the clock) is 155.7 uW, and Power below gives the measurement. OpenSTA gave a single sg13g2_dfrbpq_1 with its data held 2.05 uW at 40 MHz (51 fJ a cycle), where the flop's CLK pin tables hold 21 to 35 fJ for a rise and a fall. We have not traced the difference. The setup slack at slow is the 1.5 ns bound on cclk, and the hold slack at fast is the repair margin on rst_n. The whole flow bench took 139.6 CPU s.
 
 Run: `signoff sim signoff/mousa.toml flow`, which writes into build/signoff/mousa.sim.flow/spec/flow/tt.
 
@@ -188,20 +188,42 @@ We take the controller's power from the switching of its own routed netlist. Aft
 
 | figure | 4 MS/s, 40 MHz | 500 kS/s, 5 MHz |
 |---|---|---|
-| total power (uW) | 181.1 | 22.9 |
-| flip-flops (uW) | 122.0 | 15.4 |
-| clock tree (uW) | 38.2 | 4.8 |
-| other logic (uW) | 20.9 | 2.7 |
+| total power (uW) | 98.9 | 12.56 |
+| sequential cells (uW) | 50.9 | 6.51 |
+| clock network, tree buffers and clock gates (uW) | 28.0 | 3.51 |
+| other logic (uW) | 19.9 | 2.54 |
 | budget of the architecture (uW) | 70 | 9 |
-| pins annotated from the VCD | 1154 of 1154 | 1154 of 1154 |
+| pins annotated from the VCD | 1185 of 1185 | 1185 of 1185 |
 | half-cycle samples compared, differing from the RTL | 5330, 0 | 5310, 0 |
 | codes delivered by the netlist, wrong | 264, 0 | 264, 0 |
 
-The flow prints these as power_fast_uw, power_listen_uw, activity_annotated_pct (the lower of the two rates), gate_level_differences, gate_level_codes and gate_level_code_errors. The rows ctrl_power_fast (70 uW) and ctrl_power_listen (9 uW) hold the power, and ctrl_gate_level holds the differences at 0. Today's ungated controller misses both power lines by a factor of about 2.5, so both rows stand in signoff/pending until the clock gates of the architecture are in the RTL. The measured 181 uW is 12% above the 161 uW estimate at a default activity. The flip-flops take 122 uW, nearly all of it internal power (119 uW), which follows the clock more than the data, so the estimate came close.
+The flow prints these as power_fast_uw, power_listen_uw, activity_annotated_pct (the lower of the two rates), gate_level_differences, gate_level_codes and gate_level_code_errors. The rows ctrl_power_fast (70 uW) and ctrl_power_listen (9 uW) hold the power, and ctrl_gate_level holds the differences at 0. The gated controller misses both power lines by about 40%, and both rows stand in signoff/pending with the attempts below. The default-activity estimate of timing.tcl (power_estimate_uw, 155.7 uW) counts every clock gate's output as a full clock, so it no longer says anything about the gated design.
+
+An instance power report on the same design and VCD at 40 MHz, made outside the project's scripts, splits the total as follows: 27.7 uW in the ten flops that see every edge (the pd and listen synchronisers, the counter, active and the negedge sample flop, 2.1 to 3.9 uW each), 23.2 uW in the 37 gated flops, 13.8 uW in the ten clock gates (1.0 to 1.9 uW each, whatever their enable), 12.2 uW in the five tree buffers and 22.0 uW in the logic and the port buffers.
+
+### Attempts on the controller's power
+
+Each figure is the flow bench's power_fast_uw and power_listen_uw, one run of `tclsh flow/flow.tcl` on the design as it stood.
+
+| attempt | design | 40 MHz (uW) | 5 MHz (uW) |
+|---|---|---|---|
+| 0 | no clock gates | 181.1 | 22.9 |
+| 1 | nine gates as planned (msbp, msbn, five fine pairs, count, code), the counter, synchronisers, strobe enables and valid on every edge, the stock tree of sg13g2_buf_4 and sg13g2_buf_8 | 109.1 | 13.83 |
+| 2 | as 1, tree from sg13g2_buf_1 and sg13g2_buf_2 | 104.8 | 13.29 |
+| 3 | as 2, strobe enables and valid behind a tenth gate, the counter's upper bits and active behind an eleventh enabled on odd cycles, a two-bit blanking count | 106.5 | 13.49 |
+| 4 | as 3, the tree builder clusters the gates eight to a buffer, without dummy loads or insertion-delay balancing | 98.3 | 12.46 |
+| 5 | as 4 without the counter's gate (kept) | 98.9 | 12.56 |
+| 6 | as 5 with CORE_UTILIZATION 75 and PLACE_DENSITY 0.85 (not kept) | 100.9 | 12.81 |
+
+- The tree builder takes clock gates for macro sinks and clusters them four to a buffer. In attempt 3 it built nine tree buffers for twelve gates and six flops, and the tree cost more than the gating saved.
+- The counter's gate in attempts 3 and 4 toggles its enable with cycle[0] on every edge. That gate alone took 2.9 uW, against about 2.5 uW saved in its four flops, so attempt 5 puts the counter back on the clock.
+- A smaller die did not shorten the clock wires enough to pay for the denser placement.
+
+Even with the 37 gated flops free, the every-edge flops, the gates, the tree and the logic of attempt 5 add up to 76 uW, over the 70 uW line. The line needs fewer flops on every edge and fewer gates than this controller has, for example latches in place of the switch flops or a counter with fewer clocked bits. That is a redesign beyond the clock gating, so ctrl_power_fast and ctrl_power_listen stay unmet with the figures of attempt 5.
 
 The kit's cell models have zero delays. A zero-delay netlist can race where the clock tree's buffers, or a clock gate, put a flop's clock edge one evaluation behind another flop's new output, which would then be taken a cycle early. The bench therefore runs on the routed delays: the typical timing session writes SDF (write_sdf), and Icarus reads it with -gspecify -ginterconnect. Icarus stops on some of OpenSTA's conditional delays (COND A0 == 1'b1 & A1 == 1'b0 in sg13g2_mux2_1 and sg13g2_a21o_1) and warns on timing checks, which it does not run. flow/activity.tcl drops both, keeping the unconditional delay that OpenSTA writes beside every conditional one. In the run above the clock reaches the flops 0.34 ns after the port, and their outputs change 0.26 ns later.
 
-Today's netlist also agrees with the RTL without the SDF (0 differences at 40 MHz), and that zero-delay run gives 177.2 uW. The 3.9 uW that the delays add are glitches, mostly in the logic, and no race showed on this tree. The delays are kept for the gated tree.
+Before the clock gates, the netlist also agreed with the RTL without the SDF (0 differences at 40 MHz, 177.2 uW against 181.1 uW with the delays), so no race showed on the ungated tree. The delays stay for the gated one.
 
 Yosys flattens the modules of a clock-gated RTL into dotted instance names (\dout_gate.enable_latched$_DLATCH_N_ ), and Icarus's SDF reader takes every dot in a path as a level of hierarchy, escaped or not. The simulation's copies of the netlist and the SDF therefore carry _DOT_ in place of those dots, and the VCD gets the dots back before OpenROAD reads it.
 
@@ -211,7 +233,7 @@ The bench and its power reads add about 6 CPU s to the flow bench (0.1 s to buil
 
 `make test` runs flow/tests/activity_test.tcl (55 tests of the netlist renaming, the SDF filter, the dotted names and the report readers) and flow/tests/routed_bench_test.tcl, which runs the bench on stand-ins for the netlist (flow/tests/routed_stub.sv). The RTL itself gives 0 differences and 264 right codes at each rate, valid dropped on odd codes gives 264 differences and 132 codes, and bit 0 of dout flipped gives 264 wrong codes and a difference in every sample.
 
-Run: `signoff sim signoff/mousa.toml flow`, in build/signoff/mousa.sim.flow/spec/flow/tt, with cpu_s = 114.86 for the whole flow bench (138.63 in an earlier run with the same figures).
+Run: `signoff sim signoff/mousa.toml flow`, in build/signoff/mousa.sim.flow/spec/flow/tt, with cpu_s = 139.56 for the whole flow bench.
 
 ## Results
 
