@@ -43,5 +43,5 @@ read_verilog [file join $here strobe.v]
 link_design strobe
 check no_gate [gated_clock_nets] {}
 
-puts "$passed passed, $failed failed"
+puts "clock gates: $passed passed, $failed failed"
 if {$failed} { exit 1 }
