@@ -65,15 +65,19 @@ Minimum and maximum are over the tt, slow (ss, 1.08 V, -40 C) and fast (ff, 1.32
 | power at 500 kS/s, vdd and vrefp | 3.18 | 4.65 | 8.04 | uW | conv_corner |
 | current in power-down, clock stopped | | 12.5 | 640 | nA | power_down (tt on the schematic array and comparators, doc/mousa_core.md) |
 | wake-up of vbias from power-down | 0.12 | 0.19 | 0.34 | us | bias_wake (benches/blocks.toml) |
-| controller power at 40 MHz, typical Liberty, activity of the routed netlist over a full-scale ramp | | 181 | | uW | flow, `signoff sim` run, not the clean-clone run (doc/mousa_ctrl.md, Power) |
-| controller power at 5 MHz, the same way | | 22.9 | | uW | flow, `signoff sim` run, not the clean-clone run |
-| controller leakage, fast Liberty | | | 138 | nW | flow |
-| controller area (die, placed and routed) | | 13,976 | | um2 | flow |
+| controller power at 40 MHz, clock-gated, typical Liberty, activity of the routed netlist over a full-scale ramp | | 98.9 | | uW | flow (doc/mousa_ctrl.md, Power) |
+| controller power at 5 MHz, the same way | | 12.56 | | uW | flow |
+| IP power at 4 MS/s, analog and controller | | 120.6 | | uW | conv_typ and flow |
+| IP power at 500 kS/s, analog and controller | | 17.2 | | uW | conv_corner (listen 1) and flow |
+| Walden figure of merit at 4 MS/s, analog / IP | | 24.2 / 134 | | fJ/step | power at tt, ENOB 7.81 of the model |
+| Walden figure of merit at 500 kS/s, analog / IP | | 41.4 / 153 | | fJ/step | power at tt, ENOB 7.81 of the model at 4 MS/s |
+| controller leakage, fast Liberty | | | 142 | nW | flow |
+| controller area (die, placed and routed) | | 14,588 | | um2 | flow |
 | array with drivers (drawn) | | 11,875 | | um2 | layout/cdac.tcl |
 | comparator bank (drawn) | | 3,719 | | um2 | layout/comp_bank.tcl |
 | fine comparator (drawn) | | 319.5 | | um2 | layout/comp_fine.tcl |
 
-The model's tone is -1 dBFS at the input and reads -0.8 dBFS in the codes, through the endpoint gain of 1.025 that the array's attenuation gives. The power rows count the analog supply and the references alone, as the specification sets them. The controller runs from the same vdd, and its power from the flow, mostly its 49 flip-flops and clock tree, is listed beside them. The power-down current leaves the controller out.
+The model's tone is -1 dBFS at the input and reads -0.8 dBFS in the codes, through the endpoint gain of 1.025 that the array's attenuation gives. The power rows count the analog supply and the references alone, as the specification sets them. The controller runs from the same vdd, and its power from the flow, mostly its 47 flip-flops, 10 clock gates and clock tree, is listed beside them with the IP's total. The Walden figure of merit is P / (2^ENOB fs), with the typical power and the model's typical ENOB near Nyquist at 4 MS/s, which no run gives at 500 kS/s. The power-down current leaves the controller out.
 
 ## Rows of the specification
 
@@ -101,7 +105,7 @@ The model's tone is -1 dBFS at the input and reads -0.8 dBFS in the codes, throu
 
 The project adds rows of its own in signoff/mousa.toml, all met in the same run: split_pairs_typ and split_pairs_corners 0 (every input pair crossed its trip in the whole converter), wrong_groups 0 (dac_steps, tt), top_plate_atten 2.84% (the array's six-group step through the controller with the extracted fine comparator and the samplers, at fast, at most 3%), model_trips_typ 0.587 LSB and model_trips_corners 0.715 LSB (the model's coarse trips against the trip search of the same run, at most 1 LSB), and model_fine_noise_typ 0.52 mV (the fine comparator noise estimate that the model uses at tt, at most 0.6 mV). The six planted faults were caught: stale_last_bit by logic_bench, fine_tail_phase by fine_resolution and fine_pair_slipped by model_fine_noise_typ (each made alike in the schematic and the layout script, so the extracted comparator carries it), lsbp_reversed by wrong_groups, and strapped_unit of the array and bank_taps_crossed of the bank by LVS.
 
-The IP as delivered also holds the controller, which runs from the same vdd. It is not clock-gated yet and draws 181 uW at 40 MHz and 22.9 uW at 5 MHz on the typical Liberty, with the activity of its routed netlist simulated over a full-scale ramp at each rate (flow bench, a `signoff sim` run). The IP as a whole draws about 203 uW (21.7 uW analog and 181 uW controller) at 4 MS/s and about 27.5 uW at 500 kS/s, over the specification's 100 and 15 uW. This stands in signoff/pending (ip_power), with the controller's own rows ctrl_power_fast and ctrl_power_listen (70 and 9 uW).
+The IP as delivered also holds the controller, which runs from the same vdd. Its flip-flops sit behind kit clock gates that open only on the edges where they can change, and it draws 98.9 uW at 40 MHz and 12.56 uW at 5 MHz on the typical Liberty, with the activity of its routed netlist simulated over a full-scale ramp at each rate (flow bench). The IP as a whole draws 120.6 uW (21.7 uW analog and 98.9 uW controller) at 4 MS/s and 17.2 uW (4.65 and 12.56 uW) at 500 kS/s, over the specification's 100 and 15 uW. This stands in signoff/pending (ip_power), with the controller's own rows ctrl_power_fast and ctrl_power_listen (70 and 9 uW), which six recorded attempts did not meet (doc/mousa_ctrl.md, Power).
 
 Design budgets that are missed, none of them a row of the specification, stand in signoff/pending with their figures: the fine comparator's noise at fast (0.81 mV rms against 0.6 mV) and its power at fast, the coarse comparators' power and noise, the hold-to-tap common mode at the inner thresholds, and the CPU time of the converter benches.
 

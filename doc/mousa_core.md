@@ -29,6 +29,7 @@ conv_typ and conv_corner are command benches (benches/conv.tcl, benches/lib/conv
 - Each conv_typ and conv_corner run then characterises the real-number model's blocks at its own corner, sample and rate (doc/model.md) and prints the model's six trips beside the trips of its search. model_trip_err_lsb, the largest difference, is held within 1 LSB by the rows model_trips_typ and model_trips_corners. conv_typ also converts its sixteen inputs on the model, noiseless, and prints model_diff_lsb, the largest difference between a model code and the transistor code of the same input (model_agreement). model_cpu_s is the CPU of that part, which conversion_cpu_s leaves out.
 - conv_sine (benches/blocks.toml, `make sine`) converts 64 codes of a 1.9375 MHz tone at -1 dBFS on the whole converter at tt, then the same tone on the model with the parameters of the same run. It prints both SNDR figures and their difference, and the largest difference between a code and the ideal code of the input at its sampling instant.
 - wake (benches/blocks.toml, slow corner) takes the controller through reset into power-down, stops the clock until 1.2 us, lets pd fall and restarts the clock. Four inputs follow the two blanked conversions and are converted again right after, once vbias has settled. wake_error_lsb is the largest difference between a code and its settled twin.
+  On the clock-gated controller with the drawn array and comparators, `signoff sim benches/blocks.toml wake --corner slow` gave wake_error_lsb = 1, at the row's limit: the input of 20.5 LSB read 18 right after the blanking and 17 once settled, and the other three codes matched (372.7 CPU s, 16.6 uW). Earlier runs on the schematic comparators gave 0. doc/memory.md follows the first conversion after the blanking.
 
 power_down raises pd 1 ns after the r0 of the second conversion and stops the clock after two more rising edges, the least that the controller allows, then averages the vdd and vrefp current over the last 0.5 us of 3 us.
 
