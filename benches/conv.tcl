@@ -5,7 +5,7 @@ source [file join $root benches lib blocks.tcl]
 source [file join $root benches lib spectrum.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh benches/conv.tcl \[-reltol R\] \[-step S\] typ | corner \[LISTEN\] | wake | sine  (LISTEN 0 or 1, else \$SIGNOFF_LISTEN)"
+    puts stderr "usage: tclsh benches/conv.tcl \[-reltol R\] \[-step S\] typ | corner \[LISTEN\] | wake | memory | sine  (LISTEN 0 or 1, else \$SIGNOFF_LISTEN)"
     exit 2
 }
 
@@ -54,7 +54,7 @@ switch -- $job {
         set listen 0
         set wake 1
     }
-    sine {
+    sine - memory {
         if {[llength $argv] != 1} {
             usage
         }
@@ -81,6 +81,112 @@ proc wake_run {} {
     }
     puts [format "wake_error_lsb = %d" [measure::worst_abs $differences]]
     puts [format "power_uw = %.3f" [dict get $result power_uw]]
+}
+
+# MEMORY
+# Each target is converted right after the blanking (vbias still settling), then after
+# both ends, mid-scale, the next code up and itself. The sampled value is read on the
+# top plates and the flash holds 0.3 cycles after the sampling instant, ahead of cclk
+# and of the first switching, and vbias just before the first fine decision.
+proc memory_sequence {target} {
+    set levels [list $target]
+    set labels {blank}
+    foreach label {low high mid near} level [list 0.5 255.5 128.0 [expr {$target + 1.0}]] {
+        lappend levels $level $target
+        lappend labels $label
+    }
+    lappend levels $target
+    lappend labels self
+    return [list $levels $labels]
+}
+
+proc memory_probes {first count} {
+    set period $converter::period
+    set text ""
+    for {set conversion $first} {$conversion < $first + $count} {incr conversion} {
+        set sampled [converter::sample_time $conversion]
+        set held_at [format %.4e [expr {$sampled + 0.3 * $period}]]
+        set bias_at [format %.4e [expr {$sampled + 1.4 * $period}]]
+        set fields {}
+        foreach {name node} {tp xcore.topp tn xcore.topn hp xcore.xflash.holdp hn xcore.xflash.holdn} {
+            append text "meas tran $name find v($node) at=$held_at\n"
+            lappend fields "\$&$name"
+        }
+        append text "meas tran vb find v(xcore.vbias) at=$bias_at\n"
+        lappend fields "\$&vb"
+        append text "echo \"held $conversion [join $fields { }]\"\n"
+    }
+    return $text
+}
+
+proc memory_run {} {
+    set targets {100.0 176.0}
+    set converter::extra_saves ".save v(xcore.xflash.holdp) v(xcore.xflash.holdn) v(xcore.vbias)\n"
+    set top_spreads {}
+    set hold_spreads {}
+    set code_moves {}
+    set worst_moves [dict create]
+    set power {}
+    set index 0
+    foreach target $targets {
+        lassign [memory_sequence $target] levels labels
+        set converter::extra_reads [memory_probes $converter::blanking [llength $levels]]
+        set result [converter::convert memory$index $levels]
+        lappend power [dict get $result power_uw]
+        set held [measure::read_held [dict get $result log] $converter::lsb]
+        if {[llength $held] != [llength $levels]} {
+            error "memory$index: [llength $held] held values read where [llength $levels] were planned"
+        }
+
+        # the target's conversions, in the order of the labels
+        set tops {}
+        set holds {}
+        set codes {}
+        set biases {}
+        foreach row [dict get $result rows] values $held level $levels {
+            if {[lindex $row 0] != [lindex $values 0]} {
+                error "memory$index: conversion [lindex $row 0] read against held values of [lindex $values 0]"
+            }
+            if {$level == $target} {
+                lappend codes [lindex $row 3]
+                lappend tops [lindex $values 1]
+                lappend holds [lindex $values 2]
+                lappend biases [lindex $values 3]
+            }
+        }
+        set top [measure::memory $labels $tops self]
+        set hold [measure::memory $labels $holds self]
+        foreach label $labels value $tops hold_value $holds code $codes vbias $biases {
+            puts [format "memory target %.1f after %s: top %.4f LSB, move %+.4f, hold %.4f LSB, move %+.4f, code %d, vbias %.5f V" \
+                $target $label $value [dict get $top moves $label] $hold_value [dict get $hold moves $label] $code $vbias]
+            set move [dict get $top moves $label]
+            if {![dict exists $worst_moves $label] || abs($move) > abs([dict get $worst_moves $label])} {
+                dict set worst_moves $label $move
+            }
+        }
+        puts [format "# target %.1f: largest move %.4f LSB, worst predecessor %s" $target [dict get $top spread] [dict get $top worst]]
+        lappend top_spreads [dict get $top spread]
+        lappend hold_spreads [dict get $hold spread]
+        lappend code_moves [expr {[tcl::mathfunc::max {*}$codes] - [tcl::mathfunc::min {*}$codes]}]
+        set blank_bias [lindex $biases 0]
+        set settled_bias [lindex $biases end]
+        puts [format "vbias_blank_mv_%d = %.3f" $index [expr {1e3 * ($blank_bias - $settled_bias)}]]
+        incr index
+    }
+    set converter::extra_saves ""
+    set converter::extra_reads ""
+
+    # FIGURES
+    puts [format "memory_lsb = %.4f" [measure::worst_abs $top_spreads]]
+    puts [format "hold_memory_lsb = %.4f" [measure::worst_abs $hold_spreads]]
+    puts [format "code_move = %d" [measure::worst_abs $code_moves]]
+    dict for {label move} $worst_moves {
+        if {$label eq "self"} {
+            continue
+        }
+        puts [format "move_%s_lsb = %.4f" $label $move]
+    }
+    puts [format "power_uw = %.3f" [measure::worst_abs $power]]
 }
 
 proc conversion_run {job thresholds} {
@@ -237,6 +343,8 @@ if {[catch {
         sine_run
     } elseif {$wake} {
         wake_run
+    } elseif {$job eq "memory"} {
+        memory_run
     } else {
         conversion_run $job $thresholds
     }

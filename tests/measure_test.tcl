@@ -234,4 +234,62 @@ test coarse-short {a coarse line with a bit missing fails} -body {
     measure::read_coarse [file join $cases coarse_short.log] 1.2
 } -returnCodes error -match glob -result {*unreadable coarse line*}
 
+# MEMORY
+proc rounded {rows} {
+    lmap row $rows {lmap value $row {format %.4f $value}}
+}
+
+test held-read {top and hold differences in LSB from the negative full scale, P less N} -body {
+    rounded [measure::read_held [file join $cases held_good.log] 0.00625]
+} -result {{2.0000 138.0000 128.0000 0.5123} {3.0000 112.0000 144.0000 0.5000}}
+
+test held-garbled {a held line with nan fails} -body {
+    measure::read_held [file join $cases held_garbled.log] 0.00625
+} -returnCodes error -match glob -result {*'nan' is not a number*}
+
+test held-short {a held line with a field missing fails} -body {
+    measure::read_held [file join $cases held_short.log] 0.00625
+} -returnCodes error -match glob -result {*unreadable held line*}
+
+test held-missing {a log without held lines fails} -body {
+    measure::read_held [file join $cases conv_good.log] 0.00625
+} -returnCodes error -match glob -result {*no held lines*}
+
+test memory-moves {moves against the reference, the spread and the worst} -body {
+    set result [measure::memory {blank low high self} {100.10 99.95 100.40 100.00} self]
+    list [lmap {label move} [dict get $result moves] {list $label [format %.2f $move]}] \
+        [format %.2f [dict get $result spread]] [dict get $result worst]
+} -result {{{blank 0.10} {low -0.05} {high 0.40} {self 0.00}} 0.45 high}
+
+test memory-order {the same values in the other order give the same spread and worst} -body {
+    set result [measure::memory {self high low blank} {100.00 100.40 99.95 100.10} self]
+    list [format %.2f [dict get $result spread]] [dict get $result worst]
+} -result {0.45 high}
+
+test memory-negative {a move down can be the worst, in either order} -body {
+    set first [measure::memory {self low high} {100.0 99.6 100.3} self]
+    set second [measure::memory {high low self} {100.3 99.6 100.0} self]
+    list [dict get $first worst] [format %.2f [dict get $first spread]] [dict get $second worst]
+} -result {low 0.70 low}
+
+test memory-no-reference {values without the reference predecessor fail} -body {
+    measure::memory {low high} {99.9 100.1} self
+} -returnCodes error -match glob -result {*no value after the reference*}
+
+test memory-garbled {a garbled value fails} -body {
+    measure::memory {low self} {x 100.0} self
+} -returnCodes error -match glob -result {*not a number*}
+
+test memory-count {labels and values of unequal count fail} -body {
+    measure::memory {low high self} {99.9 100.0} self
+} -returnCodes error -match glob -result {*predecessors against*}
+
+test memory-twice {a predecessor named twice fails} -body {
+    measure::memory {low low self} {99.9 100.1 100.0} self
+} -returnCodes error -match glob -result {*named twice*}
+
+test memory-one {one value has no move} -body {
+    measure::memory {self} {100.0} self
+} -returnCodes error -match glob -result {*two predecessors*}
+
 source [file join $root tests summary.tcl]

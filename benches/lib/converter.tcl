@@ -9,6 +9,9 @@ namespace eval converter {
     variable converter_time 0.0
     variable retries 0
     variable stall {[Tt]imestep too small}
+    # probes that one job adds to its converter decks
+    variable extra_saves ""
+    variable extra_reads ""
 }
 
 proc converter::env_value {name} {
@@ -220,6 +223,8 @@ proc converter::deck {name levels reads} {
     append text ".save v(sample) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(valid) i(Vdd) i(Vrp)\n"
     append text ".save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)\n"
     append text ".save v(xcore.topp) v(xcore.topn)\n"
+    variable extra_saves
+    append text $extra_saves
     append text ".tran 1n [format %.4e $stop] 0 [format %.4e $step]\n"
     append text ".control\nrun\n"
 
@@ -257,6 +262,8 @@ proc converter::deck {name levels reads} {
     append text "meas tran topp_max max v(xcore.topp) from=$from to=$to\n"
     append text "meas tran topn_max max v(xcore.topn) from=$from to=$to\n"
     append text "echo \"top_max \$&topp_max \$&topn_max\"\n"
+    variable extra_reads
+    append text $extra_reads
     append text ".endc\n.end\n"
     return [write_deck $name $text]
 }
@@ -367,7 +374,7 @@ proc converter::simulate {name levels reads} {
     if {[llength $rows] != [llength $reads]} {
         error "$name: [llength $rows] conversions read where [llength $reads] were planned"
     }
-    return [dict create rows $rows power_uw [expr {$power * 1e6}] top_max_v [expr {max($top_p, $top_n)}]]
+    return [dict create rows $rows power_uw [expr {$power * 1e6}] top_max_v [expr {max($top_p, $top_n)}] log $log]
 }
 
 # The text of the log of one ngspice run. A run that stops on a time step is

@@ -424,3 +424,57 @@ proc measure::merged_inl {msb_p msb_n fine_p fine_n} {
     }
     return [list [expr {abs($worst)}] $worst_code]
 }
+
+# MEMORY
+# Reads "held I TOPP TOPN HOLDP HOLDN VBIAS" lines, levels in volts. Returns
+# {index top hold vbias} for each, the two differences as inputs in LSB from
+# the negative full scale, vbias in volts.
+proc measure::read_held {file lsb} {
+    numbers lsb [list $lsb]
+    if {$lsb <= 0} {
+        error "LSB of $lsb V is not positive"
+    }
+    set rows {}
+    foreach fields [log_lines $file held 6] {
+        lassign $fields index top_p top_n hold_p hold_n vbias
+        set top [expr {($top_p - $top_n) / $lsb + 128.0}]
+        set hold [expr {($hold_p - $hold_n) / $lsb + 128.0}]
+        lappend rows [list [expr {int($index)}] $top $hold $vbias]
+    }
+    return $rows
+}
+
+# Sampled values of one input after different predecessors, each named by a
+# label. Returns the move of each against the value after the reference
+# predecessor, the largest move between any two (max less min), and the label
+# of the largest move against the reference.
+proc measure::memory {labels values reference} {
+    numbers "sampled values" $values
+    if {[llength $labels] != [llength $values]} {
+        error "[llength $labels] predecessors against [llength $values] values"
+    }
+    if {[llength $values] < 2} {
+        error "a move needs two predecessors at least"
+    }
+    if {[llength [lsort -unique $labels]] != [llength $labels]} {
+        error "a predecessor is named twice in '$labels'"
+    }
+    set at [lsearch -exact $labels $reference]
+    if {$at < 0} {
+        error "no value after the reference predecessor '$reference'"
+    }
+    set base [lindex $values $at]
+    set moves {}
+    set worst_label $reference
+    set worst 0.0
+    foreach label $labels value $values {
+        set move [expr {$value - $base}]
+        lappend moves $label $move
+        if {abs($move) > abs($worst)} {
+            set worst $move
+            set worst_label $label
+        }
+    }
+    set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+    return [dict create moves $moves spread $spread worst $worst_label]
+}
