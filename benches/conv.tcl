@@ -114,6 +114,11 @@ proc memory_probes {first count} {
         }
         append text "meas tran vb find v(xcore.vbias) at=$bias_at\n"
         lappend fields "\$&vb"
+        set last_at [format %.4e [expr {$sampled + 6.5 * $period - 1e-9}]]
+        foreach {name node} {rp xcore.topp rn xcore.topn} {
+            append text "meas tran $name find v($node) at=$last_at\n"
+            lappend fields "\$&$name"
+        }
         append text "echo \"held $conversion [join $fields { }]\"\n"
     }
     return $text
@@ -143,6 +148,7 @@ proc memory_run {} {
         set holds {}
         set codes {}
         set biases {}
+        set residues {}
         foreach row [dict get $result rows] values $held level $levels {
             if {[lindex $row 0] != [lindex $values 0]} {
                 error "memory$index: conversion [lindex $row 0] read against held values of [lindex $values 0]"
@@ -152,13 +158,14 @@ proc memory_run {} {
                 lappend tops [lindex $values 1]
                 lappend holds [lindex $values 2]
                 lappend biases [lindex $values 3]
+                lappend residues [lindex $values 4]
             }
         }
         set top [measure::memory $labels $tops self]
         set hold [measure::memory $labels $holds self]
-        foreach label $labels value $tops hold_value $holds code $codes vbias $biases {
-            puts [format "memory target %.1f after %s: top %.4f LSB, move %+.4f, hold %.4f LSB, move %+.4f, code %d, vbias %.5f V" \
-                $target $label $value [dict get $top moves $label] $hold_value [dict get $hold moves $label] $code $vbias]
+        foreach label $labels value $tops hold_value $holds code $codes vbias $biases residue $residues {
+            puts [format "memory target %.1f after %s: top %.4f LSB, move %+.4f, hold %.4f LSB, move %+.4f, code %d, vbias %.5f V, last residue %+.4f LSB" \
+                $target $label $value [dict get $top moves $label] $hold_value [dict get $hold moves $label] $code $vbias $residue]
             set move [dict get $top moves $label]
             if {![dict exists $worst_moves $label] || abs($move) > abs([dict get $worst_moves $label])} {
                 dict set worst_moves $label $move

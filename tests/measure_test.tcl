@@ -239,9 +239,9 @@ proc rounded {rows} {
     lmap row $rows {lmap value $row {format %.4f $value}}
 }
 
-test held-read {top and hold differences in LSB from the negative full scale, P less N} -body {
+test held-read {sampled differences in LSB from the negative full scale, the residue about zero, P less N} -body {
     rounded [measure::read_held [file join $cases held_good.log] 0.00625]
-} -result {{2.0000 138.0000 128.0000 0.5123} {3.0000 112.0000 144.0000 0.5000}}
+} -result {{2.0000 138.0000 128.0000 0.5123 0.5000} {3.0000 112.0000 144.0000 0.5000 -2.0000}}
 
 test held-garbled {a held line with nan fails} -body {
     measure::read_held [file join $cases held_garbled.log] 0.00625

@@ -426,20 +426,22 @@ proc measure::merged_inl {msb_p msb_n fine_p fine_n} {
 }
 
 # MEMORY
-# Reads "held I TOPP TOPN HOLDP HOLDN VBIAS" lines, levels in volts. Returns
-# {index top hold vbias} for each, the two differences as inputs in LSB from
-# the negative full scale, vbias in volts.
+# Reads "held I TOPP TOPN HOLDP HOLDN VBIAS RESP RESN" lines, levels in volts.
+# Returns {index top hold vbias residue} for each: the sampled top and hold
+# differences as inputs in LSB from the negative full scale, vbias in volts, and
+# the residue's top-plate difference in LSB.
 proc measure::read_held {file lsb} {
     numbers lsb [list $lsb]
     if {$lsb <= 0} {
         error "LSB of $lsb V is not positive"
     }
     set rows {}
-    foreach fields [log_lines $file held 6] {
-        lassign $fields index top_p top_n hold_p hold_n vbias
+    foreach fields [log_lines $file held 8] {
+        lassign $fields index top_p top_n hold_p hold_n vbias residue_p residue_n
         set top [expr {($top_p - $top_n) / $lsb + 128.0}]
         set hold [expr {($hold_p - $hold_n) / $lsb + 128.0}]
-        lappend rows [list [expr {int($index)}] $top $hold $vbias]
+        set residue [expr {($residue_p - $residue_n) / $lsb}]
+        lappend rows [list [expr {int($index)}] $top $hold $vbias $residue]
     }
     return $rows
 }
