@@ -104,6 +104,11 @@ echo "reset_shift_mv = $&reset_shift_mv"
 echo "wake_shift_mv = $&wake_shift_mv"
 echo "vbias_v = $&vbias_v"
 echo "vbias_wake_mv = $&vbias_wake_mv"
+let comparator_memory_lsb = abs(reset_shift_mv) / 6.25
+if abs(wake_shift_mv) > abs(reset_shift_mv)
+  let comparator_memory_lsb = abs(wake_shift_mv) / 6.25
+end
+echo "comparator_memory_lsb = $&comparator_memory_lsb"
 shell tclsh $ROOT/benches/lib/cpu.tcl
 .endc
 .end
