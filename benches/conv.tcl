@@ -87,7 +87,11 @@ proc wake_run {} {
 # Each target is converted right after the blanking (vbias still settling), then after
 # both ends, mid-scale, the next code up and itself. The sampled value is read on the
 # top plates and the flash holds 0.3 cycles after the sampling instant, ahead of cclk
-# and of the first switching, and vbias just before the first fine decision.
+# and of the first switching, vbias just before the first fine decision, and the
+# residue on the top plates just before the last one. The next level arrives at r3, so
+# the residue also holds what leaks from it onto the top plates during the conversion.
+# The residue's move bounds a code edge's move but for the comparator's own share,
+# which fine_memory measures.
 proc memory_sequence {target} {
     set levels [list $target]
     set labels {blank}
@@ -127,8 +131,7 @@ proc memory_probes {first count} {
 proc memory_run {} {
     set targets {100.0 176.0}
     set converter::extra_saves ".save v(xcore.xflash.holdp) v(xcore.xflash.holdn) v(xcore.vbias)\n"
-    set top_spreads {}
-    set hold_spreads {}
+    set spreads [dict create sampled {} residue {} hold {}]
     set code_moves {}
     set worst_moves [dict create]
     set power {}
@@ -147,6 +150,7 @@ proc memory_run {} {
         set tops {}
         set holds {}
         set codes {}
+        set paths {}
         set biases {}
         set residues {}
         foreach row [dict get $result rows] values $held level $levels {
@@ -154,7 +158,9 @@ proc memory_run {} {
                 error "memory$index: conversion [lindex $row 0] read against held values of [lindex $values 0]"
             }
             if {$level == $target} {
-                lappend codes [lindex $row 3]
+                set code [lindex $row 3]
+                lappend codes $code
+                lappend paths "[measure::coarse_count [lindex $row 2]]/[expr {$code >> 1}]"
                 lappend tops [lindex $values 1]
                 lappend holds [lindex $values 2]
                 lappend biases [lindex $values 3]
@@ -163,35 +169,48 @@ proc memory_run {} {
         }
         set top [measure::memory $labels $tops self]
         set hold [measure::memory $labels $holds self]
-        foreach label $labels value $tops hold_value $holds code $codes vbias $biases residue $residues {
-            puts [format "memory target %.1f after %s: top %.4f LSB, move %+.4f, hold %.4f LSB, move %+.4f, code %d, vbias %.5f V, last residue %+.4f LSB" \
-                $target $label $value [dict get $top moves $label] $hold_value [dict get $hold moves $label] $code $vbias $residue]
+        set residue [measure::residue_memory $labels $residues $paths self]
+        foreach label $labels value $tops hold_value $holds code $codes vbias $biases last $residues {
             set move [dict get $top moves $label]
-            if {![dict exists $worst_moves $label] || abs($move) > abs([dict get $worst_moves $label])} {
-                dict set worst_moves $label $move
+            if {[dict exists $residue moves $label]} {
+                set residue_move [format %+.4f [dict get $residue moves $label]]
+            } else {
+                set residue_move "on another path"
+            }
+            puts [format "memory target %.1f after %s: top %.4f LSB, move %+.4f, hold %.4f LSB, move %+.4f, last residue %+.4f LSB, move %s, code %d, vbias %.5f V" \
+                $target $label $value $move $hold_value [dict get $hold moves $label] $last $residue_move $code $vbias]
+            foreach {kind change} [list sampled $move residue [string map {"on another path" 0} $residue_move]] {
+                if {![dict exists $worst_moves $kind $label] || abs($change) > abs([dict get $worst_moves $kind $label])} {
+                    dict set worst_moves $kind $label $change
+                }
             }
         }
-        puts [format "# target %.1f: largest move %.4f LSB, worst predecessor %s" $target [dict get $top spread] [dict get $top worst]]
-        lappend top_spreads [dict get $top spread]
-        lappend hold_spreads [dict get $hold spread]
+        puts [format "# target %.1f: largest sampled move %.4f LSB after %s, largest residue move %.4f LSB after %s over %d conversions of one path" \
+            $target [dict get $top spread] [dict get $top worst] [dict get $residue spread] [dict get $residue worst] [dict get $residue count]]
+        dict lappend spreads sampled [dict get $top spread]
+        dict lappend spreads residue [dict get $residue spread]
+        dict lappend spreads hold [dict get $hold spread]
         lappend code_moves [expr {[tcl::mathfunc::max {*}$codes] - [tcl::mathfunc::min {*}$codes]}]
-        set blank_bias [lindex $biases 0]
-        set settled_bias [lindex $biases end]
-        puts [format "vbias_blank_mv_%d = %.3f" $index [expr {1e3 * ($blank_bias - $settled_bias)}]]
+        puts [format "vbias_blank_mv_%d = %.3f" $index [expr {1e3 * ([lindex $biases 0] - [lindex $biases end])}]]
         incr index
     }
     set converter::extra_saves ""
     set converter::extra_reads ""
 
     # FIGURES
-    puts [format "memory_lsb = %.4f" [measure::worst_abs $top_spreads]]
-    puts [format "hold_memory_lsb = %.4f" [measure::worst_abs $hold_spreads]]
+    set sampled [measure::worst_abs [dict get $spreads sampled]]
+    set residue [measure::worst_abs [dict get $spreads residue]]
+    puts [format "memory_lsb = %.4f" [expr {max($sampled, $residue)}]]
+    puts [format "sampled_memory_lsb = %.4f" $sampled]
+    puts [format "residue_memory_lsb = %.4f" $residue]
+    puts [format "hold_memory_lsb = %.4f" [measure::worst_abs [dict get $spreads hold]]]
     puts [format "code_move = %d" [measure::worst_abs $code_moves]]
-    dict for {label move} $worst_moves {
-        if {$label eq "self"} {
-            continue
+    dict for {kind moves} $worst_moves {
+        dict for {label move} $moves {
+            if {$label ne "self"} {
+                puts [format "%s_%s_lsb = %.4f" $kind $label $move]
+            }
         }
-        puts [format "move_%s_lsb = %.4f" $label $move]
     }
     puts [format "power_uw = %.3f" [measure::worst_abs $power]]
 }

@@ -292,4 +292,22 @@ test memory-one {one value has no move} -body {
     measure::memory {self} {100.0} self
 } -returnCodes error -match glob -result {*two predecessors*}
 
+test residue-memory-path {residues of another path are left out} -body {
+    set result [measure::residue_memory {blank low high self} {0.20 0.23 0.90 0.21} {5/24 5/24 5/25 5/24} self]
+    list [format %.2f [dict get $result spread]] [dict get $result worst] [dict get $result count]
+} -result {0.03 low 3}
+
+test residue-memory-order {the same residues in the other order} -body {
+    set result [measure::residue_memory {self high low blank} {0.21 0.90 0.23 0.20} {5/24 5/25 5/24 5/24} self]
+    list [format %.2f [dict get $result spread]] [dict get $result worst] [dict get $result count]
+} -result {0.03 low 3}
+
+test residue-memory-alone {a reference with no other residue on its path fails} -body {
+    measure::residue_memory {low self} {0.23 0.21} {4/24 5/24} self
+} -returnCodes error -match glob -result {*two predecessors*}
+
+test residue-memory-count {paths of unequal count fail} -body {
+    measure::residue_memory {low self} {0.23 0.21} {5/24} self
+} -returnCodes error -match glob -result {*paths*}
+
 source [file join $root tests summary.tcl]

@@ -480,3 +480,29 @@ proc measure::memory {labels values reference} {
     set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
     return [dict create moves $moves spread $spread worst $worst_label]
 }
+
+# Residues before the last fine decision of one held input, each with the path
+# that led to it (coarse count and the fine bits before b0). Only residues of the
+# reference's path are compared, because another path switches other groups.
+# Returns the memory of those, as measure::memory does, and their count.
+proc measure::residue_memory {labels residues paths reference} {
+    if {[llength $paths] != [llength $labels]} {
+        error "[llength $labels] predecessors against [llength $paths] paths"
+    }
+    set at [lsearch -exact $labels $reference]
+    if {$at < 0} {
+        error "no residue after the reference predecessor '$reference'"
+    }
+    set path [lindex $paths $at]
+    set kept_labels {}
+    set kept {}
+    foreach label $labels residue $residues other $paths {
+        if {$other eq $path} {
+            lappend kept_labels $label
+            lappend kept $residue
+        }
+    }
+    set result [memory $kept_labels $kept $reference]
+    dict set result count [llength $kept]
+    return $result
+}
