@@ -100,7 +100,7 @@ The samples of fine_memory draw their mismatch in a netlist other than the conve
 
 At slow with sample 1, target 176.0 came out 176 after blank, high, near and self, and 177 after low and mid. Only b0 differed. The residue before that decision was 0.196 to 0.199 LSB in all six conversions, and the decisions did not follow it: 0.1975 LSB gave 176 and 0.1956 LSB gave 177. The comparator's trip at this sample lies within those 20 uV, where the decision rests on what ngspice resolves.
 
-We ran the deck of that bench's second run again in ngspice alone, once with v(f) and the comparator's latch nodes saved (the same codes), and once with `.option reltol=1e-5` after the includes in place of the configuration's 1e-4 (13.6 against 6.6 minutes of wall time, side by side). With 1e-5 all six conversions gave 177, and the sampled value and the residue moved by the same 0.0018 and 0.0029 LSB as with 1e-4. The circuit therefore does not remember the conversion before, and the code flip is the solver's tolerance at an input within about 0.003 LSB of the code edge. A code read at reltol 1e-4 is not resolved closer than that to an edge, which is why the bench holds the analog moves and prints code_move only as a reading. We did not run tt. The distance of an input to its code edge changes with the corner, so the same input need not lie within the solver's tolerance of its edge there.
+We ran the deck of that bench's second run again in ngspice alone, once with v(f) and the comparator's latch nodes saved (the same codes), and once with `.option reltol=1e-5` after the includes in place of the configuration's 1e-4 (13.6 against 6.6 minutes of wall time, side by side). With 1e-5 all six conversions gave 177, and the sampled value and the residue moved by the same 0.0018 and 0.0029 LSB as with 1e-4. The code flip therefore comes from the solver's tolerance and not from the circuit, at an input within about 0.003 LSB of the code edge. A code read at reltol 1e-4 is not resolved closer than that to an edge, which is why the bench holds the analog moves and prints code_move only as a reading. We did not run tt. The distance of an input to its code edge changes with the corner, so the same input need not lie within the solver's tolerance of its edge there.
 
 ## Not run
 
