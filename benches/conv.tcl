@@ -5,7 +5,7 @@ source [file join $root benches lib blocks.tcl]
 source [file join $root benches lib spectrum.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh benches/conv.tcl \[-reltol R\] \[-step S\] typ | corner \[LISTEN\] | wake | sine  (LISTEN 0 or 1, else \$SIGNOFF_LISTEN)"
+    puts stderr "usage: tclsh benches/conv.tcl \[-reltol R\] \[-step S\] typ | corner \[LISTEN\] | wake | memory | sine  (LISTEN 0 or 1, else \$SIGNOFF_LISTEN)"
     exit 2
 }
 
@@ -54,7 +54,7 @@ switch -- $job {
         set listen 0
         set wake 1
     }
-    sine {
+    sine - memory {
         if {[llength $argv] != 1} {
             usage
         }
@@ -81,6 +81,138 @@ proc wake_run {} {
     }
     puts [format "wake_error_lsb = %d" [measure::worst_abs $differences]]
     puts [format "power_uw = %.3f" [dict get $result power_uw]]
+}
+
+# MEMORY
+# Each target is converted right after the blanking (vbias still settling), then after
+# both ends, mid-scale, the next code up and itself. The sampled value is read on the
+# top plates and the flash holds 0.3 cycles after the sampling instant, ahead of cclk
+# and of the first switching, vbias just before the first fine decision, and the
+# residue on the top plates just before the last one. The next level arrives at r3, so
+# the residue also holds what leaks from it onto the top plates during the conversion.
+# The residue's move bounds a code edge's move but for the comparator's own share,
+# which fine_memory measures.
+proc memory_sequence {target} {
+    set levels [list $target]
+    set labels {blank}
+    foreach label {low high mid near} level [list 0.5 255.5 128.0 [expr {$target + 1.0}]] {
+        lappend levels $level $target
+        lappend labels $label
+    }
+    lappend levels $target
+    lappend labels self
+    return [list $levels $labels]
+}
+
+proc memory_probes {first count} {
+    set period $converter::period
+    set text ""
+    for {set conversion $first} {$conversion < $first + $count} {incr conversion} {
+        set sampled [converter::sample_time $conversion]
+        set held_at [format %.4e [expr {$sampled + 0.3 * $period}]]
+        set bias_at [format %.4e [expr {$sampled + 1.4 * $period}]]
+        set fields {}
+        foreach {name node} {tp xcore.topp tn xcore.topn hp xcore.xflash.holdp hn xcore.xflash.holdn} {
+            append text "meas tran $name find v($node) at=$held_at\n"
+            lappend fields "\$&$name"
+        }
+        append text "meas tran vb find v(xcore.vbias) at=$bias_at\n"
+        lappend fields "\$&vb"
+        set last_at [format %.4e [expr {$sampled + 6.5 * $period - 1e-9}]]
+        foreach {name node} {rp xcore.topp rn xcore.topn} {
+            append text "meas tran $name find v($node) at=$last_at\n"
+            lappend fields "\$&$name"
+        }
+        append text "echo \"held $conversion [join $fields { }]\"\n"
+    }
+    return $text
+}
+
+proc memory_run {} {
+    set targets {100.0 176.0}
+    set converter::extra_saves ".save v(xcore.xflash.holdp) v(xcore.xflash.holdn) v(xcore.vbias)\n"
+    set spreads [dict create sampled {} residue {} hold {}]
+    set code_moves {}
+    set worst_moves [dict create]
+    set power {}
+    set index 0
+    foreach target $targets {
+        lassign [memory_sequence $target] levels labels
+        set converter::extra_reads [memory_probes $converter::blanking [llength $levels]]
+        set result [converter::convert memory$index $levels]
+        lappend power [dict get $result power_uw]
+        set held [measure::read_held [dict get $result log] $converter::lsb]
+        if {[llength $held] != [llength $levels]} {
+            error "memory$index: [llength $held] held values read where [llength $levels] were planned"
+        }
+
+        # the target's conversions, in the order of the labels
+        set tops {}
+        set holds {}
+        set codes {}
+        set paths {}
+        set biases {}
+        set residues {}
+        foreach row [dict get $result rows] values $held level $levels {
+            if {[lindex $row 0] != [lindex $values 0]} {
+                error "memory$index: conversion [lindex $row 0] read against held values of [lindex $values 0]"
+            }
+            if {$level == $target} {
+                set code [lindex $row 3]
+                lappend codes $code
+                lappend paths "[measure::coarse_count [lindex $row 2]]/[expr {$code >> 1}]"
+                lappend tops [lindex $values 1]
+                lappend holds [lindex $values 2]
+                lappend biases [lindex $values 3]
+                lappend residues [lindex $values 4]
+            }
+        }
+        set top [measure::memory $labels $tops self]
+        set hold [measure::memory $labels $holds self]
+        set residue [measure::residue_memory $labels $residues $paths self]
+        foreach label $labels value $tops hold_value $holds code $codes vbias $biases last $residues {
+            set move [dict get $top moves $label]
+            if {[dict exists $residue moves $label]} {
+                set residue_move [format %+.4f [dict get $residue moves $label]]
+            } else {
+                set residue_move "on another path"
+            }
+            puts [format "memory target %.1f after %s: top %.4f LSB, move %+.4f, hold %.4f LSB, move %+.4f, last residue %+.4f LSB, move %s, code %d, vbias %.5f V" \
+                $target $label $value $move $hold_value [dict get $hold moves $label] $last $residue_move $code $vbias]
+            foreach {kind change} [list sampled $move residue [string map {"on another path" 0} $residue_move]] {
+                if {![dict exists $worst_moves $kind $label] || abs($change) > abs([dict get $worst_moves $kind $label])} {
+                    dict set worst_moves $kind $label $change
+                }
+            }
+        }
+        puts [format "# target %.1f: largest sampled move %.4f LSB after %s, largest residue move %.4f LSB after %s over %d conversions of one path" \
+            $target [dict get $top spread] [dict get $top worst] [dict get $residue spread] [dict get $residue worst] [dict get $residue count]]
+        dict lappend spreads sampled [dict get $top spread]
+        dict lappend spreads residue [dict get $residue spread]
+        dict lappend spreads hold [dict get $hold spread]
+        lappend code_moves [expr {[tcl::mathfunc::max {*}$codes] - [tcl::mathfunc::min {*}$codes]}]
+        puts [format "vbias_blank_mv_%d = %.3f" $index [expr {1e3 * ([lindex $biases 0] - [lindex $biases end])}]]
+        incr index
+    }
+    set converter::extra_saves ""
+    set converter::extra_reads ""
+
+    # FIGURES
+    set sampled [measure::worst_abs [dict get $spreads sampled]]
+    set residue [measure::worst_abs [dict get $spreads residue]]
+    puts [format "memory_lsb = %.4f" [expr {max($sampled, $residue)}]]
+    puts [format "sampled_memory_lsb = %.4f" $sampled]
+    puts [format "residue_memory_lsb = %.4f" $residue]
+    puts [format "hold_memory_lsb = %.4f" [measure::worst_abs [dict get $spreads hold]]]
+    puts [format "code_move = %d" [measure::worst_abs $code_moves]]
+    dict for {kind moves} $worst_moves {
+        dict for {label move} $moves {
+            if {$label ne "self"} {
+                puts [format "%s_%s_lsb = %.4f" $kind $label $move]
+            }
+        }
+    }
+    puts [format "power_uw = %.3f" [measure::worst_abs $power]]
 }
 
 proc conversion_run {job thresholds} {
@@ -237,6 +369,8 @@ if {[catch {
         sine_run
     } elseif {$wake} {
         wake_run
+    } elseif {$job eq "memory"} {
+        memory_run
     } else {
         conversion_run $job $thresholds
     }

@@ -424,3 +424,85 @@ proc measure::merged_inl {msb_p msb_n fine_p fine_n} {
     }
     return [list [expr {abs($worst)}] $worst_code]
 }
+
+# MEMORY
+# Reads "held I TOPP TOPN HOLDP HOLDN VBIAS RESP RESN" lines, levels in volts.
+# Returns {index top hold vbias residue} for each: the sampled top and hold
+# differences as inputs in LSB from the negative full scale, vbias in volts, and
+# the residue's top-plate difference in LSB.
+proc measure::read_held {file lsb} {
+    numbers lsb [list $lsb]
+    if {$lsb <= 0} {
+        error "LSB of $lsb V is not positive"
+    }
+    set rows {}
+    foreach fields [log_lines $file held 8] {
+        lassign $fields index top_p top_n hold_p hold_n vbias residue_p residue_n
+        set top [expr {($top_p - $top_n) / $lsb + 128.0}]
+        set hold [expr {($hold_p - $hold_n) / $lsb + 128.0}]
+        set residue [expr {($residue_p - $residue_n) / $lsb}]
+        lappend rows [list [expr {int($index)}] $top $hold $vbias $residue]
+    }
+    return $rows
+}
+
+# Sampled values of one input after different predecessors, each named by a
+# label. Returns the move of each against the value after the reference
+# predecessor, the largest move between any two (max less min), and the label
+# of the largest move against the reference.
+proc measure::memory {labels values reference} {
+    numbers "sampled values" $values
+    if {[llength $labels] != [llength $values]} {
+        error "[llength $labels] predecessors against [llength $values] values"
+    }
+    if {[llength $values] < 2} {
+        error "a move needs two predecessors at least"
+    }
+    if {[llength [lsort -unique $labels]] != [llength $labels]} {
+        error "a predecessor is named twice in '$labels'"
+    }
+    set at [lsearch -exact $labels $reference]
+    if {$at < 0} {
+        error "no value after the reference predecessor '$reference'"
+    }
+    set base [lindex $values $at]
+    set moves {}
+    set worst_label $reference
+    set worst 0.0
+    foreach label $labels value $values {
+        set move [expr {$value - $base}]
+        lappend moves $label $move
+        if {abs($move) > abs($worst)} {
+            set worst $move
+            set worst_label $label
+        }
+    }
+    set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+    return [dict create moves $moves spread $spread worst $worst_label]
+}
+
+# Residues before the last fine decision of one held input, each with the path
+# that led to it (coarse count and the fine bits before b0). Only residues of the
+# reference's path are compared, because another path switches other groups.
+# Returns the memory of those, as measure::memory does, and their count.
+proc measure::residue_memory {labels residues paths reference} {
+    if {[llength $paths] != [llength $labels]} {
+        error "[llength $labels] predecessors against [llength $paths] paths"
+    }
+    set at [lsearch -exact $labels $reference]
+    if {$at < 0} {
+        error "no residue after the reference predecessor '$reference'"
+    }
+    set path [lindex $paths $at]
+    set kept_labels {}
+    set kept {}
+    foreach label $labels residue $residues other $paths {
+        if {$other eq $path} {
+            lappend kept_labels $label
+            lappend kept $residue
+        }
+    }
+    set result [memory $kept_labels $kept $reference]
+    dict set result count [llength $kept]
+    return $result
+}
