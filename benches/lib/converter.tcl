@@ -9,6 +9,7 @@ namespace eval converter {
     variable converter_time 0.0
     variable retries 0
     variable stall {[Tt]imestep too small}
+    variable common_mode 0.4
 }
 
 proc converter::env_value {name} {
@@ -77,7 +78,8 @@ proc converter::differential {input} {
 # The two sides of the input as PWL points. Level i holds from changes(i), with a
 # 1 ns edge, and level 0 from the start. A deck with several inputs names each
 # pair of sources and nodes with its own suffix.
-proc converter::input_sources {levels changes {suffix ""}} {
+proc converter::input_sources {levels changes {suffix ""} {common_mode 0.4}} {
+    measure::numbers "common mode" [list $common_mode]
     set edge 1e-9
     set pwl_p {}
     set pwl_n {}
@@ -90,8 +92,8 @@ proc converter::input_sources {levels changes {suffix ""}} {
         } else {
             set start 0.0
         }
-        lappend pwl_p [format %.4e $start] [format %.6f [expr {0.4 + $half}]]
-        lappend pwl_n [format %.4e $start] [format %.6f [expr {0.4 - $half}]]
+        lappend pwl_p [format %.4e $start] [format %.6f [expr {$common_mode + $half}]]
+        lappend pwl_n [format %.4e $start] [format %.6f [expr {$common_mode - $half}]]
     }
     return "Vinp$suffix vinp_src$suffix 0 PWL($pwl_p)\nVinn$suffix vinn_src$suffix 0 PWL($pwl_n)\n"
 }
@@ -132,6 +134,7 @@ proc converter::flash_deck {name levels} {
     variable period
     variable mode
     variable flash_step
+    variable common_mode
     set spacing [expr {5 * $period}]
     set first [expr {3 * $period}]
     set changes {}
@@ -147,7 +150,7 @@ proc converter::flash_deck {name levels} {
     append text "Vcclk cclk 0 PULSE(0 {vdd} [format %.4e [expr {$first + 0.5 * $period}]] 0.1n 0.1n [format %.4e [expr {0.5 * $period - 0.1e-9}]] [format %.4e $spacing])\n"
     append text "Vpd_core pd_core 0 0\n"
     append text "Vlisten_core listen_core 0 [expr {$mode ? {{vdd}} : 0}]\n"
-    append text [input_sources $levels $changes]
+    append text [input_sources $levels $changes "" $common_mode]
     append text ".save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)\n"
     append text ".save v(xflash.holdp) v(xflash.holdn) v(xflash.t15) v(xflash.t65)\n"
     append text ".tran 1n [format %.4e $stop] 0 [format %.4e $flash_step]\n"
@@ -183,6 +186,7 @@ proc converter::deck {name levels reads} {
     variable vdd
     variable vrefp
     variable step
+    variable common_mode
 
     set changes {}
     for {set conversion 0} {$conversion < [llength $levels]} {incr conversion} {
@@ -215,7 +219,7 @@ proc converter::deck {name levels reads} {
         append text "Vinp vinp_src 0 SIN(0.4 [format %.6f [expr {$amplitude / 2.0}]] [format %.6e $frequency])\n"
         append text "Vinn vinn_src 0 SIN(0.4 [format %.6f [expr {-$amplitude / 2.0}]] [format %.6e $frequency])\n"
     } else {
-        append text [input_sources $levels $changes]
+        append text [input_sources $levels $changes "" $common_mode]
     }
     append text ".save v(sample) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(valid) i(Vdd) i(Vrp)\n"
     append text ".save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)\n"
