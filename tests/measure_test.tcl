@@ -123,6 +123,33 @@ test corner-inputs-count {six trips fail} -body {
     measure::corner_inputs {48 80 112 144 176 208}
 } -returnCodes error -match glob -result {*four are needed*}
 
+# TRIP MOVES
+test trip-moves {outer trips moved out by 8 LSB read -8 and +8, the rest their own moves} -body {
+    measure::trip_moves {48 80 112 144 176 208} {40 79.75 112 144.25 176 216}
+} -result {-8 -0.25 0 0.25 0 8}
+
+test trip-moves-count {five trips against six fail} -body {
+    measure::trip_moves {48 80 112 144 176 208} {40 80 112 144 176}
+} -returnCodes error -match glob -result {*5 trips against 6*}
+
+test trip-moves-garbled {a garbled trip fails} -body {
+    measure::trip_moves {48 80} {48 x}
+} -returnCodes error -match glob -result {*not a number*}
+
+test trip-moves-empty {no trips fail} -body {
+    measure::trip_moves {} {}
+} -returnCodes error -match glob -result {*no values*}
+
+test largest-move-both-orders {the largest move is found in either order, with its sign} -body {
+    list [measure::largest_move {-8.5 8}] [measure::largest_move {8 -8.5}] \
+        [measure::largest_move {8.5 -8}] [measure::largest_move {-8 8.5}] \
+        [measure::largest_move {0.25 -3 2}]
+} -result {{0 -8.5} {1 -8.5} {0 8.5} {1 8.5} {1 -3}}
+
+test largest-move-garbled {a garbled move fails} -body {
+    measure::largest_move {1 nan}
+} -returnCodes error -match glob -result {*not a number*}
+
 test coarse-count {ones are counted wherever they stand} -body {
     list [measure::coarse_count 000000] [measure::coarse_count 111000] [measure::coarse_count 101000] [measure::coarse_count 111111]
 } -result {0 3 2 6}

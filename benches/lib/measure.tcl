@@ -178,6 +178,35 @@ proc measure::unsplit_pairs {trips inputs coarse} {
     return $count
 }
 
+# Each trip's move in LSB from its place in a reference search, such as
+# the same flash at 0.4 V common mode.
+proc measure::trip_moves {reference trips} {
+    numbers "reference trips" $reference
+    numbers trips $trips
+    if {[llength $reference] != [llength $trips]} {
+        error "[llength $trips] trips against [llength $reference] reference trips"
+    }
+    set moves {}
+    foreach from $reference to $trips {
+        lappend moves [expr {$to - $from}]
+    }
+    return $moves
+}
+
+# The index and signed value of the largest move; the first wins a tie.
+proc measure::largest_move {moves} {
+    numbers moves $moves
+    set worst 0
+    set index 0
+    foreach move $moves {
+        if {abs($move) > abs([lindex $moves $worst])} {
+            set worst $index
+        }
+        incr index
+    }
+    return [list $worst [lindex $moves $worst]]
+}
+
 proc measure::coarse_count {word} {
     if {![regexp {^[01]{6}$} $word]} {
         error "comparator word '$word' is not six bits"
