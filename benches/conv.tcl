@@ -5,7 +5,7 @@ source [file join $root benches lib blocks.tcl]
 source [file join $root benches lib spectrum.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh benches/conv.tcl \[-reltol R\] \[-step S\] typ | corner \[LISTEN\] | wake | sine  (LISTEN 0 or 1, else \$SIGNOFF_LISTEN)"
+    puts stderr "usage: tclsh benches/conv.tcl \[-reltol R\] \[-step S\] typ | corner \[LISTEN\] | cm \[VOLTS\] | wake | sine  (LISTEN 0 or 1, else \$SIGNOFF_LISTEN; VOLTS else \$SIGNOFF_VCM)"
     exit 2
 }
 
@@ -46,6 +46,19 @@ switch -- $job {
         }
         set listen [expr {int($listen)}]
         set thresholds {0 2 3 5}
+    }
+    cm {
+        if {[llength $argv] == 2} {
+            set common_mode [lindex $argv 1]
+        } elseif {[llength $argv] == 1 && [info exists env(SIGNOFF_VCM)]} {
+            set common_mode $env(SIGNOFF_VCM)
+        } else {
+            usage
+        }
+        if {![string is double -strict $common_mode] || $common_mode < 0.2 || $common_mode > 0.6} {
+            usage
+        }
+        set listen 0
     }
     wake {
         if {[llength $argv] != 1} {
@@ -176,6 +189,61 @@ proc conversion_run {job thresholds} {
     puts [format "coarse_noise_mv = %.4f" [dict get $report coarse_noise_mv]]
 }
 
+# INPUT COMMON MODE
+# The trips found at 0.4 V place conv_typ's sixteen inputs, which then convert at the
+# run's common mode, so a threshold that moves past the overlap shows as a wrong code.
+# The search at the run's common mode has twice the window, because the outer trips
+# move by twice the common-mode error.
+proc common_mode_run {common_mode} {
+    set thresholds {0 1 2 3 4 5}
+    set reference [converter::find_trips trip $thresholds]
+    set converter::common_mode $common_mode
+    set trips [converter::find_trips trip_cm $thresholds 7 32.0]
+    set moves [measure::trip_moves $reference $trips]
+
+    # CONVERSIONS
+    # two runs of eight, because long converter runs stall more often
+    set inputs [measure::typ_inputs $reference]
+    set rows {}
+    foreach name {main0 main1} part [list [lrange $inputs 0 7] [lrange $inputs 8 end]] {
+        set result [converter::convert $name $part]
+        lappend rows {*}[dict get $result rows]
+    }
+    set codes {}
+    set coarse {}
+    foreach row $rows {
+        lappend codes [lindex $row 3]
+        lappend coarse [measure::coarse_count [lindex $row 2]]
+    }
+    set errors [measure::endpoint_errors $inputs $codes]
+
+    set table [open [file join $converter::dir conversions.txt] w]
+    puts $table [format "%9s %6s %5s %6s" input_lsb coarse code error]
+    foreach input $inputs k $coarse code $codes error $errors {
+        puts $table [format "%9.3f %6d %5d %6d" $input $k $code $error]
+    }
+    close $table
+
+    # FIGURES
+    puts [format "error_lsb = %d" [measure::worst_abs $errors]]
+    puts [format "reversals = %d" [measure::reversals $inputs $codes]]
+    puts [format "gain = %.4f" [measure::endpoint_gain $inputs $codes]]
+    foreach index $thresholds from $reference trip $trips move $moves cm $converter::hold_cm {
+        puts [format "trip%d_ref_lsb = %.3f" $index $from]
+        puts [format "trip%d_lsb = %.3f" $index $trip]
+        puts [format "trip%d_move_lsb = %.3f" $index $move]
+        puts [format "hold_cm%d_mv = %.3f" $index [expr {1e3 * $cm}]]
+    }
+    lassign [measure::largest_move $moves] worst move
+    puts [format "trip_move_lsb = %.3f" $move]
+    puts [format "trip_move_index = %d" [lindex $thresholds $worst]]
+    set index 0
+    foreach k $coarse {
+        puts [format "coarse%02d = %d" $index $k]
+        incr index
+    }
+}
+
 # NEAR-NYQUIST TONE
 # 64 codes of a tone in bin 31 (1.9375 MHz) at -1 dBFS on the transistors, the same tone
 # on the model with this run's block parameters, and each transistor code against the
@@ -235,6 +303,8 @@ if {[catch {
     converter::setup $root $listen $solver $wake
     if {$job eq "sine"} {
         sine_run
+    } elseif {$job eq "cm"} {
+        common_mode_run $common_mode
     } elseif {$wake} {
         wake_run
     } else {

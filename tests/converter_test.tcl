@@ -13,6 +13,72 @@ proc case {name} {
     return $text
 }
 
+# INPUT SOURCES
+test sources-default {the input sits at 0.4 V common mode unless told} -body {
+    converter::input_sources {8.5} {0}
+} -result "Vinp vinp_src 0 PWL(0.0000e+00 0.026562)\nVinn vinn_src 0 PWL(0.0000e+00 0.773438)\n"
+
+test sources-common-mode {25 mV more common mode lifts both sides, the difference kept} -body {
+    converter::input_sources {8.5} {0} "" 0.425
+} -result "Vinp vinp_src 0 PWL(0.0000e+00 0.051562)\nVinn vinn_src 0 PWL(0.0000e+00 0.798438)\n"
+
+test sources-garbled {a garbled common mode fails} -body {
+    converter::input_sources {8.5} {0} "" 0.4x
+} -returnCodes error -match glob -result {*common mode*not a number*}
+
+# TRIP SEARCH
+# The flash runs are stood in for by ideal comparators at known trips, the outer two
+# moved 20 LSB out, beyond the default window of 16 LSB.
+proc ideal_flash {trips name levels} {
+    set rows {}
+    set index 0
+    foreach level $levels {
+        set word ""
+        foreach trip $trips {
+            append word [expr {$level > $trip}]
+        }
+        lappend rows [list $index $level $word 0.025]
+        incr index
+    }
+    return $rows
+}
+
+test search-wide {seven steps over 32 LSB find moved trips within a quarter LSB} -setup {
+    rename converter::flash converter::flash_spice
+    interp alias {} converter::flash {} ideal_flash {28.1 80.3 111.6 144.9 175.2 227.7}
+} -body {
+    set found [converter::find_trips trip {0 1 2 3 4 5} 7 32.0]
+    set worst 0.0
+    foreach trip $found expected {28.1 80.3 111.6 144.9 175.2 227.7} {
+        set worst [expr {max($worst, abs($trip - $expected))}]
+    }
+    expr {$worst <= 0.25}
+} -cleanup {
+    interp alias {} converter::flash {}
+    rename converter::flash_spice converter::flash
+} -result 1
+
+test search-narrow {the default window fails on a trip 20 LSB out} -setup {
+    rename converter::flash converter::flash_spice
+    interp alias {} converter::flash {} ideal_flash {28.1 80.3 111.6 144.9 175.2 227.7}
+} -body {
+    converter::find_trips trip {0 1 2 3 4 5}
+} -cleanup {
+    interp alias {} converter::flash {}
+    rename converter::flash_spice converter::flash
+} -returnCodes error -match glob -result {*48 LSB threshold lies outside*}
+
+# COMMON-MODE JOB
+test cm-garbled {a garbled common mode stops the bench} -body {
+    exec tclsh [file join $root benches conv.tcl] cm 0.4x
+} -returnCodes error -match glob -result {*usage*}
+
+test cm-missing {no common mode stops the bench} -setup {
+    unset -nocomplain env(SIGNOFF_VCM)
+} -body {
+    exec tclsh [file join $root benches conv.tcl] cm
+} -returnCodes error -match glob -result {*usage*}
+
 # RUN LOG CHECKS
 test failure-stepping {gmin failures rescued by source stepping void nothing} -body {
     converter::failure [case op_source_stepping.log]
