@@ -216,6 +216,7 @@ proc common_mode_run {common_mode} {
         lappend coarse [measure::coarse_count [lindex $row 2]]
     }
     set errors [measure::endpoint_errors $inputs $codes]
+    set margins [measure::overlap_margins $trips $inputs $codes]
 
     set table [open [file join $converter::dir conversions.txt] w]
     puts $table [format "%9s %6s %5s %6s" input_lsb coarse code error]
@@ -228,15 +229,17 @@ proc common_mode_run {common_mode} {
     puts [format "error_lsb = %d" [measure::worst_abs $errors]]
     puts [format "reversals = %d" [measure::reversals $inputs $codes]]
     puts [format "gain = %.4f" [measure::endpoint_gain $inputs $codes]]
-    foreach index $thresholds from $reference trip $trips move $moves cm $converter::hold_cm {
+    foreach index $thresholds from $reference trip $trips move $moves cm $converter::hold_cm margin $margins {
         puts [format "trip%d_ref_lsb = %.3f" $index $from]
         puts [format "trip%d_lsb = %.3f" $index $trip]
         puts [format "trip%d_move_lsb = %.3f" $index $move]
+        puts [format "trip%d_margin_lsb = %.3f" $index $margin]
         puts [format "hold_cm%d_mv = %.3f" $index [expr {1e3 * $cm}]]
     }
     lassign [measure::largest_move $moves] worst move
     puts [format "trip_move_lsb = %.3f" $move]
     puts [format "trip_move_index = %d" [lindex $thresholds $worst]]
+    puts [format "margin_lsb = %.3f" [tcl::mathfunc::min {*}$margins]]
     set index 0
     foreach k $coarse {
         puts [format "coarse%02d = %d" $index $k]

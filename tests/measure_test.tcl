@@ -150,6 +150,31 @@ test largest-move-garbled {a garbled move fails} -body {
     measure::largest_move {1 nan}
 } -returnCodes error -match glob -result {*not a number*}
 
+# OVERLAP MARGIN
+test margin-nominal {an ideal converter leaves 16 LSB to every trip} -body {
+    measure::overlap_margins {48 80 112 144 176 208} {8.5 247.5} {8 247}
+} -result {16.0 16.0 16.0 16.0 16.0 16.0}
+
+test margin-moved {trips moved out by 8 and 18 LSB leave 8 and -2, on either side} -body {
+    measure::overlap_margins {40 80 112 144 176 226} {247.5 8.5} {247 8}
+} -result {8.0 16.0 16.0 16.0 16.0 -2.0}
+
+test margin-moved-in {trips moved in by 10 LSB leave 6} -body {
+    measure::overlap_margins {58 80 112 144 176 198} {8.5 247.5} {8 247}
+} -result {6.0 16.0 16.0 16.0 16.0 6.0}
+
+test margin-gain {a gain of 2 doubles a trip's distance in codes} -body {
+    lindex [measure::overlap_margins {20 40 56 72 88 104} {0 120} {0 240}] 0
+} -result 8.5
+
+test margin-count {five trips fail} -body {
+    measure::overlap_margins {48 80 112 144 176} {8.5 247.5} {8 247}
+} -returnCodes error -match glob -result {*six are needed*}
+
+test margin-garbled {a garbled code fails} -body {
+    measure::overlap_margins {48 80 112 144 176 208} {8.5 247.5} {8 x}
+} -returnCodes error -match glob -result {*not a number*}
+
 test coarse-count {ones are counted wherever they stand} -body {
     list [measure::coarse_count 000000] [measure::coarse_count 111000] [measure::coarse_count 101000] [measure::coarse_count 111111]
 } -result {0 3 2 6}

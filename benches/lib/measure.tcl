@@ -207,6 +207,36 @@ proc measure::largest_move {moves} {
     return [list $worst [lindex $moves $worst]]
 }
 
+# OVERLAP MARGIN
+# Room left to each trip within the fine window, in LSB of code. An input just above
+# trip j takes coarse code j + 1, whose window starts at code 32(j + 1); one just below
+# takes j, whose window ends at code 32(j + 2) - 1. The trip's code is read from the
+# endpoint line, whose rounding puts the code step half an LSB above the line.
+# A negative margin is a band of inputs whose codes stop at the window's end.
+proc measure::overlap_margins {trips inputs codes} {
+    numbers trips $trips
+    if {[llength $trips] != 6} {
+        error "[llength $trips] trip points where six are needed"
+    }
+    set sorted [pairs $inputs $codes]
+    lassign [lindex $sorted 0] x0 c0
+    lassign [lindex $sorted end] x1 c1
+    if {$x1 == $x0} {
+        error "the end inputs are equal, so the fit has no slope"
+    }
+    set slope [expr {double($c1 - $c0) / ($x1 - $x0)}]
+    set margins {}
+    set index 0
+    foreach trip $trips {
+        set step [expr {$c0 + ($trip - $x0) * $slope + 0.5}]
+        set low [expr {32 * ($index + 1)}]
+        set high [expr {32 * ($index + 2)}]
+        lappend margins [expr {min($step - $low, $high - $step)}]
+        incr index
+    }
+    return $margins
+}
+
 proc measure::coarse_count {word} {
     if {![regexp {^[01]{6}$} $word]} {
         error "comparator word '$word' is not six bits"
