@@ -5,7 +5,7 @@ source [file join $root benches lib blocks.tcl]
 source [file join $root benches lib spectrum.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh benches/conv.tcl \[-reltol R\] \[-step S\] typ | corner \[LISTEN\] | cm \[VOLTS\] | wake | sine  (LISTEN 0 or 1, else \$SIGNOFF_LISTEN; VOLTS else \$SIGNOFF_VCM)"
+    puts stderr "usage: tclsh benches/conv.tcl \[-reltol R\] \[-step S\] typ | corner \[LISTEN\] | cm \[VOLTS\] | cm_moved \[VOLTS\] | wake | sine  (LISTEN 0 or 1, else \$SIGNOFF_LISTEN; VOLTS else \$SIGNOFF_VCM)"
     exit 2
 }
 
@@ -47,7 +47,8 @@ switch -- $job {
         set listen [expr {int($listen)}]
         set thresholds {0 2 3 5}
     }
-    cm {
+    cm -
+    cm_moved {
         if {[llength $argv] == 2} {
             set common_mode [lindex $argv 1]
         } elseif {[llength $argv] == 1 && [info exists env(SIGNOFF_VCM)]} {
@@ -191,10 +192,11 @@ proc conversion_run {job thresholds} {
 
 # INPUT COMMON MODE
 # The trips found at 0.4 V place conv_typ's sixteen inputs, which then convert at the
-# run's common mode, so a threshold that moves past the overlap shows as a wrong code.
-# The search at the run's common mode has twice the window, because the outer trips
-# move by twice the common-mode error.
-proc common_mode_run {common_mode} {
+# run's common mode, so a code goes wrong where a moved threshold left its overlap.
+# cm_moved places them about the trips found at the run's common mode instead, next
+# to the ends of the fine window. The search at the run's common mode has twice the
+# window, because the outer trips move by twice the common-mode error.
+proc common_mode_run {common_mode placement} {
     set thresholds {0 1 2 3 4 5}
     set reference [converter::find_trips trip $thresholds]
     set converter::common_mode $common_mode
@@ -203,7 +205,11 @@ proc common_mode_run {common_mode} {
 
     # CONVERSIONS
     # two runs of eight, because long converter runs stall more often
-    set inputs [measure::typ_inputs $reference]
+    if {$placement eq "moved"} {
+        set inputs [measure::typ_inputs $trips]
+    } else {
+        set inputs [measure::typ_inputs $reference]
+    }
     set rows {}
     foreach name {main0 main1} part [list [lrange $inputs 0 7] [lrange $inputs 8 end]] {
         set result [converter::convert $name $part]
@@ -240,6 +246,9 @@ proc common_mode_run {common_mode} {
     puts [format "trip_move_lsb = %.3f" $move]
     puts [format "trip_move_index = %d" [lindex $thresholds $worst]]
     puts [format "margin_lsb = %.3f" [tcl::mathfunc::min {*}$margins]]
+    if {$placement eq "moved"} {
+        puts [format "unsplit_pairs = %d" [measure::unsplit_pairs $trips $inputs $coarse]]
+    }
     set index 0
     foreach k $coarse {
         puts [format "coarse%02d = %d" $index $k]
@@ -307,7 +316,9 @@ if {[catch {
     if {$job eq "sine"} {
         sine_run
     } elseif {$job eq "cm"} {
-        common_mode_run $common_mode
+        common_mode_run $common_mode reference
+    } elseif {$job eq "cm_moved"} {
+        common_mode_run $common_mode moved
     } elseif {$wake} {
         wake_run
     } else {

@@ -79,6 +79,12 @@ test cm-missing {no common mode stops the bench} -setup {
     exec tclsh [file join $root benches conv.tcl] cm
 } -returnCodes error -match glob -result {*usage*}
 
+test cm-moved-missing {no common mode stops the moved placement too} -setup {
+    unset -nocomplain env(SIGNOFF_VCM)
+} -body {
+    exec tclsh [file join $root benches conv.tcl] cm_moved
+} -returnCodes error -match glob -result {*usage*}
+
 # RUN LOG CHECKS
 test failure-stepping {gmin failures rescued by source stepping void nothing} -body {
     converter::failure [case op_source_stepping.log]
