@@ -73,7 +73,7 @@ The tests build the controller library and the GDS of the three drawn blocks, ru
 
     make check
 
-`make conv CORNER=slow` runs the same job at another corner. `make sine` converts a near-Nyquist tone on the transistors and on the model (about half an hour of one core), `make logic` runs the controller benches and `make flow` the OpenROAD flow alone, and `make plots` redraws the committed PNGs from their data files. `signoff sim benches/blocks.toml BENCH --corner tt` runs the block benches (sampler_track, sampler_sine, cdac_settle, fine_noise, coarse_noise, fine_offset, coarse_lone, bank_offset, bank_offset_bisect, bias_wake, ladder_taps, ctrl_smoke), the wake run (wake, at slow), conv_sine and the convergence runs of the converter, which CI does not run. `signoff sim benches/crossings.toml BENCH --corner CORNER` runs them at the six crossed corners (doc/corners.md).
+`make conv CORNER=slow` runs the same job at another corner. `make sine` converts a near-Nyquist tone on the transistors and on the model (about half an hour of one core), `make logic` runs the controller benches and `make flow` the OpenROAD flow alone, and `make plots` redraws the committed PNGs from their data files. `signoff sim benches/blocks.toml BENCH --corner tt` runs the block benches (sampler_track, sampler_sine, cdac_settle, fine_noise, coarse_noise, fine_offset, coarse_lone, bank_offset, bank_offset_bisect, bias_wake, ladder_taps, ctrl_smoke), the wake run (wake, at slow), conv_sine, the convergence runs of the converter, and the input common-mode runs (conv_cm and conv_cm_moved, with `--at vcm=VOLTS`, doc/common_mode.md), which CI does not run. `signoff sim benches/crossings.toml BENCH --corner CORNER` runs them at the six crossed corners (doc/corners.md).
 
 ## Sign-off
 

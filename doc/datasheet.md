@@ -39,7 +39,7 @@ Every figure below names the bench, the corner and the run that made it. Unless 
 | conversions with valid low after reset, pd falling or a listen change | 2 (0.5 us) | 1 (2 us) |
 | pd before the clock stops | high for two rising edges | same |
 
-- The input common mode must stay within about 7 mV of 0.4 V. Each millivolt of error moves the outer coarse thresholds by 2 mV, which the overlap absorbs up to that figure.
+- The input common mode must stay within 25 mV of 0.4 V. Each millivolt of common-mode error moves the outer coarse thresholds by 2 mV (0.32 LSB), and at 25 mV every trip keeps 3.9 LSB or more of its 16 LSB overlap at tt and slow, nominal and with two mismatch samples (conv_cm, `signoff sim benches/blocks.toml conv_cm --corner CORNER --at vcm=VOLTS`, and the same with `--samples 2`, doc/common_mode.md). Read against the 4-sigma coarse error budget, which two samples do not reach, the range is about 0.378 to 0.413 V. At 50 mV the outer thresholds move by the whole overlap, and codes next to them came out up to 4 LSB high (conv_cm_moved, tt, +50 mV).
 - A change of listen is applied at the end of a conversion, and the clock rate may change while valid is low.
 - pd is synchronised by two flip-flops. Once it has been high for two rising edges, the conversion in flight is abandoned, the ladder and bias are off, and the clock may stop. dout holds its last code.
 - The controller's outputs meet the flow's SDC at the slow and fast Liberty with a 5% derate: the switch outputs 5 ns before the falling edge, the rest 3 ns before the rising edge, and c and f are read up to 6.5 ns after the falling edge (doc/mousa_ctrl.md).
@@ -53,7 +53,7 @@ Minimum and maximum are over the tt, slow (ss, 1.08 V, -40 C) and fast (ff, 1.32
 | resolution | | 8 | | bit | |
 | sample rate | | 4 / 0.5 | | MS/s | |
 | input range, differential | | 1.6 | | V p-p | |
-| input common mode | 0.393 | 0.4 | 0.407 | V | coarse error budget (doc/redundancy.md) |
+| input common mode | 0.375 | 0.4 | 0.425 | V | conv_cm, tt and slow, nominal and 2 samples (doc/common_mode.md) |
 | supply | 1.08 | 1.2 | 1.32 | V | |
 | temperature | -40 | | 85 | C | |
 | code error after an endpoint fit, held inputs | | 0 | 1 | LSB | conv_typ, conv_corner |

@@ -28,6 +28,7 @@ conv_typ and conv_corner are command benches (benches/conv.tcl, benches/lib/conv
 - error_lsb is the largest difference between a code and the line through the codes of the two end inputs, rounded to a code. reversals counts codes that fall as the input rises. power_uw is the mean power from vdd and vrefp over the conversions read. Each run also prints the gain of the endpoint line, the highest top-plate voltage, each trip's error, the hold-to-tap common mode at each decision of the last search run, each input's coarse code, tight_runs, and its CPU time: cpu_s in all, flash_cpu_s for the search, and conversion_cpu_s, the CPU of the whole-converter run for each ten cycles of simulated time.
 - Each conv_typ and conv_corner run then characterises the real-number model's blocks at its own corner, sample and rate (doc/model.md) and prints the model's six trips beside the trips of its search. model_trip_err_lsb, the largest difference, is held within 1 LSB by the rows model_trips_typ and model_trips_corners. conv_typ also converts its sixteen inputs on the model, noiseless, and prints model_diff_lsb, the largest difference between a model code and the transistor code of the same input (model_agreement). model_cpu_s is the CPU of that part, which conversion_cpu_s leaves out.
 - conv_sine (benches/blocks.toml, `make sine`) converts 64 codes of a 1.9375 MHz tone at -1 dBFS on the whole converter at tt, then the same tone on the model with the parameters of the same run. It prints both SNDR figures and their difference, and the largest difference between a code and the ideal code of the input at its sampling instant.
+- conv_cm (benches/blocks.toml) converts the sixteen inputs of conv_typ, placed about the trips found at 0.4 V, at another input common mode, and prints each trip's move from 0.4 V and its margin to the ends of the fine window (doc/common_mode.md).
 - wake (benches/blocks.toml, slow corner) takes the controller through reset into power-down, stops the clock until 1.2 us, lets pd fall and restarts the clock. Four inputs follow the two blanked conversions and are converted again right after, once vbias has settled. wake_error_lsb is the largest difference between a code and its settled twin.
 
 power_down raises pd 1 ns after the r0 of the second conversion and stops the clock after two more rising edges, the least that the controller allows, then averages the vdd and vrefp current over the last 0.5 us of 3 us.
