@@ -123,6 +123,58 @@ test corner-inputs-count {six trips fail} -body {
     measure::corner_inputs {48 80 112 144 176 208}
 } -returnCodes error -match glob -result {*four are needed*}
 
+# TRIP MOVES
+test trip-moves {outer trips moved out by 8 LSB read -8 and +8, the rest their own moves} -body {
+    measure::trip_moves {48 80 112 144 176 208} {40 79.75 112 144.25 176 216}
+} -result {-8 -0.25 0 0.25 0 8}
+
+test trip-moves-count {five trips against six fail} -body {
+    measure::trip_moves {48 80 112 144 176 208} {40 80 112 144 176}
+} -returnCodes error -match glob -result {*5 trips against 6*}
+
+test trip-moves-garbled {a garbled trip fails} -body {
+    measure::trip_moves {48 80} {48 x}
+} -returnCodes error -match glob -result {*not a number*}
+
+test trip-moves-empty {no trips fail} -body {
+    measure::trip_moves {} {}
+} -returnCodes error -match glob -result {*no values*}
+
+test largest-move-both-orders {the largest move is found in either order, with its sign} -body {
+    list [measure::largest_move {-8.5 8}] [measure::largest_move {8 -8.5}] \
+        [measure::largest_move {8.5 -8}] [measure::largest_move {-8 8.5}] \
+        [measure::largest_move {0.25 -3 2}]
+} -result {{0 -8.5} {1 -8.5} {0 8.5} {1 8.5} {1 -3}}
+
+test largest-move-garbled {a garbled move fails} -body {
+    measure::largest_move {1 nan}
+} -returnCodes error -match glob -result {*not a number*}
+
+# OVERLAP MARGIN
+test margin-nominal {an ideal converter leaves 16 LSB to every trip} -body {
+    measure::overlap_margins {48 80 112 144 176 208} {8.5 247.5} {8 247}
+} -result {16.0 16.0 16.0 16.0 16.0 16.0}
+
+test margin-moved {trips moved out by 8 and 18 LSB leave 8 and -2, on either side} -body {
+    measure::overlap_margins {40 80 112 144 176 226} {247.5 8.5} {247 8}
+} -result {8.0 16.0 16.0 16.0 16.0 -2.0}
+
+test margin-moved-in {trips moved in by 10 LSB leave 6} -body {
+    measure::overlap_margins {58 80 112 144 176 198} {8.5 247.5} {8 247}
+} -result {6.0 16.0 16.0 16.0 16.0 6.0}
+
+test margin-gain {a gain of 2 doubles a trip's distance in codes} -body {
+    lindex [measure::overlap_margins {20 40 56 72 88 104} {0 120} {0 240}] 0
+} -result 8.5
+
+test margin-count {five trips fail} -body {
+    measure::overlap_margins {48 80 112 144 176} {8.5 247.5} {8 247}
+} -returnCodes error -match glob -result {*six are needed*}
+
+test margin-garbled {a garbled code fails} -body {
+    measure::overlap_margins {48 80 112 144 176 208} {8.5 247.5} {8 x}
+} -returnCodes error -match glob -result {*not a number*}
+
 test coarse-count {ones are counted wherever they stand} -body {
     list [measure::coarse_count 000000] [measure::coarse_count 111000] [measure::coarse_count 101000] [measure::coarse_count 111111]
 } -result {0 3 2 6}
