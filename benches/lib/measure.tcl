@@ -34,13 +34,7 @@ proc measure::pairs {inputs codes} {
 # highest input, rounded to a code. Returns the signed error of each input,
 # in the order given.
 proc measure::endpoint_errors {inputs codes} {
-    set sorted [pairs $inputs $codes]
-    lassign [lindex $sorted 0] x0 c0
-    lassign [lindex $sorted end] x1 c1
-    if {$x1 == $x0} {
-        error "the end inputs are equal, so the fit has no slope"
-    }
-    set slope [expr {double($c1 - $c0) / ($x1 - $x0)}]
+    lassign [endpoint_line $inputs $codes] x0 c0 slope
     set errors {}
     foreach input $inputs code $codes {
         set ideal [expr {round($c0 + ($input - $x0) * $slope)}]
@@ -50,13 +44,18 @@ proc measure::endpoint_errors {inputs codes} {
 }
 
 proc measure::endpoint_gain {inputs codes} {
+    return [lindex [endpoint_line $inputs $codes] 2]
+}
+
+# The line through the codes of the lowest and the highest input, as {x0 c0 slope}.
+proc measure::endpoint_line {inputs codes} {
     set sorted [pairs $inputs $codes]
     lassign [lindex $sorted 0] x0 c0
     lassign [lindex $sorted end] x1 c1
     if {$x1 == $x0} {
         error "the end inputs are equal, so the fit has no slope"
     }
-    return [expr {double($c1 - $c0) / ($x1 - $x0)}]
+    return [list $x0 $c0 [expr {double($c1 - $c0) / ($x1 - $x0)}]]
 }
 
 proc measure::worst_abs {values} {
@@ -218,13 +217,7 @@ proc measure::overlap_margins {trips inputs codes} {
     if {[llength $trips] != 6} {
         error "[llength $trips] trip points where six are needed"
     }
-    set sorted [pairs $inputs $codes]
-    lassign [lindex $sorted 0] x0 c0
-    lassign [lindex $sorted end] x1 c1
-    if {$x1 == $x0} {
-        error "the end inputs are equal, so the fit has no slope"
-    }
-    set slope [expr {double($c1 - $c0) / ($x1 - $x0)}]
+    lassign [endpoint_line $inputs $codes] x0 c0 slope
     set margins {}
     set index 0
     foreach trip $trips {
