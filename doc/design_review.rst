@@ -250,7 +250,7 @@ not built yet is named as such, and the part stands in signoff/pending.
        holds for one edge in each of cycles 3 to 7 of a conversion whose
        coarse word is 000000, at both rates, and holds the first code after
        it and its blanking. The planted fault gate_misses_pd, which leaves
-       pd_sync out of the enables, gave 156 failures there and is a
+       pd_sync out of the enables, gave 192 failures there and is a
        [[fault]] of signoff/mousa.toml. A pd held for several edges does
        not show the case, since not active opens the gates one edge later.
    * - D2

@@ -116,7 +116,7 @@ tb/tb_mousa_ctrl_reset.sv stays on the controller alone, because only there can 
 
 tb/logic.tcl builds both with iverilog -g2012 and prints failures (the bench's failed checks plus the reset test's wrong reset values), unknown_outputs, codes_checked and cpu_s, the CPU of its child processes. A compile error, a $fatal, a run without $finish or a missing count line exits 1 and prints no count. signoff runs it as the bench logic, judged by the rows logic_bench and logic_reset. `make logic` runs it with -strict, which also exits 1 on any count above 0, and `make test` runs tb/logic_test.tcl (19 tests of the runner on small benches) and then the same. The bench has a limit of 10 ms of simulated time, counted as a failure, and signoff stops it after 5 minutes.
 
-The fault tests/faults/stale_last_bit.patch takes the last bit of the code from a flop on f, so dout carries b1 in place of b0. tests/faults/gate_misses_pd.patch leaves pd_sync out of the enables of the switch and count gates, so the edge on which the power-down branch first runs is gated off. signoff plants both for the row logic_bench. Applied by hand to the gated controller, `tclsh tb/logic.tcl` gave failures = 2044 for the first and 156 for the second, all of them in the pd pulse cases, where msbn stays at 111111 through the restart and is on the array while it samples.
+The fault tests/faults/stale_last_bit.patch takes the last bit of the code from a flop on f, so dout carries b1 in place of b0. tests/faults/gate_misses_pd.patch leaves pd_sync out of the enables of every gate but the code gate, so the edge on which the power-down branch first runs is gated off. signoff plants both for the row logic_bench. Applied by hand to the gated controller, `tclsh tb/logic.tcl` gave failures = 2044 for the first and 192 for the second, from the first pd pulse case on, where msbn stays at 111111 through the restart and is on the array while it samples.
 
 We also ran the bench on scratch copies of the controller, not kept in the project.
 
