@@ -18,7 +18,7 @@ The differential input (1.6 V peak-to-peak at 0.4 V common mode, 6.25 mV a code)
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (make check, then `signoff run` on the four configurations whole), at the corner named and from the bench named. Every configuration ended in SIGNOFF PASS. The converter benches simulate the extracted array, comparator bank and fine comparator (layout/, each signed off alone in its own configuration), with the samplers, the ladder and the bias as schematics with estimated wire loads (cparasitic). The model rows come from the real-number model (model/), whose parameters each run characterises at its own corner and seed (doc/model.md).
+Every figure below comes from one run of `.ci/run` on a clean clone (make check, then `signoff run` on the four configurations whole), at the corner named and from the bench named. mousa_bank, mousa_cdac and mousa_fine ended in SIGNOFF PASS. mousa ended in SIGNOFF OPEN, because the controller's own power rows ctrl_power_fast and ctrl_power_listen miss and stand in signoff/pending; every row of the specification in it was met. The converter benches simulate the extracted array, comparator bank and fine comparator (layout/, each signed off alone in its own configuration), with the samplers, the ladder and the bias as schematics with estimated wire loads (cparasitic). The model rows come from the real-number model (model/), whose parameters each run characterises at its own corner and seed (doc/model.md).
 
 | row | limit | figure | run |
 |---|---|---|---|
@@ -31,14 +31,14 @@ Every figure below comes from one run of `.ci/run` on a clean clone (make check,
 | fine_resolution | 5 ns | 4.52 ns | fine_resolve, slow, extracted fine comparator |
 | model_sndr, model_sndr_stretch | 45 dB, 47 dB | 48.15 dB, the worst of 60 runs (fast, seed 14) | model_sndr, tt/slow/fast, 20 seeds |
 | model_agreement | 1 LSB | 0 LSB | conv_typ, tt, model against transistors |
-| logic_bench, logic_reset | 0, 0 | 0 failures in 2016 codes, 0 unknown outputs | logic (Icarus) |
-| flow_slack_slow, flow_slack_fast, flow_violations | 0 ns, 0 ns, 0 | 0.320 ns, 0.098 ns, 0 | flow (OpenROAD) |
+| logic_bench, logic_reset | 0, 0 | 0 failures in 2064 codes, 0 unknown outputs | logic (Icarus), clock-gated controller |
+| flow_slack_slow, flow_slack_fast, flow_violations | 0 ns, 0 ns, 0 | 0.286 ns, 0.096 ns, 0 | flow (OpenROAD), clock-gated controller |
 | powerdown_current (stretch) | 150 nA | 640 nA, missed | power_down, fast |
 | array_linearity | 1 LSB | 0.27 to 0.40 LSB over 8 samples a corner | array_weights, tt/slow/fast, extracted (signoff/mousa_cdac.toml, with DRC and LVS) |
 | bank_offset_nominal | ±15 mV | -6.67, -4.63 and -8.88 mV at tt, slow and fast | bank_offset, tt/slow/fast, extracted bank without mismatch (signoff/mousa_bank.toml, with DRC and LVS) |
 | fine_resolution_drawn | 5 ns | 4.52 ns | fine_resolve, slow, extracted fine comparator (signoff/mousa_fine.toml, with DRC and LVS) |
 
-The project's own rows of the same run: wrong_groups 0 (dac_steps, tt), top_plate_atten 2.84% (the six-group step of dac_steps at fast, against 3%), split_pairs_typ and split_pairs_corners 0 in every run, model_trips_typ 0.587 LSB and model_trips_corners 0.715 LSB (the model's coarse trips against the trip search of the same run), and model_fine_noise_typ 0.52 mV (the fine comparator noise estimate at tt against its 0.6 mV budget). Every planted fault was caught: stale_last_bit (logic), lsbp_reversed (d_cosim wrapper), fine_tail_phase and fine_pair_slipped (circuits, each made alike in the schematic and the layout script), strapped_unit (array layout, by LVS) and bank_taps_crossed (bank layout, by LVS). doc/datasheet.md gives every row with its corner and source, the key parameters and the plots.
+The project's own rows of the same run: wrong_groups 0 (dac_steps, tt), top_plate_atten 2.84% (the six-group step of dac_steps at fast, against 3%), split_pairs_typ and split_pairs_corners 0 in every run, model_trips_typ 0.587 LSB and model_trips_corners 0.715 LSB (the model's coarse trips against the trip search of the same run), model_fine_noise_typ 0.52 mV (the fine comparator noise estimate at tt against its 0.6 mV budget), and ctrl_gate_level 0 (the routed controller against its RTL over a full-scale ramp at both rates). ctrl_power_fast and ctrl_power_listen hold the controller, clock-gated and measured from its routed netlist's own switching, to 70 and 9 uW. It draws 98.9 uW at 40 MHz and 12.56 uW at 5 MHz, so both rows miss and stand in signoff/pending with six recorded attempts (doc/mousa_ctrl.md, Power). With the analog rows the IP as delivered draws 120.6 uW at 4 MS/s and 17.2 uW at 500 kS/s, over the 100 and 15 uW of the specification (signoff/pending, ip_power). Every planted fault was caught: stale_last_bit and gate_misses_pd (logic, the second leaving pd_sync out of the clock gates' enables), lsbp_reversed (d_cosim wrapper), fine_tail_phase and fine_pair_slipped (circuits, each made alike in the schematic and the layout script), strapped_unit (array layout, by LVS) and bank_taps_crossed (bank layout, by LVS). doc/datasheet.md gives every row with its corner and source, the key parameters and the plots.
 
 ## Verification cost
 
@@ -46,20 +46,20 @@ Each bench prints its CPU time (cpu_s). The table gives them from the clean-clon
 
 | bench | runs | CPU s a run | CPU s in all |
 |---|---|---|---|
-| conv_corner, 4 MS/s | 6 | 693 to 854 | 4,723 |
-| conv_corner, 500 kS/s | 7 | 704 to 866 | 5,540 |
-| conv_typ, with the model on its sixteen inputs | 1 | 1,209 | 1,209 |
-| model_sndr | 61 | 57.7 to 94.5 | 4,609 |
-| coarse_offset, comparator 5 of the extracted bank | 40 | 9.1 to 13.3 | 436 |
-| dac_steps (tt and fast), power_down, fine_resolve | 4 | 190, 200, 108, 17 | 515 |
-| logic and flow | 2 | 5, 220 | 225 |
-| faults (stale_last_bit, fine_tail_phase, fine_pair_slipped, lsbp_reversed; the two layout faults run LVS alone) | 4 | 7, 17, 73, 188 | 285 |
-| array_weights (signoff/mousa_cdac.toml) | 24 | 19.9 to 25.4 | 549 |
-| bank_offset (signoff/mousa_bank.toml), fine_resolve (signoff/mousa_fine.toml) | 4 | 13.9 to 21.5 | 72 |
-| builds, make test, DRC, LVS, extraction and signoff itself | | | about 305 |
-| whole `.ci/run` | | | 18,468 (308 CPU minutes) |
+| conv_corner, 4 MS/s | 6 | 363 to 387 | 2,256 |
+| conv_corner, 500 kS/s | 7 | 366 to 432 | 2,721 |
+| conv_typ, with the model on its sixteen inputs | 1 | 595 | 595 |
+| model_sndr | 61 | 32.1 to 55.8 | 2,507 |
+| coarse_offset, comparator 5 of the extracted bank | 40 | 5.9 to 7.4 | 264 |
+| dac_steps (tt and fast), power_down, fine_resolve | 4 | 101, 93, 62, 10 | 266 |
+| logic and flow (the flow with its gate-level runs and power reads) | 2 | 6, 111 | 117 |
+| faults (stale_last_bit, gate_misses_pd, fine_tail_phase, fine_pair_slipped, lsbp_reversed; the two layout faults run LVS alone) | 5 | 3, 3, 8, 33, 79 | 126 |
+| array_weights (signoff/mousa_cdac.toml) | 24 | 8.8 to 10.6 | 225 |
+| bank_offset (signoff/mousa_bank.toml), fine_resolve (signoff/mousa_fine.toml) | 4 | 5.9 to 10.9 | 30 |
+| builds, make test, DRC, LVS, extraction and signoff itself | | | about 150 |
+| whole `.ci/run` | | | 9,259 (154.3 CPU minutes) |
 
-This machine was slow in this run: a 4 MS/s conversion of the whole converter cost 45.9 to 53.8 CPU s (conversion_cpu_s) and one at 500 kS/s 50.8 to 60.4 s, where the clean-clone run before the comparators were drawn, on the same machine kind, gave 27.7 to 30.8 s. Every conv_typ and conv_corner run includes the model's block runs of its corner and seed (model_cpu_s, 48 to 83 s). `.ci/run` took 45.6 minutes of wall time and 308 CPU minutes. Scaled to the 20 s a conversion of the machine that the CPU budget of the architecture counts in, that is about 123 CPU minutes against its 150, with the drawn comparators, their two configurations and the new rows included. On 2 cores of this machine it would need about 155 minutes, over CI's 120 (signoff/pending). Side by side on one machine, a conv_corner run on the extracted comparators cost 12% more CPU than on their schematics (doc/mousa_core.md), and the 40 coarse_offset samples on the extracted bank cost 436 CPU s, about 2.9 CPU minutes at 20 s a conversion against the 6 that the architecture allows them.
+This machine was fast in this run: a 4 MS/s conversion of the whole converter cost 23.5 to 25.5 CPU s (conversion_cpu_s) and one at 500 kS/s 25.9 to 28.6 s, where the previous clean-clone run on the same machine kind gave 45.9 to 53.8 and 50.8 to 60.4 s for the same converter. Every conv_typ and conv_corner run includes the model's block runs of its corner and seed (model_cpu_s, 29 to 49 s). `.ci/run` took 22.4 minutes of wall time and 154.3 CPU minutes. Scaled to the 20 s a conversion of the machine that the CPU budget of the architecture counts in, that is about 126 CPU minutes against its 150. On 2 cores of this machine it would need about 77 minutes, and on 2 cores of the machine of the previous run, twice as slow, about 155, over CI's 120 (signoff/pending, budget_cpu). The gate-level runs of the flow and the fault on the clock gates cost about 10 CPU s of it.
 
 ## Use
 
@@ -67,7 +67,7 @@ The main job converts the sixteen inputs of conv_typ at the typical corner on th
 
     make conv
 
-It prints nothing until it ends. conv_typ took 20 minutes of one core (1,209 CPU s) on the drawn comparators where a 4 MS/s conversion cost 47 CPU s, so about 6 minutes where one costs 14 s.
+It prints nothing until it ends. conv_typ took 10 minutes of one core (595 CPU s) on the drawn comparators where a 4 MS/s conversion cost about 24 CPU s, so about 6 minutes where one costs 14 s and 25 where one costs 60 s.
 
 The tests build the controller library and the GDS of the three drawn blocks, run our own measurement tests, the tests of the flow's scripts and the controller benches, and then `signoff run` on each configuration in signoff/ (the converter, the model, the controller's bench and flow, then the drawn comparator bank, array and fine comparator, each alone):
 
@@ -77,7 +77,7 @@ The tests build the controller library and the GDS of the three drawn blocks, ru
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches at the corners of signoff/mousa.limits.toml, mousa_bank.limits.toml, mousa_cdac.limits.toml and mousa_fine.limits.toml, copies of the locked limits, holds each figure to the specification, and for each drawn block also checks DRC and LVS and simulates the extracted netlist. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that everything that failed stands in signoff/pending. That file lists what is not met yet and gates no row of the specification: the missed design budgets, each with its figure, and the stretch row powerdown_current is printed as missed by signoff itself.
+The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It runs the benches at the corners of signoff/mousa.limits.toml, mousa_bank.limits.toml, mousa_cdac.limits.toml and mousa_fine.limits.toml, copies of the locked limits, holds each figure to the specification, and for each drawn block also checks DRC and LVS and simulates the extracted netlist. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists what is not met or not built yet: the controller's power rows and the IP's power as delivered, the missed design budgets, each with its figure, and the rows of mousa_sampler, mousa_ladder and mousa_bias, whose limits are copied but whose blocks are not drawn, so their configurations do not exist yet. The stretch row powerdown_current is printed as missed by signoff itself.
 
 Other tools used from the machine: ngspice 45 with the kit's OSDI models, Verilator (through `ngspice vlnggen`), Icarus Verilog, Magic, OpenROAD-flow-scripts with OpenROAD and Yosys ($FLOW_HOME), tcllib, Tcl 8.6 and the IHP SG13G2 kit under $PDK_ROOT. `.ci/run` installs make, Tcl and g++ from Debian and fails at once if a tool is missing. `make plots` also needs gnuplot (Debian's gnuplot-nox), which CI does not use.
 

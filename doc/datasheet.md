@@ -65,7 +65,7 @@ Minimum and maximum are over the tt, slow (ss, 1.08 V, -40 C) and fast (ff, 1.32
 | power at 500 kS/s, vdd and vrefp | 3.18 | 4.65 | 8.04 | uW | conv_corner |
 | current in power-down, clock stopped | | 12.5 | 640 | nA | power_down (tt on the schematic array and comparators, doc/mousa_core.md) |
 | wake-up of vbias from power-down | 0.12 | 0.19 | 0.34 | us | bias_wake (benches/blocks.toml) |
-| controller power at 40 MHz, clock-gated, typical Liberty, activity of the routed netlist over a full-scale ramp | | 98.9 | | uW | flow (doc/mousa_ctrl.md, Power) |
+| controller power at 40 MHz, clock-gated, typical Liberty, activity of the routed netlist over a full-scale ramp | | 98.9 | | uW | flow, clean-clone run (doc/mousa_ctrl.md, Power) |
 | controller power at 5 MHz, the same way | | 12.56 | | uW | flow |
 | IP power at 4 MS/s, analog and controller | | 120.6 | | uW | conv_typ and flow |
 | IP power at 500 kS/s, analog and controller | | 17.2 | | uW | conv_corner (listen 1) and flow |
@@ -95,15 +95,15 @@ The model's tone is -1 dBFS at the input and reads -0.8 dBFS in the codes, throu
 | array_linearity, drawn array alone | 1 LSB | 0.27 to 0.40 LSB over 8 samples a corner | tt, slow, fast, 8 samples | extracted array | array_weights (signoff/mousa_cdac.toml) |
 | bank_offset_nominal, drawn bank alone, comparator 5 | ±15 mV | -6.67, -4.63 and -8.88 mV at tt, slow and fast | tt, slow, fast, no mismatch | extracted bank | bank_offset (signoff/mousa_bank.toml) |
 | fine_resolution_drawn, drawn fine comparator alone | 5 ns | 4.52 ns | slow | extracted fine comparator | fine_resolve (signoff/mousa_fine.toml) |
-| logic_bench | 0 | 0 failures in 2016 codes | RTL, no corner | controller RTL in the model | logic |
+| logic_bench | 0 | 0 failures in 2064 codes | RTL, no corner | clock-gated controller RTL in the model | logic |
 | logic_reset | 0 | 0 unknown outputs | RTL, no corner | controller RTL | logic |
-| flow_slack_slow, 5% derate | 0 ns | 0.320 ns | slow Liberty (1.08 V, 125 C) | routed layout | flow |
-| flow_slack_fast, 5% derate | 0 ns | 0.098 ns | fast Liberty (1.32 V, -40 C) | routed layout | flow |
+| flow_slack_slow, 5% derate | 0 ns | 0.286 ns | slow Liberty (1.08 V, 125 C) | routed layout | flow |
+| flow_slack_fast, 5% derate | 0 ns | 0.096 ns | fast Liberty (1.32 V, -40 C) | routed layout | flow |
 | flow_violations | 0 | 0 | | routed layout | flow |
 | model_sndr_stretch (stretch) | 47 dB | 48.15 dB | tt, slow, fast, 20 seeds | model | model_sndr |
 | powerdown_current (stretch), clock stopped | 150 nA | 640 nA, missed | fast | transistors, extracted array and comparators | power_down |
 
-The project adds rows of its own in signoff/mousa.toml, all met in the same run: split_pairs_typ and split_pairs_corners 0 (every input pair crossed its trip in the whole converter), wrong_groups 0 (dac_steps, tt), top_plate_atten 2.84% (the array's six-group step through the controller with the extracted fine comparator and the samplers, at fast, at most 3%), model_trips_typ 0.587 LSB and model_trips_corners 0.715 LSB (the model's coarse trips against the trip search of the same run, at most 1 LSB), and model_fine_noise_typ 0.52 mV (the fine comparator noise estimate that the model uses at tt, at most 0.6 mV). The six planted faults were caught: stale_last_bit by logic_bench, fine_tail_phase by fine_resolution and fine_pair_slipped by model_fine_noise_typ (each made alike in the schematic and the layout script, so the extracted comparator carries it), lsbp_reversed by wrong_groups, and strapped_unit of the array and bank_taps_crossed of the bank by LVS.
+The project adds rows of its own in signoff/mousa.toml, all met in the same run: split_pairs_typ and split_pairs_corners 0 (every input pair crossed its trip in the whole converter), wrong_groups 0 (dac_steps, tt), top_plate_atten 2.84% (the array's six-group step through the controller with the extracted fine comparator and the samplers, at fast, at most 3%), model_trips_typ 0.587 LSB and model_trips_corners 0.715 LSB (the model's coarse trips against the trip search of the same run, at most 1 LSB), and model_fine_noise_typ 0.52 mV (the fine comparator noise estimate that the model uses at tt, at most 0.6 mV). The seven planted faults were caught: stale_last_bit and gate_misses_pd by logic_bench, fine_tail_phase by fine_resolution and fine_pair_slipped by model_fine_noise_typ (each made alike in the schematic and the layout script, so the extracted comparator carries it), lsbp_reversed by wrong_groups, and strapped_unit of the array and bank_taps_crossed of the bank by LVS.
 
 The IP as delivered also holds the controller, which runs from the same vdd. Its flip-flops sit behind kit clock gates that open only on the edges where they can change, and it draws 98.9 uW at 40 MHz and 12.56 uW at 5 MHz on the typical Liberty, with the activity of its routed netlist simulated over a full-scale ramp at each rate (flow bench). The IP as a whole draws 120.6 uW (21.7 uW analog and 98.9 uW controller) at 4 MS/s and 17.2 uW (4.65 and 12.56 uW) at 500 kS/s, over the specification's 100 and 15 uW. This stands in signoff/pending (ip_power), with the controller's own rows ctrl_power_fast and ctrl_power_listen (70 and 9 uW), which six recorded attempts did not meet (doc/mousa_ctrl.md, Power).
 

@@ -233,7 +233,7 @@ The bench and its power reads add about 6 CPU s to the flow bench (0.1 s to buil
 
 `make test` runs flow/tests/activity_test.tcl (55 tests of the netlist renaming, the SDF filter, the dotted names and the report readers) and flow/tests/routed_bench_test.tcl, which runs the bench on stand-ins for the netlist (flow/tests/routed_stub.sv). The RTL itself gives 0 differences and 264 right codes at each rate, valid dropped on odd codes gives 264 differences and 132 codes, and bit 0 of dout flipped gives 264 wrong codes and a difference in every sample.
 
-Run: `signoff sim signoff/mousa.toml flow`, in build/signoff/mousa.sim.flow/spec/flow/tt, with cpu_s = 139.56 for the whole flow bench.
+Run: `signoff sim signoff/mousa.toml flow`, in build/signoff/mousa.sim.flow/spec/flow/tt, with cpu_s = 139.56 for the whole flow bench. The clean-clone run of `.ci/run` gave the same power, slack and gate-level figures, with cpu_s = 110.56.
 
 ## Results
 
