@@ -51,16 +51,17 @@ cclk and fclk are a posedge enable ANDed with ~clk, so they run from fn to r(n+1
 
 ## Clock gates
 
-Most flops change on one or two of the ten edges of a conversion, so their clock goes through a clock gate. mousa_clock_gate latches its enable while clk is low and ANDs it with clk. Icarus and Verilator run it as written, and synthesis, which defines SYNTHESIS, takes the kit's sg13g2_lgcp_1 in its place. Each enable is decoded from the cycle counter one cycle ahead, and the switch and count gates are also open while the controller is idle (pd_sync high or not active), because the power-down branch clears the switches and the start branch loads the blanking count on edges where the counter is held at 9.
+Most flops change on one or two of the ten edges of a conversion, so their clock goes through a clock gate. mousa_clock_gate latches its enable while clk is low and ANDs it with clk. Icarus and Verilator run it as written, and synthesis, which defines SYNTHESIS, takes the kit's sg13g2_lgcp_1 in its place. Each enable is decoded from the cycle counter one cycle ahead, and every gate but the code gate is also open while the controller is idle (pd_sync high or not active), because the power-down branch clears the switches and the strobe enables and the start branch loads the blanking count on edges where the counter is held at 9.
 
 | gate | flops | open on the edges where next_cycle is |
 |---|---|---|
+| strobe_gate | sample_rise, cclk_enable, fclk_enable, valid | 0, 2, 3, 9, or idle |
 | msbp_gate, msbn_gate | msbp_state, msbn_state (6 each) | 3, 9, or idle |
 | g_lsb_gate[i], i = 0 to 4 | lsbp_state[i], lsbn_state[i] | 8 - i, 9, or idle |
-| count_gate | listen_core, blank (5) | 9, or idle |
+| count_gate | listen_core, blank (3) | 9, or idle |
 | code_gate | dout (8) | 9 with a good conversion (deliver) |
 
-The cycle counter, active, the synchronisers, valid, the strobe enables and the negedge sample flop see every edge, 14 flops in all. No gate drives more than eight flops, the Liberty's fanout limit, so the flow leaves the gated nets out of the clock tree (Flow). Inside each group the flop's own branch conditions stay as they were, so a gate that opened on every edge would change nothing but the power.
+The cycle counter, active, the pd and listen synchronisers and the negedge sample flop see every edge, 10 flops in all, and 37 flops sit behind the ten gates. The blanking count has two bits, enough for its largest value of 2. No gate drives more than eight flops, the Liberty's fanout limit, so the flow leaves the gated nets out of the clock tree (Flow). Inside each group the flop's own branch conditions stay as they were, so a gate that opened on every edge would change nothing but the power. The listen synchroniser stays on the clock: gated to the edges before r9 it would hand the start branch a stale listen right after a short pd pulse.
 
 The strobe clock, ~(clk | pd_sync), is one module too, mousa_strobe_clock, which synthesis maps onto one sg13g2_nor2_1. cclk and fclk are its output ANDed with their enables.
 
