@@ -12,7 +12,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 # build/CELL.gds from layout/CELL.tcl, for every drawn block
-# a script stops before writing on a failed check of its own, which fails the target
+# a script stops before writing on a failed check of its own, which fails the target;
+# rhigh bodies then get the layers that Magic leaves out of the GDS
 layout:
 	@mkdir -p build
 	@for cell in $(LAYOUTS); do \
@@ -21,6 +22,7 @@ layout:
 	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null >build/$$cell.magic.log 2>&1 \
 	        || { tail -20 build/$$cell.magic.log; exit 1; }; \
 	    test -f build/$$cell.gds || { tail -20 build/$$cell.magic.log; exit 1; }; \
+	    $(PYTHON_EXE) layout/lib/resistor_layers.py build/$$cell.gds || exit 1; \
 	done
 
 test: rtl
