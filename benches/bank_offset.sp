@@ -18,7 +18,6 @@ save v(vdd) v(xdut.xc5.op) v(xdut.xc5.on)
 * third through a typical 24 mV/mV at 50%, and the line through the last two 50%
 * readings gives the trip.
 let xs = vector(3)
-let early = vector(3)
 let late = vector(3)
 let k = 0
 while k < 3
@@ -28,11 +27,12 @@ while k < 3
   tran 0.1n 5n
   let middle = (v(xdut.xc5.op) + v(xdut.xc5.on)) / 2
   let latch = v(xdut.xc5.op) - v(xdut.xc5.on)
-  let level85 = 0.85 * v(vdd)[0]
-  meas tran onset when middle=$&level85 fall=1
-  meas tran reading85 find latch at=$&onset
-  let early[k] = reading85
-  if k > 0
+  if k eq 0
+    let level85 = 0.85 * v(vdd)[0]
+    meas tran onset when middle=$&level85 fall=1
+    meas tran reading85 find latch at=$&onset
+    let xs[1] = -reading85 / 4
+  else
     let level50 = 0.5 * v(vdd)[0]
     meas tran settled when middle=$&level50 fall=1
     meas tran reading50 find latch at=$&settled
@@ -40,7 +40,6 @@ while k < 3
   end
   destroy all
   if k eq 0
-    let xs[1] = -early[0] / 4
     if xs[1] > 0.06
       let xs[1] = 0.06
     end

@@ -129,6 +129,16 @@ test bank-schematic {the schematic bank keeps the hierarchy} -body {
     blocks::bank_node 2 on
 } -result {v(xflash.xbank.xc2.on)}
 
+test bank-once {the netlist is read once for each path} -body {
+    set handle [open [file join $cases bank_flat.spice]]
+    set copy [makeFile [read $handle] bank_once.spice]
+    close $handle
+    set converter::netlist $copy
+    set first [blocks::bank_node 1 op]
+    file delete $copy
+    list $first [blocks::bank_node 4 on]
+} -result {v(xflash.xbank.xc1_op) v(xflash.xbank.xc4_on)}
+
 test bank-missing {a missing netlist fails} -body {
     set converter::netlist [file join $cases no_such.spice]
     blocks::bank_node 0 op

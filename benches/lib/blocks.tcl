@@ -32,12 +32,17 @@ proc blocks::figures {name log names} {
 }
 
 # A comparator's latch node inside the bank. The extracted bank is flat, with the
-# schematic's xc5/op written as xc5_op.
+# schematic's xc5/op written as xc5_op. The netlist is read once for each path.
 proc blocks::bank_node {index net} {
-    set handle [open $converter::netlist]
-    set text [read $handle]
-    close $handle
-    if {[regexp -nocase {\mxc0_op\M} $text]} {
+    variable bank_flat
+    set path $converter::netlist
+    if {![info exists bank_flat] || ![dict exists $bank_flat $path]} {
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        dict set bank_flat $path [regexp -nocase {\mxc0_op\M} $text]
+    }
+    if {[dict get $bank_flat $path]} {
         return v(xflash.xbank.xc${index}_$net)
     }
     return v(xflash.xbank.xc$index.$net)
