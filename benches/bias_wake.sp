@@ -1,31 +1,53 @@
-bias current and wake-up from power-down
+bias current, wake from power-down and supply step
 .param vdd=1.2
 
 * SUPPLIES
-Vdd vdd 0 {vdd}
+* The block and the fixture have sources of their own, so that the block's current is
+* read alone. Both take the same 50 mV step in 0.5 ns at 4 us.
+Vdd vdd 0 PWL(0 {vdd} 4u {vdd} 4.0005u {vdd+0.05})
+Vddf vddf 0 PWL(0 {vdd} 4u {vdd} 4.0005u {vdd+0.05})
+Vddl vddl 0 {vdd}
 
 * POWER-DOWN
-* pd falls at 1 us after the bias has sat in power-down
+* pd falls at 1 us, after the block has sat in power-down from the start
 Vpd pd_src 0 PWL(0 {vdd} 1u {vdd} 1.0005u 0)
-Rpd pd_src pd 50
+Rpd pd_src pd_in 50
+Xpd pd pd_in vddl 0 sg13g2_buf_1
 
-* BIAS AND ITS LOAD
-* the fine comparator's 20u/1u bias device, drain held at 0.6 V
+* BIAS AND FIXTURE
+* The fixture is the fine comparator's 20u/1u bias device. Its drain sits at 0.6 V, within
+* the 0.5 to 0.9 V that the comparator's tail node takes as the common mode falls.
 Xb pd vbias vdd 0 bias
-XMm d vbias vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-Vd d 0 0.6
+XMm d vbias vddf vddf sg13_lv_pmos w=20u l=1u ng=4
+Rd d dd 50
+Vd dd 0 0.6
 
-.tran 1n 4u
+.save v(vdd) v(vbias) v(pd) i(Vd) i(Vdd)
+.tran 1n 4.2u 0 2n
 .control
 run
-meas tran ibias find i(Vd) at=3.9u
-meas tran vb find v(vbias) at=3.9u
-meas tran t90 when v(vbias)='vb+0.1*(vdd-vb)' fall=1 from=1u
-let mirror_ua = ibias * 1e6
-let wake_us = (t90 - 1u) * 1e6
+meas tran supply find v(vdd) at=0.5u
+let half = supply / 2
+meas tran pd_fall when v(pd)=$&half fall=1 from=0.9u
+meas tran ipd avg i(Vdd) from=0.5u to=0.95u
+meas tran isettled find i(Vd) at=3.9u
+meas tran vdd_before find v(vdd) at=3.99u
+meas tran vbias_before find v(vbias) at=3.99u
+meas tran vdd_after find v(vdd) at=4.002u
+meas tran vbias_after find v(vbias) at=4.002u
+
+* WAKE
+* the post reads the fixture's current from wake.dat, from pd falling to settled_s
+wrdata wake.dat i(Vd)
+let settled_s = 3.9e-6
+let mirror_ua = isettled * 1e6
+let pd_na = -ipd * 1e9
+let step_pct = 100 * ((vdd_after - vbias_after) - (vdd_before - vbias_before)) / 0.05
+echo "pd_fall_s = $&pd_fall"
+echo "settled_s = $&settled_s"
 echo "mirror_ua = $&mirror_ua"
-echo "vbias_v = $&vb"
-echo "wake_us = $&wake_us"
+echo "pd_na = $&pd_na"
+echo "step_pct = $&step_pct"
 shell tclsh $ROOT/benches/lib/cpu.tcl
 .endc
 .end
