@@ -27,7 +27,6 @@ XR14 r13 r14 vss rhigh w=0.5u l=14.8u b=0
 XR15 r14 r15 vss rhigh w=0.5u l=14.8u b=0
 XR16 r15 nr vss rhigh w=0.5u l=14.8u b=0
 XMsw nr pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1             ; opens the string in power-down
-XCw1 nr vss cparasitic c=2f
 
 * POWER-DOWN CLAMP
 * vbias goes to vdd in power-down so that every mirror is off
@@ -36,7 +35,6 @@ XMpu vbias pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 * DECOUPLING
 * Top plates on vbias and a, bottom plates on vdd, so that supply steps leave Vsg alone.
 XCd vbias vdd cap_cmim w=16.3u l=16.3u                         ; 0.4 pF
-XCw vbias vss cparasitic c=5f
 
 * WAKE RESERVOIR
 * Cr sits at vdd across in power-down with a held at vss. When pd falls it shares that
@@ -45,5 +43,5 @@ XCw vbias vss cparasitic c=5f
 * value at slow and a little below at tt and fast; 15.3 to 17.3 um all wake within 0.25 us.
 XCr a vdd cap_cmim w=16.3u l=16.3u                             ; 0.4 pF, the same unit as Cd
 XMs a pdb vbias vss sg13_lv_nmos w=1u l=0.13u ng=1              ; joins Cr to vbias while awake
-XMh a pdi vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1             ; holds a at vss in power-down
+XMh a pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1               ; holds a at vss in power-down
 .ends bias
