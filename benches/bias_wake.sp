@@ -31,6 +31,7 @@ let half = supply / 2
 meas tran pd_fall when v(pd)=$&half fall=1 from=0.9u
 meas tran ipd avg i(Vdd) from=0.5u to=0.95u
 meas tran isettled find i(Vd) at=3.9u
+meas tran iawake avg i(Vdd) from=3u to=3.9u
 meas tran vdd_before find v(vdd) at=3.99u
 meas tran vbias_before find v(vbias) at=3.99u
 meas tran vdd_after find v(vdd) at=4.002u
@@ -42,11 +43,13 @@ wrdata wake.dat i(Vd)
 let settled_s = 3.9e-6
 let mirror_ua = isettled * 1e6
 let pd_na = -ipd * 1e9
+let power_uw = -iawake * supply * 1e6
 let step_pct = 100 * ((vdd_after - vbias_after) - (vdd_before - vbias_before)) / 0.05
 echo "pd_fall_s = $&pd_fall"
 echo "settled_s = $&settled_s"
 echo "mirror_ua = $&mirror_ua"
 echo "pd_na = $&pd_na"
+echo "power_uw = $&power_uw"
 echo "step_pct = $&step_pct"
 shell tclsh $ROOT/benches/lib/cpu.tcl
 .endc
