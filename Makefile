@@ -34,6 +34,7 @@ test: rtl
 	tclsh tests/blocks_test.tcl
 	tclsh tests/spectrum_test.tcl
 	tclsh tests/model_test.tcl
+	tclsh tests/bias_wake_test.tcl
 	tclsh flow/tests/reports_test.tcl
 	tclsh flow/tests/activity_test.tcl
 	tclsh flow/tests/routed_bench_test.tcl

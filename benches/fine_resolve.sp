@@ -7,9 +7,9 @@ Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
 
 * BIAS
-* The bias block's reference branch and decoupling, sized as in circuits/bias.sp, as a
-* fixture of kit devices: the drawn comparator is signed off alone, and the bias block
-* has no layout yet.
+* The bias block's first reference branch and decoupling (one 240 um rhigh body) as a
+* fixture of kit devices, so the comparator is signed off alone. mousa_bias holds the
+* drawn bias's current at slow at or above this fixture's.
 XMd vbias vbias vddb vddb sg13_lv_pmos w=2u l=2u ng=1
 XRb vbias 0 0 rhigh w=0.5u l=240u b=0
 XCd vddb vbias cap_cmim w=16.3u l=16.3u

@@ -79,6 +79,8 @@ layout/bias.tcl draws the block from the kit's generators and standard-cell GDS 
 
 In the floorplan the fine comparator sits to the left, so vbias runs from the left edge to the comparator's Metal2 vbias pin at the foot of its cell.
 
+![bias layout](plots/bias_layout.png)
+
 The extracted netlist (`signoff extract signoff/mousa_bias.toml bias`, Magic, parasitics "c") gives vbias 11.5 fF of wiring, of which 5.0 fF go to vdd, 4.5 fF to vss, 1.1 fF to a (at vbias while awake) and 0.6 fF to pdb, pdi and nr. The whole block carries 66.1 fF (bias.wiring_fF). Magic also extracts each rhigh body as a node of its own, tied to the nets only by small capacitances. The rhigh model already holds the body's capacitance, so nothing is lost.
 
 ## Results
@@ -98,7 +100,6 @@ The extracted block meets every figure that the old schematic set. The wake at s
 
 The 8.662 uA limit of bias_current_slow is the current of the same fixture in a copy of this deck with the reference branch of benches/fine_resolve.sp (2u / 2u diode, one rhigh body of 0.5u / 240u, 0.4 pF) in place of the block, at slow. That is the fixture with which mousa_fine signs off the fine comparator's resolve time.
 
-signoff/pending still lists mousa_bias:spec:bias_wake_drawn from before the block was drawn. Nothing fails under it, so `signoff run` reports the row for removal and the verdict is FAIL until it goes. A copy of the project without that row gave SIGNOFF PASS.
 
 ## Failures met
 
