@@ -9,7 +9,12 @@ set frequency [expr {$bin * 4e6 / $count}]
 if {[catch {
     set top {}
     set hold {}
-    foreach fields [measure::log_lines [measure::run_log {}] held 3] {
+    set index 0
+    foreach fields [measure::log_lines [measure::run_log $argv] held 3] {
+        if {[lindex $fields 0] != $index} {
+            error "held sample [lindex $fields 0] where $index is due"
+        }
+        incr index
         lappend top [lindex $fields 1]
         lappend hold [lindex $fields 2]
     }
@@ -18,6 +23,7 @@ if {[catch {
     }
     lassign [measure::tone $top $bin] top_db top_phase
     lassign [measure::tone $hold $bin] hold_db hold_phase
+    puts [format "sndr_db = %.2f" [expr {min($top_db, $hold_db)}]]
     puts [format "sndr_top_db = %.2f" $top_db]
     puts [format "sndr_hold_db = %.2f" $hold_db]
     puts [format "skew_ns = %.3f" [expr {1e9 * [measure::skew $top_phase $hold_phase $frequency]}]]
