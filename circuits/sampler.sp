@@ -25,25 +25,18 @@ Xm_off_cas boost vdd off_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xm_off off_mid sb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * SWITCHES
-* 4 fF on the top plate at most, and leakage under 0.5 nA at fast 85 C
-Xm_top vin boost top vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* Width set by leakage: 1.24 nA/um at fast 85 C with 0.8 V across, against 0.64 nA
+* for 0.25 LSB over 2 us on 0.82 pF. A longer channel leaks more (halo implant).
+Xm_top vin boost top vss sg13_lv_nmos w=0.42u l=0.13u ng=1
 * width in the ratio of the hold to the array capacitance
-Xm_hold vin boost hold vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xm_hold vin boost hold vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * half-size dummy takes back the hold switch's channel charge
-Xm_dummy hold sb hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xm_dummy hold sb hold vss sg13_lv_nmos w=0.25u l=0.13u ng=1
 
 * HOLD CAPACITOR
 * 1 pF keeps the kick of six comparators small against the taps
 * PLUS goes to vss because the kit's 55 mOhm plate resistor on the floating
 * hold node stops the operating point with gear and reltol 1e-4
 Xch vss hold cap_cmim w=25.8u l=25.8u
-
-* WIRE LOADS
-Xw_boost boost vss cparasitic c=2f
-* n-well of the three PMOS and the route
-Xw_bt bt vss cparasitic c=3f
-Xw_bb bb vss cparasitic c=2f
-Xw_top top vss cparasitic c=0.5f
-Xw_hold hold vss cparasitic c=2f
 
 .ends sampler
