@@ -92,6 +92,13 @@ if {[catch {
         set file $env(SIGNOFF_NETLIST)
     }
     puts [format "wiring_ff = %.4f" [node_wiring $file $cell $node]]
+
+    # CPU of this process, utime and stime in clock ticks of 10 ms
+    set handle [open /proc/[pid]/stat]
+    set stat [read $handle]
+    close $handle
+    set fields [split [string trim [string range $stat [string last ")" $stat]+2 end]]]
+    puts [format "cpu_s = %.2f" [expr {([lindex $fields 11] + [lindex $fields 12]) / 100.0}]]
 } message]} {
     puts stderr "node_wiring: $message"
     exit 1

@@ -7,7 +7,7 @@ set script [file join $root benches node_wiring.tcl]
 proc wiring {args} {
     global script
     set output [exec tclsh $script {*}$args 2>@1]
-    if {![regexp {^wiring_ff = (\S+)$} $output -> value]} {
+    if {![regexp {^wiring_ff = (\S+)\ncpu_s = \S+$} $output -> value]} {
         error "unexpected output '$output'"
     }
     return $value
