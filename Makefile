@@ -35,6 +35,8 @@ test: rtl
 	tclsh tests/spectrum_test.tcl
 	tclsh tests/model_test.tcl
 	tclsh tests/bias_wake_test.tcl
+	tclsh tests/sine_post_test.tcl
+	tclsh tests/node_wiring_test.tcl
 	tclsh flow/tests/reports_test.tcl
 	tclsh flow/tests/activity_test.tcl
 	tclsh flow/tests/routed_bench_test.tcl
