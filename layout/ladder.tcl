@@ -5,8 +5,10 @@
 # PARAMETERS
 set unit_w 2
 set unit_l 7.1
-set column_pitch 8.64     ;# unit length with heads, and 0.68 between heads
-set row_pitch 2.68        ;# unit width and 0.68 between units
+# Units keep 0.68 apart both ways: make layout grows nSD and EXTBlock 0.18 around each
+# rhigh, and EXTBlock needs 0.31 of space, so 0.48 left notches.
+set column_pitch 8.64     ;# unit length with heads, and the gap
+set row_pitch 2.68        ;# unit width and the gap
 set head 3.83             ;# head contact row from the unit's centre
 set rows 18               ;# rows 0 and 17 are dummies
 set fast_column 4
@@ -127,7 +129,6 @@ foreach r {1 16} {
 # DUMMIES
 # rows 0 and 17, every head down or up to the substrate tie rail on vss
 set x_left [expr {[head_x 0 -1] - 1.2}]
-set x_right [expr {[head_x $fast_column 1] + 0.5}]
 foreach {r y_rail} [list 0 $y_vss_low 17 $y_vss_high] {
     for {set c 0} {$c <= $fast_column} {incr c} {
         foreach side {-1 1} {
@@ -323,7 +324,6 @@ foreach {cell width nets} $row {
     }
     set x [expr {$x + $width}]
 }
-set x_cells_right $x
 # gate buses up from their tracks
 dict for {net x} $gate_x {
     dict lappend track_x $net $x
