@@ -24,9 +24,9 @@ Xpb pd pd_src vddb 0 sg13g2_buf_1
 Xl vrefp vrefn listen pd t15 t25 t35 t45 t55 t65 vdd 0 ladder
 
 * TAP LOADS
-* Each tap drives the refp input of one coarse comparator and the refn input of another: per
-* input the input device and its kick capacitor, channels on, which is their largest gate
-* capacitance, and the bank's tap line as extracted.
+* Each tap drives the refp input of one coarse comparator and the refn input of another.
+* Each input stands as its input device and kick capacitor with their channels on, their
+* largest gate capacitance, and the tap carries the bank's extracted tap line.
 .subckt tap_load t vddf
 XM1 vddf t vddf vddf sg13_lv_pmos w=1.5u l=0.8u ng=1
 XM2 vddf t vddf vddf sg13_lv_pmos w=1.5u l=0.8u ng=1
@@ -42,8 +42,8 @@ Xf55 t55 vddf tap_load
 Xf65 t65 vddf tap_load
 
 * KICKS
-* One tap at a time, about 1 mV through 0.4 fF from a buffer: up on the fast string,
-* down on the listen string, 0.5 us apart.
+* About 1 mV through 0.4 fF from a buffer, one tap at a time and 0.5 us apart, upward on
+* the fast string and downward on the listen string.
 Vk15 k15_src 0 PWL(0 0 2u 0 2.0005u {vdd} 7.1u {vdd} 7.1005u 0)
 Vk25 k25_src 0 PWL(0 0 2.5u 0 2.5005u {vdd} 7.6u {vdd} 7.6005u 0)
 Vk35 k35_src 0 PWL(0 0 3u 0 3.0005u {vdd} 8.1u {vdd} 8.1005u 0)

@@ -67,9 +67,9 @@ The configuration signoff/mousa_ladder.toml holds the locked span row and three 
 
 Every row holds at every corner. The drawing moves the span by less than 0.001 LSB, because the strings share one unit and the metal between units is negligible against 5 kOhm. The span still loses 0.6 LSB at fast to the bench's two 50 ohm reference resistors and the end switches.
 
-The layout fault tests/faults/ladder_unit_halved.patch draws fast unit 4, from t15's node, at half its length. The locked row reads 1.90, 1.97 and 2.12 LSB at slow, tt and fast (signoff run, faults), so it catches the fault at every corner. LVS reports the same unit, since netgen merges the two units from t15 to t25 in series and compares their summed length (10.65 against 14.2 um).
+The layout fault tests/faults/ladder_unit_halved.patch draws fast unit 4, from t15's node, at half its length. The locked row reads 1.90, 1.97 and 2.12 LSB at slow, tt and fast (signoff run, faults, extracted), so it catches the fault at every corner. LVS reports the same unit, since netgen merges the two units from t15 to t25 in series and compares their summed length (10.65 against 14.2 um).
 
-The whole run took 166 CPU seconds of simulation, 27 to 29 s a ladder_taps run, three corners and three fault runs. signoff/pending still lists the locked row as not drawn, so signoff fails the run on that stale row alone until it is removed. A copy of the project without it passed the same run.
+The whole run took 179 CPU seconds of simulation, 29 to 30 s a ladder_taps run, three corners and three fault runs (signoff run, cpu_s of each run). signoff/pending still lists the locked row as not drawn, so signoff fails the run on that stale row alone until it is removed. A copy of the project without it passed the same run.
 
 ## Failures met
 
