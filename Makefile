@@ -37,6 +37,7 @@ test: rtl
 	tclsh tests/bias_wake_test.tcl
 	tclsh tests/sine_post_test.tcl
 	tclsh tests/node_wiring_test.tcl
+	tclsh tests/ladder_taps_test.tcl
 	tclsh flow/tests/reports_test.tcl
 	tclsh flow/tests/activity_test.tcl
 	tclsh flow/tests/routed_bench_test.tcl
