@@ -5,8 +5,9 @@ The plan was reviewed before design by reviewers who had no part in it and
 worked concrete cases through it. A second reading of the plan against the
 specification added S1 to S3, a review of the first converter added C1
 to C9 and the crossed corners, and a review of the plan for the drawn
-comparators and the controller's power added D1 to D5. Each row gives the failing case, its
-severity, the fix, and the run that covers it. A run that belongs to a part
+comparators and the controller's power added D1 to D5, and a review of the
+plan for the drawn sampler, ladder and bias added E1 to E7. Each row gives the
+failing case, its severity, the fix, and the run that covers it. A run that belongs to a part
 not built yet is named as such, and the part stands in signoff/pending.
 
 .. list-table::
@@ -85,8 +86,10 @@ not built yet is named as such, and the part stands in signoff/pending.
      - pd and listen are synchronised. listen applies at a conversion
        boundary, pd as soon as it is synchronised. valid stays low for two
        conversions (0.5 us) at 4 MS/s and one (2 us) at 500 kS/s after
-       reset, pd and listen. vbias wakes to within 10% in 0.19 us at tt
-       and 0.34 us slow (bias_wake in benches/blocks.toml).
+       reset, pd and listen. The current of a fixture of the fine
+       comparator's bias device comes within 10% of its settled value
+       0.153 us after pd falls at tt and 0.113 us at slow (bias_wake,
+       signoff/mousa_bias.toml, extracted bias, row E2).
      - tb/tb_mousa_ctrl.sv raises pd in every cycle and counts blanked
        conversions. wake (benches/blocks.toml, slow): pd high with the
        clock stopped for 1.1 us, then four codes right after the blanking
@@ -301,3 +304,96 @@ not built yet is named as such, and the part stands in signoff/pending.
        signoff/pending with six attempts in doc/mousa_ctrl.md (Power). The
        count behind this finding left out the clock gates' own power
        (1.0 to 1.9 uW each) and the logic (22 uW).
+   * - E1
+     - Comparator 5 of the drawn bank reads -8.88 mV at fast without
+       mismatch, against +6.49 mV on the schematic: 1.42 LSB that the coarse
+       error budget did not hold, so the measured terms summed to 16.6 LSB
+       at fast against 16. Removing the wiring of ck, ckn or tg moved it to
+       4.7, -4.4 and 35.5 mV.
+     - serious
+     - A budget line of 0.8 LSB (5 mV) for the bank's systematic offset, and
+       a revised coarse comparator whose decision no longer hangs on the
+       timing of its clock and tail edges, held within ±5 mV at every corner
+       by a row of the project's own in signoff/mousa_bank.toml.
+     - Not built yet: the coarse comparator's revision. doc/redundancy.md
+       gives the line and today's figure (bank_offset, fast).
+   * - E2
+     - bias_wake printed the time to 10% of the vbias swing (0.34 us at
+       slow), where the locked row asks for the mirror current within 10%,
+       which the schematic reached in 0.49 us at slow against 0.5 us.
+     - serious
+     - bias_wake times the current of a fixture of the fine comparator's
+       20 um / 1 um bias device. A second 0.4 pF capacitor, charged across
+       vdd in power-down, is shared onto vbias when pd falls, so vbias
+       starts near its settled value (doc/bias.md). The row
+       bias_current_slow holds the drawn bias's current at slow at or above
+       the fixture's with which mousa_fine signs off the fine comparator.
+     - signoff/mousa_bias.toml on the extracted bias: bias_wake_drawn
+       0.153, 0.113 and 0.115 us at tt, slow and fast, bias_current_slow
+       8.726 uA against 8.662 uA. The converter's wake run at slow,
+       doc/mousa_core.md.
+   * - E3
+     - The held SNDR of each record cannot see a constant delay between
+       hold and top (0.56 ns at slow with the real array, hold later), the
+       bank's 43.4 fF hold line was left out, and the droop had been read at
+       another corner and rate.
+     - serious
+     - Rows of the project's own in signoff/mousa_sampler.toml: skew within
+       ±0.7 ns at slow, droop within 0.25 LSB over a 2 us listen conversion
+       at fast, the top node's wiring within 1 fF. Each hold carries the
+       hold line and the six comparators' input devices. The hold switch
+       was resized with the array switch (0.5 and 0.42 um).
+     - signoff/mousa_sampler.toml on the extracted sampler: sampler_skew
+       0.067 ns at slow, sampler_droop 0.224 LSB at fast, top_wiring
+       0.857 fF, sampler_sndr_drawn 62.96 dB at slow. doc/redundancy.md
+       takes its skew line from sampler_sine.
+   * - E4
+     - The ladder's span error alone is 0.6 LSB at fast, so a drawn ladder
+       at 0.99 LSB would pass the 1 LSB row with the line's kick and
+       injection share gone. The tap common mode was in no row, and the
+       taps' recovery after power-down had been run at fast only.
+     - serious
+     - Rows of the project's own in signoff/mousa_ladder.toml: span error
+       within 0.7 LSB at every corner, the worst tap pair mean within 1 mV
+       of 0.4 V, and each tap's time constant within 50 ns at slow.
+       ladder_taps starts from taps drifted to 12 mV and reads them at the
+       first flash decision.
+     - signoff/mousa_ladder.toml on the extracted ladder: span error 0.443,
+       0.366 and 0.598 LSB at tt, slow and fast, tap common mode 0.62 to
+       0.68 mV. At slow the old pass gates left 2.35 mV on a tap 612 ns
+       after pd fell, against the 1.2 mV that the plan claimed, and the new
+       ones 2 uV (doc/ladder.md).
+   * - E5
+     - top_plate_atten is 2.84% at fast against 3%, about 1.2 fF a side,
+       and the sampler's top exit and the core's routes carried no
+       estimate.
+     - serious
+     - The sampler's top node carries at most 1 fF of wiring with its
+       TopMetal1 exit. In the core the samplers and the fine comparator are
+       to abut the array's top-plate pins.
+     - top_wiring in signoff/mousa_sampler.toml (0.857 fF), and
+       top_plate_atten on the extracted sampler, ladder and bias (dac_steps,
+       fast). The abutment belongs to the core, which is not drawn yet.
+   * - E6
+     - The coarse comparator's noise, a .noise estimate on the drawn
+       comparator, is 2.34 mV rms at tt and up to 5.83 mV at fast, four to
+       six times its line, because its preamplifier drains carry no
+       capacitance of their own.
+     - serious
+     - Separate lines for fine (0.5 LSB) and coarse (1.0 LSB) noise. The
+       coarse comparator revised to 1.56 mV rms or less at every corner,
+       within 5 ns for 1 LSB at slow and 5 uW for the six, and the bank
+       redrawn with it.
+     - Not built yet: the coarse comparator's revision. The separate lines
+       are in doc/redundancy.md, and budget_coarse_noise stands in
+       signoff/pending.
+   * - E7
+     - At slow a 1 mV kick on t55 of the fast string left 12% after 250 ns,
+       a time constant near 120 ns, because neither device of a 0.5 and
+       1 um pass gate is well on near 0.55 V at 1.08 V and -40 C.
+     - minor
+     - Pass gates eight times wider (NMOS 4 um, PMOS 8 um), for 50 ns or
+       less on every tap at slow in both modes.
+     - ladder_tap_settling in signoff/mousa_ladder.toml: 35.5 ns at slow,
+       the listen string's t55, and 19 ns on the fast string, against 134
+       and 153 ns with the old pass gates (ladder_taps, extracted).

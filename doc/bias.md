@@ -81,6 +81,8 @@ In the floorplan the fine comparator sits to the left, so vbias runs from the le
 
 ![bias layout](plots/bias_layout.png)
 
+The picture comes from `$PYTHON_EXE doc/plots/layout_plot.py bias 800 344` after `make layout`.
+
 The extracted netlist (`signoff extract signoff/mousa_bias.toml bias`, Magic, parasitics "c") gives vbias 11.5 fF of wiring, of which 5.0 fF go to vdd, 4.5 fF to vss, 1.1 fF to a (at vbias while awake) and 0.6 fF to pdb, pdi and nr. The whole block carries 66.1 fF (bias.wiring_fF). Magic also extracts each rhigh body as a node of its own, tied to the nets only by small capacitances. The rhigh model already holds the body's capacitance, so nothing is lost.
 
 ## Results

@@ -46,6 +46,22 @@ Other figures of the same runs, which have no budget at these corners:
 | ladder power, 4 MS/s (uW) | ladder_taps | 8.86 | 7.16 | 8.88 | 7.15 | 7.79 | 7.78 |
 | coarse kick at the off input (fC) | coarse_lone | 0.10 | -0.54 | -1.39 | -0.99 | -0.74 | -0.58 |
 
+## Drawn sampler, ladder and bias
+
+Once the ladder and the bias were drawn (the ladder with wider pass gates and one rhigh unit, the bias with its reservoir wake, doc/ladder.md and doc/bias.md), ladder_taps and bias_wake ran again at the six crossings on the extracted blocks, `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0`. These figures replace the ladder and bias rows above. bias_wake now times the current of a fixture of the fine comparator's bias device rather than vbias.
+
+| figure | bench | budget | slow_cold_low | fast_hot_low | fast_cold_high | slow_hot_high | slow_nmos_fast_pmos | fast_nmos_slow_pmos |
+|---|---|---|---|---|---|---|---|---|
+| t65 - t15 against 0.5 V, fast string (mV) | ladder_taps | within 6.25 (1 LSB) | -3.78 | -2.29 | -2.68 | -3.12 | -2.58 | -3.01 |
+| t65 - t15 against 0.5 V, listen string (mV) | ladder_taps | within 6.25 (1 LSB) | -3.32 | -1.93 | -2.20 | -2.74 | -2.17 | -2.59 |
+| worst span error, both strings (LSB) | ladder_taps | | 0.60 | 0.37 | 0.43 | 0.50 | 0.41 | 0.48 |
+| worst tap pair mean against 0.4 V (mV) | ladder_taps | | 1.08 | 0.18 | 0.61 | 1.06 | 0.50 | 0.88 |
+| slowest tap time constant (ns) | ladder_taps | | 23.1 | 17.0 | 11.6 | 17.0 | 14.6 | 14.6 |
+| bias wake, fixture current within 10% (us) | bias_wake | 0.5 or less | 0.104 | 0.229 | 0.134 | 0.201 | 0.180 | 0.110 |
+| fine comparator tail current (uA) | bias_wake | | 13.95 | 14.29 | 21.83 | 17.57 | 16.89 | 16.06 |
+
+Every row of benches/crossings.toml that these benches feed was met. The tap pair mean exceeds 1 mV at slow_cold_low (1.08 mV) and slow_hot_high (1.06 mV), where the project's own row of signoff/mousa_ladder.toml, held at the locked corners only, would miss. It comes from the strings' end switches and the reference resistors, not from the drawing, which moves the taps by under 0.01 mV (doc/ladder.md). ladder_taps took 26.6 to 29.0 CPU s a run and bias_wake 0.7 to 0.8 s.
+
 ## Failures
 
 No block stopped working or missed its budget at any crossing, so no circuit was changed. The closest margins are these:

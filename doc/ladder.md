@@ -47,7 +47,7 @@ To the right of the strings each tap has a group of four pass gates at the rows 
 | listen_core, pd_core | Metal2 | bottom edge, x 46.15 and 47.62 um |
 | vss, vdd | Metal1 | rails of the cell row, vss at y 5.6 um, vdd at y 9.38 um |
 
-The extracted wiring adds 17.6 to 19.6 fF to each tap besides its cap (signoff extract), 396 fF on all nets. The enable lines couple 0.12 to 0.24 fF to each tap, which matters only when the mode changes. The picture comes from `$PYTHON_EXE doc/plots/layout_plot.py ladder 1200 760` after `make layout`.
+The extracted wiring adds 17.6 to 19.6 fF to each tap besides its cap (signoff extract), 396 fF on all nets. The enable lines couple 0.12 to 0.24 fF to each tap, which matters only when the mode changes. The picture comes from `$PYTHON_EXE doc/plots/layout_plot.py ladder 700 508` after `make layout`.
 
 ![ladder layout](plots/ladder_layout.png)
 
@@ -69,7 +69,7 @@ Every row holds at every corner. The drawing moves the span by less than 0.001 L
 
 The layout fault tests/faults/ladder_unit_halved.patch draws fast unit 4, from t15's node, at half its length. The locked row reads 1.90, 1.97 and 2.12 LSB at slow, tt and fast (signoff run, faults, extracted), so it catches the fault at every corner. LVS reports the same unit, since netgen merges the two units from t15 to t25 in series and compares their summed length (10.65 against 14.2 um).
 
-The whole run took 179 CPU seconds of simulation, 29 to 30 s a ladder_taps run, three corners and three fault runs (signoff run, cpu_s of each run). signoff/pending still lists the locked row as not drawn, so signoff fails the run on that stale row alone until it is removed. A copy of the project without it passed the same run.
+The whole run took 179 CPU seconds of simulation, 29 to 30 s a ladder_taps run, three corners and three fault runs (signoff run, cpu_s of each run).
 
 ## Failures met
 
