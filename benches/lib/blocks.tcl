@@ -195,8 +195,10 @@ proc blocks::coarse_lone {name} {
 
 # FINE OFFSET AND DELAY
 # The lone comparator on its two array sides, one decision a run from the operating
-# point. Five bisection steps over ±16 mV at each common mode leave the offset within
-# 0.5 mV. The decision time is taken 1 mV and 10 mV above the offset at 0.4 V.
+# point. Six bisection steps over ±32 mV at each common mode leave the offset within
+# 0.5 mV. Five steps over ±16 mV left one seed at fast on the last step, -15.5 mV,
+# which an offset past the window also reads: 20 seeds at fast gave 6.8 mV sigma at
+# 20 mV common mode. The decision time is taken 1 mV and 10 mV above the offset at 0.4 V.
 proc blocks::fine_lone {name} {
     set text {
 Vddb vddb 0 {vdd}
@@ -220,10 +222,10 @@ save v(xdut.op) v(xdut.on) v(clkc)
 foreach level 400 100 20
   let vcm = $level * 1e-3
   alterparam cm = $&vcm
-  let lo = -0.016
-  let hi = 0.016
+  let lo = -0.032
+  let hi = 0.032
   let k = 0
-  while k < 5
+  while k < 6
     let mid = (lo + hi) / 2
     alterparam x = $&mid
     reset
@@ -263,8 +265,8 @@ end
     set values [figures $name $log {offset400 offset100 offset20 delay1 delay10}]
     foreach level {400 100 20} {
         set offset [dict get $values offset$level]
-        if {abs($offset) > 0.015} {
-            error "$name: the fine offset at $level mV common mode lies outside the ±16 mV search"
+        if {abs($offset) > 0.031} {
+            error "$name: the fine offset at $level mV common mode lies outside the ±32 mV search"
         }
     }
     return $values

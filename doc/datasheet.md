@@ -2,7 +2,7 @@
 
 MOUSA is an 8-bit subranged SAR ADC for IHP SG13G2 at 1.2 V, delivered as hard IP for the I/Q baseband of a low-power receiver. It converts at 4 MS/s from a 40 MHz clock, or at 500 kS/s from a 5 MHz clock in listen mode, and a power-down pin turns off its ladder and bias. A six-comparator flash gives the top three bits in one step and a 6-bit SAR loop over a 64-code window gives the rest, with 16 codes of overlap on either side of each coarse subrange, so coarse errors up to 16 codes are corrected without calibration.
 
-Every figure below names the bench, the corner and the run that made it. Unless a row says otherwise it is from the clean-clone run of `.ci/run` (make check, then `signoff run` on the four configurations). The converter benches simulate the extracted array, comparator bank and fine comparator, with the samplers, the ladder and the bias as schematics with estimated wire loads. The model rows come from the real-number model, whose parameters are characterised at the same corner and seed (doc/model.md).
+Every figure below names the bench, the corner and the run that made it. Unless a row says otherwise it is from the clean-clone run of `.ci/run` (make check, then `signoff run` on the seven configurations). Every analog block is drawn, and the converter benches simulate the extracted array, comparator bank, fine comparator, samplers, ladder and bias. Only the top level's routes of sample, fclk and vbias carry estimated wire loads, until the core is drawn. A figure marked schematic comes from a run before the block was drawn. The model rows come from the real-number model, whose parameters are characterised at the same corner and seed (doc/model.md).
 
 ## Functions
 
@@ -64,7 +64,7 @@ Minimum and maximum are over the tt, slow (ss, 1.08 V, -40 C) and fast (ff, 1.32
 | power at 4 MS/s, vdd and vrefp | 16.3 | 21.7 | 31.4 | uW | conv_typ, conv_corner |
 | power at 500 kS/s, vdd and vrefp | 3.18 | 4.65 | 8.04 | uW | conv_corner |
 | current in power-down, clock stopped | | 12.5 | 640 | nA | power_down (tt on the schematic array and comparators, doc/mousa_core.md) |
-| wake-up of vbias from power-down | 0.12 | 0.19 | 0.34 | us | bias_wake (benches/blocks.toml) |
+| bias wake, the fine comparator's bias current within 10% of its settled value after pd falls | 0.113 | 0.153 | 0.153 | us | bias_wake (signoff/mousa_bias.toml, extracted bias) |
 | controller power at 40 MHz, clock-gated, typical Liberty, activity of the routed netlist over a full-scale ramp | | 98.9 | | uW | flow, clean-clone run (doc/mousa_ctrl.md, Power) |
 | controller power at 5 MHz, the same way | | 12.56 | | uW | flow |
 | IP power at 4 MS/s, analog and controller | | 120.6 | | uW | conv_typ and flow |
@@ -76,6 +76,9 @@ Minimum and maximum are over the tt, slow (ss, 1.08 V, -40 C) and fast (ff, 1.32
 | array with drivers (drawn) | | 11,875 | | um2 | layout/cdac.tcl |
 | comparator bank (drawn) | | 3,719 | | um2 | layout/comp_bank.tcl |
 | fine comparator (drawn) | | 319.5 | | um2 | layout/comp_fine.tcl |
+| sampler (drawn, placed twice) | | 1,023 | | um2 | layout/sampler.tcl |
+| ladder (drawn) | | 6,794 | | um2 | layout/ladder.tcl |
+| bias (drawn) | | 713 | | um2 | layout/bias.tcl |
 
 The model's tone is -1 dBFS at the input and reads -0.8 dBFS in the codes, through the endpoint gain of 1.025 that the array's attenuation gives. The power rows count the analog supply and the references alone, as the specification sets them. The controller runs from the same vdd, and its power from the flow, mostly its 47 flip-flops, 10 clock gates and clock tree, is listed beside them with the IP's total. The Walden figure of merit is P / (2^ENOB fs), with the typical power and the model's typical ENOB near Nyquist at 4 MS/s, which no run gives at 500 kS/s. The power-down current leaves the controller out.
 
@@ -83,25 +86,28 @@ The model's tone is -1 dBFS at the input and reads -0.8 dBFS in the codes, throu
 
 | row | limit | figure | corner | from | run |
 |---|---|---|---|---|---|
-| conversion_typ: sixteen held inputs, endpoint fit | 1 LSB | 0 LSB | tt, 4 MS/s | transistors, extracted array and comparators | conv_typ |
-| conversion_corners: eight inputs across the coarse thresholds | 2 LSB | 1 LSB, the worst of 13 runs | tt, slow, fast, both rates, 2 samples | transistors, extracted array and comparators | conv_corner |
-| conversion_corners_monotonic | 0 | 0 in every run | as above | transistors, extracted array and comparators | conv_corner |
+| conversion_typ: sixteen held inputs, endpoint fit | 1 LSB | 0 LSB | tt, 4 MS/s | transistors, every block extracted | conv_typ |
+| conversion_corners: eight inputs across the coarse thresholds | 2 LSB | 1 LSB, the worst of 13 runs | tt, slow, fast, both rates, 2 samples | transistors, every block extracted | conv_corner |
+| conversion_corners_monotonic | 0 | 0 in every run | as above | transistors, every block extracted | conv_corner |
 | coarse_offset_sigma, untrimmed | 15 mV | 7.76 mV | slow, 40 samples | comparator 5 of the extracted bank | coarse_offset |
 | fine_resolution, 1 mV at 0.4 V | 5 ns | 4.52 ns | slow | extracted fine comparator | fine_resolve |
-| power_fast, 4 MS/s | 100 uW | 21.7 uW | tt | transistors, extracted array and comparators | conv_typ |
-| power_listen, 500 kS/s | 15 uW | 4.65 uW | tt | transistors, extracted array and comparators | conv_corner, listen 1 |
+| power_fast, 4 MS/s | 100 uW | 21.7 uW | tt | transistors, every block extracted | conv_typ |
+| power_listen, 500 kS/s | 15 uW | 4.65 uW | tt | transistors, every block extracted | conv_corner, listen 1 |
 | model_sndr, near Nyquist, 4 MS/s | 45 dB | 48.15 dB, the worst of 60 runs (fast, seed 14) | tt, slow, fast, 20 seeds | model | model_sndr |
 | model_agreement, sixteen inputs | 1 LSB | 0 LSB | tt | model against transistors | conv_typ |
 | array_linearity, drawn array alone | 1 LSB | 0.27 to 0.40 LSB over 8 samples a corner | tt, slow, fast, 8 samples | extracted array | array_weights (signoff/mousa_cdac.toml) |
 | bank_offset_nominal, drawn bank alone, comparator 5 | ±15 mV | -6.67, -4.63 and -8.88 mV at tt, slow and fast | tt, slow, fast, no mismatch | extracted bank | bank_offset (signoff/mousa_bank.toml) |
 | fine_resolution_drawn, drawn fine comparator alone | 5 ns | 4.52 ns | slow | extracted fine comparator | fine_resolve (signoff/mousa_fine.toml) |
+| sampler_sndr_drawn, drawn samplers alone, -1 dBFS at 1.97 MHz, the lower of the top-plate and hold records | 60 dB | 62.96 dB | slow | extracted sampler, array and bank fixtures | sampler_sine (signoff/mousa_sampler.toml) |
+| ladder_span_drawn, drawn ladder alone, worst threshold span error of both strings | 1 LSB | 0.443, 0.366 and 0.598 LSB at tt, slow and fast | tt, slow, fast | extracted ladder | ladder_taps (signoff/mousa_ladder.toml) |
+| bias_wake_drawn, drawn bias alone, the fine comparator's bias current within 10% after pd falls | 0.5 us | 0.153, 0.113 and 0.115 us at tt, slow and fast | tt, slow, fast | extracted bias | bias_wake (signoff/mousa_bias.toml) |
 | logic_bench | 0 | 0 failures in 2064 codes | RTL, no corner | clock-gated controller RTL in the model | logic |
 | logic_reset | 0 | 0 unknown outputs | RTL, no corner | controller RTL | logic |
 | flow_slack_slow, 5% derate | 0 ns | 0.286 ns | slow Liberty (1.08 V, 125 C) | routed layout | flow |
 | flow_slack_fast, 5% derate | 0 ns | 0.096 ns | fast Liberty (1.32 V, -40 C) | routed layout | flow |
 | flow_violations | 0 | 0 | | routed layout | flow |
 | model_sndr_stretch (stretch) | 47 dB | 48.15 dB | tt, slow, fast, 20 seeds | model | model_sndr |
-| powerdown_current (stretch), clock stopped | 150 nA | 640 nA, missed | fast | transistors, extracted array and comparators | power_down |
+| powerdown_current (stretch), clock stopped | 150 nA | 640 nA, missed | fast | transistors, every block extracted | power_down |
 
 The project adds rows of its own in signoff/mousa.toml, all met in the same run: split_pairs_typ and split_pairs_corners 0 (every input pair crossed its trip in the whole converter), wrong_groups 0 (dac_steps, tt), top_plate_atten 2.84% (the array's six-group step through the controller with the extracted fine comparator and the samplers, at fast, at most 3%), model_trips_typ 0.587 LSB and model_trips_corners 0.715 LSB (the model's coarse trips against the trip search of the same run, at most 1 LSB), and model_fine_noise_typ 0.52 mV (the fine comparator noise estimate that the model uses at tt, at most 0.6 mV). The seven planted faults were caught: stale_last_bit and gate_misses_pd by logic_bench, fine_tail_phase by fine_resolution and fine_pair_slipped by model_fine_noise_typ (each made alike in the schematic and the layout script, so the extracted comparator carries it), lsbp_reversed by wrong_groups, and strapped_unit of the array and bank_taps_crossed of the bank by LVS.
 

@@ -28,7 +28,7 @@ A whole-converter trip search costs far more than a model run may, so each param
 |---|---|---|
 | flash run: the converter's deck head (pin cells, samplers, ladder, six comparators, array loads), a warm-up decision at mid-scale, then one decision at each nominal threshold, 2.5 cycles apart, largest step 5 ns (10 ns in listen mode) | each comparator's latch reading at its threshold, hold-to-tap common mode, tap pairs, top plates at seven inputs | 19.0 / 19.2 / 17.6 |
 | three lone coarse comparators (outer, middle and inner tap pairs, the drawn cell extracted alone) on 1 pF holds, six offsets of ±1, ±3 and ±8 LSB | the latch reading against overdrive, decision time | 3.8 / 3.6 / 3.5 |
-| lone fine comparator on its two array sides, five bisection steps at 400, 100 and 20 mV common mode, then 1 mV and 10 mV above the offset | fine offsets, decision time | 4.0 / 3.9 / 3.7 |
+| lone fine comparator on its two array sides, six bisection steps over ±32 mV at 400, 100 and 20 mV common mode, then 1 mV and 10 mV above the offset | fine offsets, decision time | 4.0 / 3.9 / 3.7 |
 | fine_noise and coarse_noise decks (.noise) | comparator noise estimates | 0.9 + 0.9 / 0.9 + 0.9 / 0.8 + 0.8 |
 | array at its operating point with a small signal on vrefp | unit capacitances with this seed's mismatch, attenuation of each side | 1.1 / 1.3 / 1.3 |
 | two samplers with their loads, a rest input and two ramps of either sign | tracking delay of each branch | 0.7 / 0.6 / 0.6 |

@@ -1,6 +1,6 @@
 # Converter top level
 
-mousa_core is the analog top level: two samplers, the array with its drivers, the ladder, the bias, the bank of six coarse comparators and the fine comparator. The array, the bank and the fine comparator are drawn, and every bench simulates their extracted netlists; the samplers, the ladder and the bias are schematics, with estimated wire loads on sample, fclk and vbias. Its ports are the IP's analog and supply pins plus the nets that the controller drives and reads. The controller is RTL (rtl/mousa_ctrl.sv) and runs in ngspice through d_cosim, so the benches place it beside mousa_core.
+mousa_core is the analog top level: two samplers, the array with its drivers, the ladder, the bias, the bank of six coarse comparators and the fine comparator. Every block is drawn (the array, the bank, the fine comparator, the samplers, the ladder and the bias), and every bench simulates their extracted netlists. Only the top level's own routes carry estimated wire loads (sample, fclk and vbias), until the core is drawn. Its ports are the IP's analog and supply pins plus the nets that the controller drives and reads. The controller is RTL (rtl/mousa_ctrl.sv) and runs in ngspice through d_cosim, so the benches place it beside mousa_core.
 
 ## Ports
 
@@ -31,6 +31,7 @@ conv_typ and conv_corner are command benches (benches/conv.tcl, benches/lib/conv
 - conv_cm (benches/blocks.toml) converts the sixteen inputs of conv_typ, placed about the trips found at 0.4 V, at another input common mode, and prints each trip's move from 0.4 V and its margin to the ends of the fine window (doc/common_mode.md).
 - wake (benches/blocks.toml, slow corner) takes the controller through reset into power-down, stops the clock until 1.2 us, lets pd fall and restarts the clock. Four inputs follow the two blanked conversions and are converted again right after, once vbias has settled. wake_error_lsb is the largest difference between a code and its settled twin.
   On the clock-gated controller with the drawn array and comparators, `signoff sim benches/blocks.toml wake --corner slow` gave wake_error_lsb = 1, at the row's limit: the input of 20.5 LSB read 18 right after the blanking and 17 once settled, and the other three codes matched (372.7 CPU s, 16.6 uW). Earlier runs on the schematic comparators gave 0. doc/memory.md follows the first conversion after the blanking.
+  With the drawn sampler, ladder and bias (the bias with its reservoir wake, doc/bias.md) the same run gave wake_error_lsb = 1 again: 150.5 LSB read 150 right after the blanking and 151 once settled, and 20.5, 100.5 and 230.5 LSB read 18, 100 and 233 both times (417.5 CPU s, 27.6 CPU s a conversion, 16.55 uW). Every input of this run lies half an LSB from a code edge, where a few microvolts decide the code, so a difference of one code does not show a slow wake. The bias's own row holds the wake (bias_wake_drawn, 0.113 us at slow).
 
 power_down raises pd 1 ns after the r0 of the second conversion and stops the clock after two more rising edges, the least that the controller allows, then averages the vdd and vrefp current over the last 0.5 us of 3 us.
 
@@ -93,6 +94,15 @@ The drawn comparators add their wiring to every converter run. One conv_corner r
 The extracted comparators cost 12% more CPU, mostly in the flash, and 2.6 uW more power, from their clock and latch wiring. In this pair the model's lone coarse comparator was still the schematic. With the drawn cell extracted alone in its place the model's trip error fell to 0.40 LSB in a third run of the same bench.
 
 The reltol check reran the sixteen-input conversion of one conv_typ run at tt with reltol 1e-4 against 1e-3, both with xtrtol=7. Fourteen of the sixteen codes differed by one, one by two (144.25 LSB) and one not at all, and the endpoint error fell from 1 to 0 LSB. The same sixteen-input deck at reltol 1e-4 with trtol 1 gave the same sixteen codes as with xtrtol=7, and 18.71 against 18.65 uW.
+
+The drawn sampler, ladder and bias add their wiring too, and the ladder now has 80 string units and 10 dummies of one rhigh unit where the schematic had 32 units of two sizes. One conv_corner run at tt, 4 MS/s, without mismatch, with these three blocks as schematics (their estimated wire loads removed, the drawn sizes) and one with all three extracted, side by side on one 8-core machine with two more converter runs beside them (`signoff sim ... conv_corner --corner tt --samples 0 --at listen=0`, the schematic run from a copy of signoff/mousa.toml without the three layout keys, in build/):
+
+| sampler, ladder, bias | cpu_s | flash_cpu_s | model_cpu_s | conversion_cpu_s | power_uw | error_lsb | model_trip_err_lsb |
+|---|---|---|---|---|---|---|---|
+| schematic | 467.1 | 104.5 | 35.7 | 31.3 | 21.81 | 0 | 0.64 |
+| extracted | 559.8 | 135.1 | 41.3 | 36.7 | 21.85 | 0 | 0.63 |
+
+The three extracted blocks cost 20% more CPU in all, 29% more in the flash runs and 17% more a conversion, with the same codes and power within 0.05 uW. An hour earlier the same bench on the first schematics of these blocks, with fewer runs beside it, took 445.1 CPU s and 27.1 s a conversion. conv_typ at tt with every block extracted met conversion_typ with 0 LSB and power_fast with 21.73 uW, and model_agreement with 1 LSB: the model read 45 and 46 where the transistors gave 44 and 45 at 46.75 and 47.75 LSB, the inputs a quarter of an LSB below the first trip, and matched the other fourteen (849.6 CPU s, 33.5 s a conversion).
 
 ## Power-down current
 
