@@ -123,6 +123,26 @@ test tightened-one-line {a deck of one line has no place for it} -body {
     converter::tightened "title only"
 } -returnCodes error -result {no place for the tighter tolerance}
 
+test shortened-half {the largest step of the .tran card is halved, nothing else} -body {
+    converter::shortened "title\n.tran 1n 3.9000e-06 0 1.0000e-08\n.meas tran a find v(x) at=1e-08\n"
+} -result "title\n.tran 1n 3.9000e-06 0 5.0000e-09\n.meas tran a find v(x) at=1e-08\n"
+
+test shortened-suffix {a step with a scale suffix} -body {
+    converter::shortened "title\n.tran 0.1n 4e-7 0 2n\n"
+} -result "title\n.tran 0.1n 4e-7 0 1.0000e-09\n"
+
+test shortened-no-step {a .tran card without a largest step fails} -body {
+    converter::shortened "title\n.tran 1n 5u\n"
+} -returnCodes error -result {no single .tran card with a largest step}
+
+test shortened-two {two .tran cards fail} -body {
+    converter::shortened "title\n.tran 1n 5u 0 1n\n.tran 1n 5u 0 2n\n"
+} -returnCodes error -result {no single .tran card with a largest step}
+
+test shortened-garbled {a garbled step fails} -body {
+    converter::shortened "title\n.tran 1n 5u 0 1x\n"
+} -returnCodes error -result {largest step '1x' is not a number}
+
 # CPU TIME
 test child-cpu {the CPU of a waited child is counted, not its sleep} -body {
     set before [converter::child_cpu]

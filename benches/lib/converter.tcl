@@ -286,7 +286,9 @@ proc converter::write_deck {name text} {
 #
 # Gear with the default chgtol of 1e-14 C can stall on a comparator edge at the
 # fast corner. A tolerance a hundred times tighter gets through, at 2.5 times
-# the cost, so it is used for such a run alone.
+# the cost, so it is used for such a run alone. A listen-mode flash run at fast
+# stalled on vrefp with both tolerances at its 10 ns largest step and got through
+# at 5 ns with the same decisions, so a second stall halves the largest step.
 proc converter::run_deck {name deck} {
     variable dir
     variable stall
@@ -304,6 +306,15 @@ proc converter::run_deck {name deck} {
         set deck [write_deck $name.tight $tight]
         set log [file join $dir $name.tight.log]
         set text [run_ngspice $deck $log]
+        if {[regexp $stall $text]} {
+            incr retries
+            if {[catch {shortened $tight} short]} {
+                error "$name: $short in $deck"
+            }
+            set deck [write_deck $name.short $short]
+            set log [file join $dir $name.short.log]
+            set text [run_ngspice $deck $log]
+        }
     }
     set line [failure $text]
     if {$line ne ""} {
@@ -319,6 +330,22 @@ proc converter::tightened {text} {
         error "no place for the tighter tolerance"
     }
     return $tight
+}
+
+# The deck with the largest time step of its .tran card halved.
+proc converter::shortened {text} {
+    set pattern {(?n)^(\.tran[ \t]+\S+[ \t]+\S+[ \t]+\S+[ \t]+)(\S+)[ \t]*$}
+    if {[regexp -all $pattern $text] != 1} {
+        error "no single .tran card with a largest step"
+    }
+    regexp $pattern $text -> head step
+    if {![regexp {^([-+0-9.eE]+)([pnu]?)$} $step -> number unit]} {
+        error "largest step '$step' is not a number"
+    }
+    measure::numbers "largest step" [list $number]
+    set scale [dict get {{} 1 p 1e-12 n 1e-9 u 1e-6} $unit]
+    set half [format %.4e [expr {$number * $scale / 2.0}]]
+    return [regsub $pattern $text "\\1$half"]
 }
 
 # The first line of a log that voids its run, or nothing. A failed gmin or source

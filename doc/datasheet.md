@@ -152,7 +152,19 @@ The bank of six coarse comparators is 99.9 by 37.2 um (3,719 um2): one comparato
 
 The fine comparator is 13.8 by 23.15 um (319.5 um2), its input pair in fingers common-centroid with dummies and the rest mirrored about the pair's axis. It signs off alone in signoff/mousa_fine.toml with no DRC error, an LVS match and fine_resolution_drawn within 5 ns (doc/comp_fine.md).
 
-The extracted netlists of all three replace their schematics in every converter bench.
+![sampler layout](plots/sampler_layout.png)
+
+The sampler is 27.65 by 37 um (1,023 um2), drawn once and placed twice: the 1 pF hold capacitor above, the bootstrap capacitor and the switches below, the top and hold switches side by side on one 5.9 um boost strap under a vss shield. top leaves on TopMetal1 at the bottom edge with 0.86 fF of wiring, hold on Metal4 at the top edge. It signs off alone in signoff/mousa_sampler.toml with no DRC error, an LVS match and sampler_sndr_drawn, with the project's own rows on skew, droop and the top node's wiring (doc/sampler.md).
+
+![ladder layout](plots/ladder_layout.png)
+
+The ladder is 96.8 by 70.2 um (6,794 um2): both strings side by side from one rhigh unit of 2 by 7.1 um, a row of dummy units above and below, the tap pass gates and the six decoupling capacitors to the right, and the taps on Metal4 at the right edge in the order of the bank's tap lines. It signs off alone in signoff/mousa_ladder.toml with no DRC error, an LVS match and ladder_span_drawn, with the project's own rows on the span, the tap common mode and the tap time constant (doc/ladder.md).
+
+![bias layout](plots/bias_layout.png)
+
+The bias is 40.75 by 17.5 um (713 um2): the decoupling and the wake reservoir capacitors side by side with the devices and the rhigh string under them, and vbias leaving at the left edge between two vdd lines. It signs off alone in signoff/mousa_bias.toml with no DRC error, an LVS match and bias_wake_drawn, with the project's own row on the settled current (doc/bias.md).
+
+The extracted netlists of all six replace their schematics in every converter bench.
 
 ## Block figures
 

@@ -62,3 +62,4 @@ The CPU column is from the model_sndr runs of a clean-clone run before the compa
 | one model_sndr run (tt, seed 4) failed in a clean-clone run | its lone fine deck stalled on a time step, and the retry put its tighter charge tolerance before a `* STIMULUS` line that only the converter's decks have | the retry puts the tolerance under the title line of any deck (converter::tightened, with tests) |
 | a lone coarse curve fell between two offsets at one seed | the latch was read 1 ns after the clock, where the inner comparators had only started to regenerate | the reading is timed by the latch's own common mode |
 | the fine decision time had no crossing at slow | the 6 ns transient ended before a 1 mV decision at slow | 14 ns, still within the 12.5 ns half cycle after the clock edge at 2 ns |
+| the lone fine deck failed at fast, seed 2, in a clean-clone run once the bias was drawn, and with it three conv_corner runs and one model_sndr run | the drawn bias has more devices, so the comparator behind it drew other mismatch numbers for each seed, and seed 2 came to -15.5 mV at 20 mV common mode, the last step of the ±16 mV search, which the bench rejects as possibly outside it; over 20 seeds at fast the offset has 6.8 mV sigma at 20 mV | six bisection steps over ±32 mV, the same 0.5 mV resolution (-16.5 mV for that seed, model_sndr 48.06 dB) |
