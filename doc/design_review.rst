@@ -93,7 +93,9 @@ not built yet is named as such, and the part stands in signoff/pending.
      - tb/tb_mousa_ctrl.sv raises pd in every cycle and counts blanked
        conversions. wake (benches/blocks.toml, slow): pd high with the
        clock stopped for 1.1 us, then four codes right after the blanking
-       equal to their settled twins (wake_error_lsb = 0).
+       against their settled twins: 0 on the schematic comparators, 1 LSB
+       with every block drawn, at an input half an LSB from a code edge
+       (doc/mousa_core.md).
    * - R7
      - Bottom-plate reset and sample on one edge could lift a top plate
        toward 1.6 V.
@@ -330,8 +332,9 @@ not built yet is named as such, and the part stands in signoff/pending.
        the fixture's with which mousa_fine signs off the fine comparator.
      - signoff/mousa_bias.toml on the extracted bias: bias_wake_drawn
        0.153, 0.113 and 0.115 us at tt, slow and fast, bias_current_slow
-       8.726 uA against 8.662 uA. The converter's wake run at slow,
-       doc/mousa_core.md.
+       8.726 uA against 8.662 uA. The converter's wake run at slow gave
+       wake_error_lsb = 1 at an input half an LSB from a code edge
+       (doc/mousa_core.md).
    * - E3
      - The held SNDR of each record cannot see a constant delay between
        hold and top (0.56 ns at slow with the real array, hold later), the
@@ -372,8 +375,9 @@ not built yet is named as such, and the part stands in signoff/pending.
        TopMetal1 exit. In the core the samplers and the fine comparator are
        to abut the array's top-plate pins.
      - top_wiring in signoff/mousa_sampler.toml (0.857 fF), and
-       top_plate_atten on the extracted sampler, ladder and bias (dac_steps,
-       fast). The abutment belongs to the core, which is not drawn yet.
+       top_plate_atten with every block extracted (dac_steps, fast,
+       clean-clone run: 2.87% against 3%). The abutment belongs to the
+       core, which is not drawn yet.
    * - E6
      - The coarse comparator's noise, a .noise estimate on the drawn
        comparator, is 2.34 mV rms at tt and up to 5.83 mV at fast, four to

@@ -8,7 +8,7 @@ set xrange [0:256]
 set ylabel "code"
 set yrange [0:256]
 set key top left
-plot "conv_typ_tt.txt" using 1:3 with points pt 7 ps 0.8 title "code, conv_typ at tt (extracted array and comparators)", \
+plot "conv_typ_tt.txt" using 1:3 with points pt 7 ps 0.8 title "code, conv_typ at tt (every block extracted)", \
      "" using 1:5 with points pt 6 ps 1.4 title "model, same inputs", \
      x with lines dt 2 lc rgb "gray" title "ideal"
 set xlabel "input (LSB from negative full scale)"

@@ -58,19 +58,19 @@ Minimum and maximum are over the tt, slow (ss, 1.08 V, -40 C) and fast (ff, 1.32
 | temperature | -40 | | 85 | C | |
 | code error after an endpoint fit, held inputs | | 0 | 1 | LSB | conv_typ, conv_corner |
 | endpoint gain | | 1.025 | | code/LSB | conv_typ |
-| SNDR at 1.99 MHz, -1 dBFS, model, 20 seeds a corner | 48.15 | 48.78 | 49.04 | dB | model_sndr |
-| ENOB, model | 7.71 | 7.81 | 7.85 | bit | model_sndr |
-| SFDR at 1.99 MHz, model | 65.8 | 69.1 | 71.7 | dB | model_sndr |
-| power at 4 MS/s, vdd and vrefp | 16.3 | 21.7 | 31.4 | uW | conv_typ, conv_corner |
-| power at 500 kS/s, vdd and vrefp | 3.18 | 4.65 | 8.04 | uW | conv_corner |
+| SNDR at 1.99 MHz, -1 dBFS, model, 20 seeds a corner | 48.06 | 48.89 | 49.05 | dB | model_sndr |
+| ENOB, model | 7.69 | 7.83 | 7.86 | bit | model_sndr |
+| SFDR at 1.99 MHz, model | 63.1 | 70.1 | 71.9 | dB | model_sndr |
+| power at 4 MS/s, vdd and vrefp | 16.3 | 21.7 | 31.5 | uW | conv_typ, conv_corner |
+| power at 500 kS/s, vdd and vrefp | 3.19 | 4.70 | 8.10 | uW | conv_corner |
 | current in power-down, clock stopped | | 12.5 | 640 | nA | power_down (tt on the schematic array and comparators, doc/mousa_core.md) |
 | bias wake, the fine comparator's bias current within 10% of its settled value after pd falls | 0.113 | 0.153 | 0.153 | us | bias_wake (signoff/mousa_bias.toml, extracted bias) |
 | controller power at 40 MHz, clock-gated, typical Liberty, activity of the routed netlist over a full-scale ramp | | 98.9 | | uW | flow, clean-clone run (doc/mousa_ctrl.md, Power) |
 | controller power at 5 MHz, the same way | | 12.56 | | uW | flow |
 | IP power at 4 MS/s, analog and controller | | 120.6 | | uW | conv_typ and flow |
-| IP power at 500 kS/s, analog and controller | | 17.2 | | uW | conv_corner (listen 1) and flow |
-| Walden figure of merit at 4 MS/s, analog / IP | | 24.2 / 134 | | fJ/step | power at tt, ENOB 7.81 of the model |
-| Walden figure of merit at 500 kS/s, analog / IP | | 41.4 / 153 | | fJ/step | power at tt, ENOB 7.81 of the model at 4 MS/s |
+| IP power at 500 kS/s, analog and controller | | 17.3 | | uW | conv_corner (listen 1) and flow |
+| Walden figure of merit at 4 MS/s, analog / IP | | 23.9 / 133 | | fJ/step | power at tt, ENOB 7.83 of the model |
+| Walden figure of merit at 500 kS/s, analog / IP | | 41.4 / 152 | | fJ/step | power at tt, ENOB 7.83 of the model at 4 MS/s |
 | controller leakage, fast Liberty | | | 142 | nW | flow |
 | controller area (die, placed and routed) | | 14,588 | | um2 | flow |
 | array with drivers (drawn) | | 11,875 | | um2 | layout/cdac.tcl |
@@ -92,9 +92,9 @@ The model's tone is -1 dBFS at the input and reads -0.8 dBFS in the codes, throu
 | coarse_offset_sigma, untrimmed | 15 mV | 7.76 mV | slow, 40 samples | comparator 5 of the extracted bank | coarse_offset |
 | fine_resolution, 1 mV at 0.4 V | 5 ns | 4.52 ns | slow | extracted fine comparator | fine_resolve |
 | power_fast, 4 MS/s | 100 uW | 21.7 uW | tt | transistors, every block extracted | conv_typ |
-| power_listen, 500 kS/s | 15 uW | 4.65 uW | tt | transistors, every block extracted | conv_corner, listen 1 |
-| model_sndr, near Nyquist, 4 MS/s | 45 dB | 48.15 dB, the worst of 60 runs (fast, seed 14) | tt, slow, fast, 20 seeds | model | model_sndr |
-| model_agreement, sixteen inputs | 1 LSB | 0 LSB | tt | model against transistors | conv_typ |
+| power_listen, 500 kS/s | 15 uW | 4.70 uW | tt | transistors, every block extracted | conv_corner, listen 1 |
+| model_sndr, near Nyquist, 4 MS/s | 45 dB | 48.06 dB, the worst of 61 runs (fast, seed 2) | tt, slow, fast, 20 seeds | model | model_sndr |
+| model_agreement, sixteen inputs | 1 LSB | 1 LSB, at 46.75 and 47.75 LSB | tt | model against transistors | conv_typ |
 | array_linearity, drawn array alone | 1 LSB | 0.27 to 0.40 LSB over 8 samples a corner | tt, slow, fast, 8 samples | extracted array | array_weights (signoff/mousa_cdac.toml) |
 | bank_offset_nominal, drawn bank alone, comparator 5 | ±15 mV | -6.67, -4.63 and -8.88 mV at tt, slow and fast | tt, slow, fast, no mismatch | extracted bank | bank_offset (signoff/mousa_bank.toml) |
 | fine_resolution_drawn, drawn fine comparator alone | 5 ns | 4.52 ns | slow | extracted fine comparator | fine_resolve (signoff/mousa_fine.toml) |
@@ -106,20 +106,20 @@ The model's tone is -1 dBFS at the input and reads -0.8 dBFS in the codes, throu
 | flow_slack_slow, 5% derate | 0 ns | 0.286 ns | slow Liberty (1.08 V, 125 C) | routed layout | flow |
 | flow_slack_fast, 5% derate | 0 ns | 0.096 ns | fast Liberty (1.32 V, -40 C) | routed layout | flow |
 | flow_violations | 0 | 0 | | routed layout | flow |
-| model_sndr_stretch (stretch) | 47 dB | 48.15 dB | tt, slow, fast, 20 seeds | model | model_sndr |
+| model_sndr_stretch (stretch) | 47 dB | 48.06 dB | tt, slow, fast, 20 seeds | model | model_sndr |
 | powerdown_current (stretch), clock stopped | 150 nA | 640 nA, missed | fast | transistors, every block extracted | power_down |
 
-The project adds rows of its own in signoff/mousa.toml, all met in the same run: split_pairs_typ and split_pairs_corners 0 (every input pair crossed its trip in the whole converter), wrong_groups 0 (dac_steps, tt), top_plate_atten 2.84% (the array's six-group step through the controller with the extracted fine comparator and the samplers, at fast, at most 3%), model_trips_typ 0.587 LSB and model_trips_corners 0.715 LSB (the model's coarse trips against the trip search of the same run, at most 1 LSB), and model_fine_noise_typ 0.52 mV (the fine comparator noise estimate that the model uses at tt, at most 0.6 mV). The seven planted faults were caught: stale_last_bit and gate_misses_pd by logic_bench, fine_tail_phase by fine_resolution and fine_pair_slipped by model_fine_noise_typ (each made alike in the schematic and the layout script, so the extracted comparator carries it), lsbp_reversed by wrong_groups, and strapped_unit of the array and bank_taps_crossed of the bank by LVS.
+The project adds rows of its own in signoff/mousa.toml, all met in the same run: split_pairs_typ and split_pairs_corners 0 (every input pair crossed its trip in the whole converter), wrong_groups 0 (dac_steps, tt), top_plate_atten 2.87% (the array's six-group step through the controller with the extracted fine comparator and samplers, at fast, at most 3%), model_trips_typ 0.633 LSB and model_trips_corners 0.976 LSB (the model's coarse trips against the trip search of the same run, at most 1 LSB), and model_fine_noise_typ 0.52 mV (the fine comparator noise estimate that the model uses at tt, at most 0.6 mV). The configurations of the drawn sampler, ladder and bias hold rows of the project's own, all met: sampler_skew 0.067 ns at slow, sampler_droop 0.224 LSB at fast and top_wiring 0.857 fF; ladder_span_drawing 0.598 LSB at worst (within 0.7), ladder_tap_common_mode 0.68 mV at worst (within 1) and ladder_tap_settling 35.5 ns at slow (within 50); bias_current_slow 8.726 uA (at least 8.662). The eight planted faults were caught: stale_last_bit and gate_misses_pd by logic_bench, fine_tail_phase by fine_resolution and fine_pair_slipped by model_fine_noise_typ (each made alike in the schematic and the layout script, so the extracted comparator carries it), lsbp_reversed by wrong_groups, strapped_unit of the array and bank_taps_crossed of the bank by LVS, and ladder_unit_halved (one fast-string unit drawn at half its length) by ladder_span_drawn with 1.90 to 2.12 LSB, and by LVS as well.
 
-The IP as delivered also holds the controller, which runs from the same vdd. Its flip-flops sit behind kit clock gates that open only on the edges where they can change, and it draws 98.9 uW at 40 MHz and 12.56 uW at 5 MHz on the typical Liberty, with the activity of its routed netlist simulated over a full-scale ramp at each rate (flow bench). The IP as a whole draws 120.6 uW (21.7 uW analog and 98.9 uW controller) at 4 MS/s and 17.2 uW (4.65 and 12.56 uW) at 500 kS/s, over the specification's 100 and 15 uW. This stands in signoff/pending (ip_power), with the controller's own rows ctrl_power_fast and ctrl_power_listen (70 and 9 uW), which six recorded attempts did not meet (doc/mousa_ctrl.md, Power).
+The IP as delivered also holds the controller, which runs from the same vdd. Its flip-flops sit behind kit clock gates that open only on the edges where they can change, and it draws 98.9 uW at 40 MHz and 12.56 uW at 5 MHz on the typical Liberty, with the activity of its routed netlist simulated over a full-scale ramp at each rate (flow bench). The IP as a whole draws 120.6 uW (21.7 uW analog and 98.9 uW controller) at 4 MS/s and 17.3 uW (4.70 and 12.56 uW) at 500 kS/s, over the specification's 100 and 15 uW. This stands in signoff/pending (ip_power), with the controller's own rows ctrl_power_fast and ctrl_power_listen (70 and 9 uW), which six recorded attempts did not meet (doc/mousa_ctrl.md, Power).
 
-Design budgets that are missed, none of them a row of the specification, stand in signoff/pending with their figures: the fine comparator's noise at fast (0.81 mV rms against 0.6 mV) and its power at fast, the coarse comparators' power and noise, the hold-to-tap common mode at the inner thresholds, and the CPU time of the converter benches.
+Design budgets that are missed, none of them a row of the specification, stand in signoff/pending with their figures: the fine comparator's noise at fast (0.79 mV rms against 0.6 mV), its offset at fast (6.87 mV sigma at 20 mV common mode against the 4 mV target) and its power at fast, the coarse comparators' power and noise, the hold-to-tap common mode at the inner thresholds, and the CPU time of the converter benches. With the measured terms the coarse error budget adds up to 18.5 LSB against the 16 LSB of redundancy (doc/redundancy.md), although every converter row passes.
 
 ## Plots
 
 ![conv_typ transfer at tt](plots/conv_typ_tt.png)
 
-The conv_typ transfer at tt on the extracted array and comparators (doc/plots/conv_typ.gp, data copied from the clean-clone run's conversions.txt). The sixteen inputs sit half an LSB either side of each measured coarse trip point, at 127.5 and 128.5 LSB, and near both ends. The open circles are the model's codes of the same inputs, characterised in the same run, and every one equals the transistors' code (model_agreement, 0 LSB).
+The conv_typ transfer at tt with every block extracted (doc/plots/conv_typ.gp, data copied from the clean-clone run's conversions.txt). The sixteen inputs sit half an LSB either side of each measured coarse trip point, at 127.5 and 128.5 LSB, and near both ends. The open circles are the model's codes of the same inputs, characterised in the same run. Fourteen equal the transistors' code, and the two about the first trip, at 46.75 and 47.75 LSB, read one code high (model_agreement, 1 LSB).
 
 ![model spectrum](plots/model_spectrum.png)
 
@@ -170,17 +170,24 @@ The extracted netlists of all six replace their schematics in every converter be
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| tracking time constant, array / hold (ns) | 2.24 / 2.19 | 3.58 / 3.46 | 1.72 / 1.69 | sampler_track |
+| tracking time constant, array / hold, extracted sampler (ns) | 2.63 / 2.62 | 4.19 / 4.14 | 2.02 / 2.03 | sampler_track, stand-in array |
+| tracking error 55 ns after a full-scale step, extracted sampler (LSB) | 0.00002 | 0.0084 | 0.0008 | sampler_track |
+| sampler held SNDR at 1.97 MHz, -1 dBFS, the lower record, extracted (dB) | 76.81 | 62.96 | 87.29 | sampler_sine (signoff/mousa_sampler.toml; slow in the clean-clone run) |
+| hold against array sampling skew, extracted (ns) | 0.052 | 0.067 | -0.017 | sampler_sine (signoff/mousa_sampler.toml; slow in the clean-clone run) |
+| droop of the held top plate over 2 us, extracted (LSB) | | | 0.224 | sampler_droop (signoff/mousa_sampler.toml), clean-clone run |
 | array attenuation, extracted, with the comparator's input devices (%) | 2.38 to 2.41 | 2.19 to 2.22 | 2.62 to 2.65 | array_weights, 8 samples |
-| six-group step lost to the top plate, through the controller, extracted array, fine comparator and samplers (%) | 2.55 | | 2.84 | dac_steps, clean-clone run |
+| six-group step lost to the top plate, through the controller, every block extracted (%) | 2.57 | | 2.87 | dac_steps, clean-clone run |
+| ladder span error, worst of both strings, extracted (LSB) | 0.443 | 0.366 | 0.598 | ladder_taps (signoff/mousa_ladder.toml), clean-clone run |
+| ladder tap pair mean against 0.4 V, worst, extracted (mV) | 0.680 | 0.648 | 0.624 | ladder_taps, clean-clone run |
+| slowest ladder tap time constant, extracted (ns) | 14.6 | 35.5 | 8.8 | ladder_taps, clean-clone run |
+| ladder power from vrefp, fast / listen string (uW) | 7.79 / 1.95 | 5.38 / 1.34 | 11.8 / 2.95 | ladder_taps |
+| bias wake, the fine comparator's bias current within 10% after pd falls, extracted (us) | 0.153 | 0.113 | 0.115 | bias_wake (signoff/mousa_bias.toml), clean-clone run |
+| fine comparator bias current, settled, extracted bias (uA) | 16.48 | 8.726 | 30.46 | bias_wake |
 | fine comparator noise (mV rms, .noise estimate, extracted) | 0.52 | 0.33 | 0.78 to 0.79 | model_sndr, clean-clone run, 20 seeds at slow and fast |
-| coarse comparator noise at the +208 LSB pair (mV rms, .noise estimate, drawn comparator alone) | 2.34 | 1.82 to 1.84 | 2.70 to 5.83 | model_sndr, clean-clone run, nominal at tt, 20 seeds at slow and fast |
+| coarse comparator noise at the +208 LSB pair (mV rms, .noise estimate, drawn comparator alone) | 2.32 to 2.80 | 1.82 to 1.84 | 2.70 to 5.83 | model_sndr, clean-clone run, 20 seeds a corner |
 | coarse comparator 5 offset in the drawn bank, no mismatch (mV) | -6.67 | -4.63 | -8.88 | bank_offset (signoff/mousa_bank.toml), clean-clone run |
 | fine comparator offset, drawn, no mismatch, at 0.4 / 0.1 / 0.02 V common mode (mV) | -0.24 / -0.28 / -0.30 | -0.05 / -0.13 / -0.15 | -0.40 / -0.46 / -0.52 | fine_offset, no mismatch |
+| fine comparator offset sigma at 0.4 / 0.1 / 0.02 V common mode, extracted (mV) | 3.96 / 4.28 / 4.78 | 3.25 / 3.50 / 3.52 | 5.26 / 6.30 / 6.87 | model_sndr, clean-clone run, the lone comparator of each of 20 seeds |
 | fine comparator decision for 1 mV at 0.4 V, extracted (ns) | 2.02 | 4.52 | 1.14 | fine_resolve (signoff/mousa_fine.toml) |
-| fine comparator offset sigma at 0.4 / 0.1 / 0.02 V common mode (mV, schematic) | | 3.04 / 3.12 / 3.16 | | fine_offset, 20 samples |
-| sampler held SNDR at 1.97 MHz, -1 dBFS (dB) | 77.3 | 63.7 | 94.7 | sampler_sine |
-| hold against array sampling skew (ns) | 0.36 | 0.56 | 0.24 | sampler_sine |
-| vbias wake-up from power-down (us) | 0.19 | 0.34 | 0.12 | bias_wake |
 
-Unless the run says clean-clone run or names another configuration, these block figures are from single runs of benches/blocks.toml (`signoff sim benches/blocks.toml BENCH --corner CORNER`), outside CI. The tracking, sampler, wake-up and fine offset sigma rows were run on the schematics before the comparators were drawn, and were not run again.
+Unless the run says clean-clone run or names another configuration, these block figures are from single runs of `signoff sim CONFIGURATION BENCH --corner CORNER` (benches/blocks.toml unless named), outside CI, on the drawn blocks. The fine offsets without mismatch were run on the schematic comparator before it was drawn, and were not run again.

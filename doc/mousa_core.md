@@ -103,7 +103,7 @@ The drawn sampler, ladder and bias add their wiring too, and the ladder now has 
 | schematic | 467.1 | 104.5 | 35.7 | 31.3 | 21.81 | 0 | 0.64 |
 | extracted | 559.8 | 135.1 | 41.3 | 36.7 | 21.85 | 0 | 0.63 |
 
-The three extracted blocks cost 20% more CPU in all, 29% more in the flash runs and 17% more a conversion, with the same codes and power within 0.05 uW. An hour earlier the same bench on the first schematics of these blocks, with fewer runs beside it, took 445.1 CPU s and 27.1 s a conversion. conv_typ at tt with every block extracted met conversion_typ with 0 LSB and power_fast with 21.73 uW, and model_agreement with 1 LSB: the model read 45 and 46 where the transistors gave 44 and 45 at 46.75 and 47.75 LSB, the inputs a quarter of an LSB below the first trip, and matched the other fourteen (849.6 CPU s, 33.5 s a conversion).
+The three extracted blocks cost 20% more CPU in all, 29% more in the flash runs and 17% more a conversion, with the same codes and power within 0.05 uW. An hour earlier the same bench on the first schematics of these blocks, with fewer runs beside it, took 445.1 CPU s and 27.1 s a conversion. conv_typ at tt with every block extracted met conversion_typ with 0 LSB and power_fast with 21.73 uW, and model_agreement with 1 LSB: the model read 45 and 46 where the transistors gave 44 and 45 at 46.75 and 47.75 LSB, the two inputs about the first trip, and matched the other fourteen (849.6 CPU s, 33.5 s a conversion).
 
 ## Power-down current
 
