@@ -61,6 +61,7 @@ dac_steps converts the top and the bottom of the range once each and measures th
 | fine_resolve's .meas param figures read failed once the deck printed its CPU time | ngspice evaluates .meas param lines again after a control section's run, and they then fail | the figures are worked out with let in the control section |
 | signoff run ended in error on two goals on unsplit_pairs | a goal reads only the figures of rows, not a bench's own figures | split_pairs_typ and split_pairs_corners are rows of signoff/mousa.toml, which take the runs of conversion_typ and conversion_corners |
 | "timestep too small" at 2.0 us in the second search run of conv_corner at fast, listen 1, sample 1 (full signoff run) | gear with the default chgtol of 1e-14 C stalls on a fine comparator edge | a run that stalls is run again with chgtol=1e-16; conv prints tight_runs, the count of such runs. chgtol=1e-16 for every run cost 2.5 times the CPU time of a tt search run, and 1e-15 2.3 times; abstol=1e-11, itl4=100, maxord=2 and trtol 1 did not get through, and method=trap did, but we keep gear for every run |
+| every converter command bench failed on "unknown subckt ... sg13g2_buf_1" once the sampler, ladder and bias were extracted | the extracted blocks are flat, so no block brought the kit cells of the testbench (pin buffers, the fine comparator's load) into the netlist any more | the command benches list sg13g2_buf_1 and sg13g2_inv_1 among their cells |
 | a flash trip run at fast, 500 kS/s, sample 1, stopped on "timestep too small" on vrefp at 1.7 us in a clean-clone run with the drawn sampler, ladder and bias, and its retry with chgtol=1e-16 stopped there too | gear at the 10 ns largest step of listen-mode flash runs; the same deck got through at 5 ns and at 1 ns with the same decisions, and with method=trap | a run that stalls with both tolerances is run once more with its largest step halved (converter::shortened, with tests), and tight_runs counts both retries |
 
 ### Convergence of the converter runs
