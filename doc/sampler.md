@@ -25,7 +25,7 @@ We use the classic bootstrap with a PMOS gate connect. While sample is low, the 
 - sample is buffered by sg13g2_buf_1, and sb comes from sg13g2_inv_1.
 - The drawing replaced the estimated wire loads (cparasitic) that the schematic carried on boost, bt, bb, top and hold (2, 3, 2, 0.5 and 2 fF). The extracted figures are under Layout.
 
-By the bias at track and hold, checked by hand and not by a probe in the bench, no gate sees more than about vdd across gate and channel. As in every bootstrapped switch, boost reaches vin + vdd against the p-substrate, so the gate-to-bulk voltage of Xm_top, Xm_hold and Xm_input is up to 2 V while their channels are on. The cascode keeps the discharge device under vdd.
+Once tracking has settled, no gate sees more than about vdd across gate and channel, by hand analysis of the bias; no bench probes these voltages. At the start of tracking, while a top plate or hold still sits near 0 V from the previous conversion and vin is near 0.8 V, Xm_top and Xm_hold see boost against that node, which at the fast corner with a full-scale input exceeds the 1.6 V safe-operating level of the kit's sg13_lv model cards for the first few ns of tracking. As in every bootstrapped switch, boost reaches vin + vdd against the p-substrate, so the gate-to-bulk voltage of Xm_top, Xm_hold and Xm_input is up to 2 V while their channels are on. The cascode keeps the discharge device under vdd.
 
 ## Results
 
